@@ -1,0 +1,52 @@
+* LNA noise figure from .noise, and each block's share of the output noise
+.include spice/lna.spice
+
+vsupply vdd 0 {vdd}
+vsource source 0 dc 0 ac 1
+* The source resistor is kept noiseless and its noise at 290 K is added in
+* closed form, because ngspice adds a resistor's temp parameter to 27 C.
+rsource source rfin 50 noisy=0
+
+* tester pins held low through the tester's source resistance
+vtest_low tester_low 0 0
+rten tester_low ten 1k
+rtsel0 tester_low tsel0 1k
+rtsel1 tester_low tsel1 1k
+rtsel2 tester_low tsel2 1k
+rtsel3 tester_low tsel3 1k
+rtsel4 tester_low tsel4 1k
+rtsel5 tester_low tsel5 1k
+catb atb 0 2p
+
+xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
+cmixer_p outp 0 150f
+cmixer_n outn 0 150f
+
+.control
+op
+let hr_cg = @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
+let hr_cs = @n.xlna.xcore.xcs.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcs.xm1.nsg13_lv_nmos[vdss]
+let hr_cascode = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vdss]
+let hr_follower = @n.xlna.xcore.xbuf.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xbuf.xm1.nsg13_lv_nmos[vdss]
+let hr_tail = @n.xlna.xcore.xbuf.xm5.nsg13_lv_nmos[vds] - @n.xlna.xcore.xbuf.xm5.nsg13_lv_nmos[vdss]
+print hr_cg hr_cs hr_cascode hr_follower hr_tail
+
+* gain from the source, 100 MHz steps over the band
+ac lin 22 2.4e9 4.5e9
+let hsq = mag(v(outp) - v(outn))^2
+let source_sq = 4*1.380649e-23*290*50*hsq
+
+noise v(outp,outn) vsource lin 22 2.4e9 4.5e9
+setplot noise1
+let nf = 10*log10(1 + onoise_spectrum^2/ac1.source_sq)
+let nf_max_db = vecmax(nf)
+let nf_min_db = vecmin(nf)
+let nf_3g5_db = nf[11]
+print nf_max_db nf_min_db nf_3g5_db
+
+* every generator at 3.5 GHz, grouped by block in the post step
+noise v(outp,outn) vsource lin 1 3.5e9 3.5e9 1
+let onoise_source = sqrt(ac1.source_sq[11])
+print all > noise_contributions.txt
+.endc
+.end

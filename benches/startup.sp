@@ -1,0 +1,32 @@
+* Start-up of the whole LNA from a supply ramp of ramp_us
+.include spice/lna.spice
+
+vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+
+* tester pins held low through the tester's source resistance
+vtest_low tester_low 0 0
+rten tester_low ten 1k
+rtsel0 tester_low tsel0 1k
+rtsel1 tester_low tsel1 1k
+rtsel2 tester_low tsel2 1k
+rtsel3 tester_low tsel3 1k
+rtsel4 tester_low tsel4 1k
+rtsel5 tester_low tsel5 1k
+catb atb 0 2p
+
+vport rfin_src 0 0
+rsource rfin_src rfin 50
+xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
+cmixer_p outp 0 150f
+cmixer_n outn 0 150f
+
+* 20 us past the end of the ramp, from zero volts everywhere
+.tran 10n {ramp_us*1u + 20u} 0 10n uic
+
+.control
+save vdd vsupply#branch
+run
+let isupply = -i(vsupply)
+wrdata startup.txt vdd isupply
+.endc
+.end

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Noise generators of an ngspice .noise run, grouped by block.
+
+The benches write every generator at one frequency with `print all > FILE`.
+`shares FILE` prints each block's share of the output noise power, and
+`cancel FULL CG_PATH` prints the CG devices' input-referred noise through the
+whole differential path as a percentage of its value through the CG path alone.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+LINE = re.compile(r"^(\S.*?)\s*=\s*(\S+)\s*$")
+
+# instance path inside the bench's xlna, first match wins
+BLOCKS = [
+    ("cg", "xlna.xcore.xcg."),
+    ("cs", "xlna.xcore.xcs."),
+    ("buffer", "xlna.xcore.xbuf."),
+    ("coil", "xlna.xcoil."),
+    ("bias", "xlna.xbias."),
+    ("detector", "xlna.xdet."),
+    ("testbus", "xlna.xbus."),
+    ("lna_other", "xlna."),
+]
+
+SUMMARY = ("onoise_spectrum", "onoise_total", "onoise_source", "inoise_spectrum", "inoise_total")
+
+
+class NoiseFileError(Exception):
+    pass
+
+
+def read(path):
+    """Every 'name = value' line of the file, as (name, value) in file order."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not os.path.isabs(path):
+        path = os.path.join(folder, path)
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise NoiseFileError(f"can't read {path}: {error.strerror}")
+    entries = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise NoiseFileError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:60]}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise NoiseFileError(f"{path}:{number}: {match.group(2)!r} is not a number")
+        if not math.isfinite(value):
+            raise NoiseFileError(f"{path}:{number}: {match.group(1)} is {value}")
+        entries.append((match.group(1), value))
+    if not entries:
+        raise NoiseFileError(f"{path} holds no noise figures")
+    return entries
+
+
+def scalar(entries, name):
+    values = {value for key, value in entries if key == name}
+    if len(values) != 1:
+        raise NoiseFileError(f"{name}: expected one value, found {len(values)}")
+    return values.pop()
+
+
+def generators(entries):
+    """Each generator's total output noise density, by its name.
+
+    A device's parts are written as NAME_part next to NAME itself, so a name
+    that extends another by an underscore is a part and is left out.
+    """
+    names = {key for key, _ in entries if key.startswith("onoise_") and key not in SUMMARY}
+    totals = {}
+    for key, value in entries:
+        if key not in names:
+            continue
+        stem = key
+        is_part = False
+        while "_" in stem:
+            stem = stem.rsplit("_", 1)[0]
+            if stem in names:
+                is_part = True
+                break
+        if is_part:
+            continue
+        if key in totals and totals[key] != value:
+            raise NoiseFileError(f"{key} is written twice with different values")
+        totals[key] = value
+    if not totals:
+        raise NoiseFileError("no noise generators found; was the run made with pts_per_summary?")
+    return totals
+
+
+def block_of(name):
+    path = name[len("onoise_"):]
+    path = path.split(".", 1)[1] if re.match(r"^[a-z]\.", path) else path
+    for block, prefix in BLOCKS:
+        if path.startswith(prefix):
+            return block
+    return "bench"
+
+
+def shares(entries):
+    """Percent of the total output noise power, the source's included, by block."""
+    totals = generators(entries)
+    device_power = scalar(entries, "onoise_spectrum") ** 2
+    source_power = scalar(entries, "onoise_source") ** 2
+    summed = sum(value ** 2 for value in totals.values())
+    if abs(summed - device_power) > 0.02 * device_power:
+        raise NoiseFileError(
+            f"generators add up to {summed:.4g} V^2/Hz but the output holds {device_power:.4g}")
+    whole = device_power + source_power
+    result = {"source": 100 * source_power / whole}
+    for name, value in totals.items():
+        block = block_of(name)
+        result[block] = result.get(block, 0.0) + 100 * value ** 2 / whole
+    return result
+
+
+def cg_input_noise(entries):
+    """CG devices' noise power over the gain squared from the source to this output."""
+    totals = generators(entries)
+    cg = [value ** 2 for name, value in totals.items()
+          if block_of(name) == "cg" and "nsg13_lv_nmos" in name]
+    if not cg:
+        raise NoiseFileError("no CG device among the generators")
+    gain_sq = scalar(entries, "gain_sq")
+    if gain_sq <= 0:
+        raise NoiseFileError(f"gain_sq is {gain_sq}")
+    return sum(cg) / gain_sq
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    share_parser = commands.add_parser("shares")
+    share_parser.add_argument("file")
+    cancel_parser = commands.add_parser("cancel")
+    cancel_parser.add_argument("full")
+    cancel_parser.add_argument("cg_path")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "shares":
+            result = shares(read(arguments.file))
+            lines = [f"share_{block}_pct = {value:.4g}" for block, value in
+                     sorted(result.items(), key=lambda item: -item[1])]
+        else:
+            full = cg_input_noise(read(arguments.full))
+            alone = cg_input_noise(read(arguments.cg_path))
+            lines = [f"cg_noise_ratio_pct = {100 * full / alone:.4g}"]
+    except NoiseFileError as error:
+        print(f"noise_contrib: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,223 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+SCRIPTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts")
+sys.path.insert(0, SCRIPTS)
+
+import detector_readout as readout  # noqa: E402
+
+VDD = 1.2
+DROP = 0.36
+OFFSET = 0.004
+
+
+def readings(gain_db, source_dbm=-30.0, temperature_c=27.0, offset=OFFSET):
+    """Bus readings that the readout law gives for a known gain."""
+    amplitude = readout.port_amplitude(source_dbm) * 10.0 ** (gain_db / 20.0)
+    slope = 4.0 * readout.SLOPE_FACTOR * readout.thermal_voltage(temperature_c) / readout.COUPLING_RATIO
+    delta = readout.BUFFER_GAIN * DROP * (amplitude / slope) ** 2
+    replica_on = VDD - DROP
+    replica_off = replica_on - 0.0003
+    detector_off = replica_off - offset
+    detector_on = replica_on - offset - delta
+    return dict(vdd=VDD, replica_on=replica_on, detector_on=detector_on,
+                replica_off=replica_off, detector_off=detector_off,
+                source_dbm=source_dbm, temperature_c=temperature_c)
+
+
+# known answers
+
+@pytest.mark.parametrize("gain_db, source_dbm, temperature_c", [
+    (12.0, -30.0, 27.0), (15.6, -30.0, 85.0), (9.0, -30.0, -20.0), (12.0, -24.0, 27.0),
+])
+def test_known_gain(gain_db, source_dbm, temperature_c):
+    values = readings(gain_db, source_dbm, temperature_c)
+    assert readout.predicted_gain_db(**values) == pytest.approx(gain_db, abs=1e-6)
+
+
+def test_signal_size_at_plan_point():
+    values = readings(12.0)
+    delta = (values["replica_on"] - values["detector_on"]) - (values["replica_off"] - values["detector_off"])
+    assert 5e-3 < delta < 30e-3
+
+
+def test_double_signal_reads_3db_high():
+    values = readings(12.0)
+    delta = (values["replica_on"] - values["detector_on"]) - (values["replica_off"] - values["detector_off"])
+    values["detector_on"] -= delta
+    assert readout.predicted_gain_db(**values) == pytest.approx(12.0 + 10 * math.log10(2), abs=1e-6)
+
+
+def test_tone_off_correction_is_applied():
+    with_offset = readout.predicted_gain_db(**readings(12.0, offset=0.006))
+    without_offset = readout.predicted_gain_db(**readings(12.0, offset=0.0))
+    assert with_offset == pytest.approx(without_offset, abs=1e-6)
+
+
+def test_amplitude_is_20_log():
+    low = readout.predicted_gain_db(**readings(6.0))
+    high = readout.predicted_gain_db(**readings(18.0))
+    assert high - low == pytest.approx(12.0, abs=1e-6)
+
+
+def test_temperature_scales_amplitude():
+    values = readings(12.0, temperature_c=27.0)
+    values["temperature_c"] = 85.0
+    expected = 12.0 + 20 * math.log10((85.0 + 273.15) / (27.0 + 273.15))
+    assert readout.predicted_gain_db(**values) == pytest.approx(expected, abs=1e-6)
+
+
+def test_port_amplitude():
+    assert readout.port_amplitude(-30.0) == pytest.approx(0.010)
+    assert readout.port_amplitude(-10.0) == pytest.approx(0.100)
+
+
+# rejected inputs
+
+def test_swapped_replica_and_detector_fail():
+    values = readings(12.0)
+    values["replica_on"], values["detector_on"] = values["detector_on"], values["replica_on"]
+    values["replica_off"], values["detector_off"] = values["detector_off"], values["replica_off"]
+    with pytest.raises(readout.ReadoutError, match="not positive"):
+        readout.predicted_gain_db(**values)
+
+
+def test_tone_on_and_off_swapped_fail():
+    values = readings(12.0)
+    values["detector_on"], values["detector_off"] = values["detector_off"], values["detector_on"]
+    values["replica_on"], values["replica_off"] = values["replica_off"], values["replica_on"]
+    with pytest.raises(readout.ReadoutError, match="not positive"):
+        readout.predicted_gain_db(**values)
+
+
+@pytest.mark.parametrize("temperature_c", [-41.0, 126.0])
+def test_temperature_out_of_range_fails(temperature_c):
+    with pytest.raises(readout.ReadoutError, match="temperature"):
+        readout.predicted_gain_db(**readings(12.0, temperature_c=temperature_c))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("vdd", "1.2x"), ("detector_on", None), ("replica_off", "nan"), ("source_dbm", ""), ("temperature_c", "inf"),
+])
+def test_garbled_input_fails(name, value):
+    values = readings(12.0)
+    values[name] = value
+    with pytest.raises(readout.ReadoutError):
+        readout.predicted_gain_db(**values)
+
+
+def test_no_drop_fails():
+    values = readings(12.0)
+    values["vdd"] = values["replica_on"]
+    with pytest.raises(readout.ReadoutError):
+        readout.predicted_gain_db(**values)
+
+
+# command line
+
+def run(script, args=(), directory=None):
+    environment = dict(os.environ)
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, script), *args],
+                          capture_output=True, text=True, env=environment)
+
+
+def command_line(values):
+    return ["--vdd", repr(values["vdd"]), "--replica-on", repr(values["replica_on"]),
+            "--detector-on", repr(values["detector_on"]), "--replica-off", repr(values["replica_off"]),
+            "--detector-off", repr(values["detector_off"]), "--source-dbm", repr(values["source_dbm"]),
+            "--temperature", repr(values["temperature_c"])]
+
+
+def test_command_line_prints_gain():
+    result = run("detector_readout.py", command_line(readings(12.0)))
+    assert result.returncode == 0
+    assert result.stdout.strip() == "gain_db = 12.0000"
+
+
+def test_command_line_garbled_fails():
+    arguments = command_line(readings(12.0))
+    arguments[arguments.index("--detector-on") + 1] = "0.8.1"
+    result = run("detector_readout.py", arguments)
+    assert result.returncode != 0
+    assert "detector_on" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_missing_fails():
+    arguments = command_line(readings(12.0))[:-2]
+    result = run("detector_readout.py", arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# post step of the whole-circuit bench
+
+def bench_log(gain_db=12.0, pre0_db=12.3, prevdd_db=11.9, temperature_c=27.0):
+    pre0 = readings(pre0_db, temperature_c=temperature_c)
+    prevdd = readings(prevdd_db, temperature_c=temperature_c)
+    return {
+        "vdd_read": VDD, "temp_read": temperature_c, "source_dbm": -30.0, "gain_db": gain_db,
+        "atb_replica_off": pre0["replica_off"], "atb_detector_off": pre0["detector_off"],
+        "atb_replica_pre0": pre0["replica_on"], "atb_detector_pre0": pre0["detector_on"],
+        "atb_replica_prevdd": prevdd["replica_on"], "atb_detector_prevdd": prevdd["detector_on"],
+    }
+
+
+def write_log(directory, values, extra=()):
+    lines = ["* function bench", "Measurements for Transient Analysis"]
+    lines += ["%s = %s" % item for item in values.items()]
+    lines += list(extra)
+    (directory / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def figures(stdout):
+    pairs = (line.split("=") for line in stdout.splitlines())
+    return {name.strip(): float(value) for name, value in pairs}
+
+
+@pytest.mark.parametrize("pre0_db, prevdd_db, worst", [(13.1, 11.8, 1.1), (12.2, 10.5, 1.5)])
+def test_post_picks_worst(tmp_path, pre0_db, prevdd_db, worst):
+    write_log(tmp_path, bench_log(12.0, pre0_db, prevdd_db, temperature_c=85.0))
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["detector_gain_pre0_db"] == pytest.approx(pre0_db, abs=1e-3)
+    assert values["detector_gain_prevdd_db"] == pytest.approx(prevdd_db, abs=1e-3)
+    assert values["detector_error_db"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_post_accepts_repeated_equal_reading(tmp_path):
+    values = bench_log()
+    write_log(tmp_path, values, ["gain_db = %r" % values["gain_db"]])
+    assert run("function_post.py", directory=tmp_path).returncode == 0
+
+
+@pytest.mark.parametrize("change", ["missing", "duplicated", "garbled", "nan"])
+def test_post_bad_log_fails(tmp_path, change):
+    values = bench_log()
+    extra = []
+    if change == "missing":
+        del values["atb_detector_prevdd"]
+    elif change == "duplicated":
+        extra = ["atb_replica_off = %r" % (values["atb_replica_off"] + 0.001)]
+    elif change == "garbled":
+        values["temp_read"] = "2x7"
+    else:
+        values["atb_detector_pre0"] = "nan"
+    write_log(tmp_path, values, extra)
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "function_post" in result.stderr
+
+
+def test_post_missing_log_fails(tmp_path):
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
