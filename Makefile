@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function
 PYTHON ?= python3
 
-.PHONY: all netlists characterise test pytest signoff clean
+.PHONY: all netlists characterise test pytest signoff clean cancel-without-cs
 
 all: characterise
 
@@ -22,23 +22,33 @@ build/%.spice: xschem/%.sch
 characterise: netlists
 	@mkdir -p build/characterise
 	@for bench in $(BENCHES); do \
-	  echo "== $$bench (typical)"; \
-	  signoff sim signoff/lna.toml $$bench --corner typical > build/characterise/$$bench.log 2>&1 \
-	    || { cat build/characterise/$$bench.log; exit 1; }; \
-	  grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' build/characterise/$$bench.log || true; \
+	  signoff sim signoff/lna.toml $$bench --corner typical > build/characterise/$$bench.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' build/characterise/$$bench.log; \
+	  [ $$status -eq 0 ] || echo "($$bench: signoff sim exited $$status, see build/characterise/$$bench.log)"; \
 	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration whole, then the list of what is not met yet
 signoff: netlists
-	@for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Recorded run: the cancellation figure of a copy whose CS path is removed
+cancel-without-cs: netlists
+	rm -rf build/without-cs && mkdir -p build/without-cs
+	git ls-files | tar -cf - -T - | tar -xf - -C build/without-cs
+	cd build/without-cs && patch -p1 -s < ../../tests/cases/cancel_without_cs.patch && $(MAKE) -s netlists
+	# the copy misses the row by design, so its verdict is not the result here
+	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical > cancel.log 2>&1 || true
+	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
+	  | awk -F'[=.]' '{ print "without the CS path: " $$0; exit !($$2 >= 90) }'

@@ -15,7 +15,8 @@ NAMES = (
     "atb_replica_prevdd", "atb_detector_prevdd",
 )
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# ngspice appends the window to some measures (x = 1.0e-01 from= ... to= ...)
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
 
 
 class PostError(Exception):

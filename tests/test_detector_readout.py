@@ -198,6 +198,15 @@ def test_post_accepts_repeated_equal_reading(tmp_path):
     assert run("function_post.py", directory=tmp_path).returncode == 0
 
 
+def test_post_reads_ngspice_measure_lines(tmp_path):
+    values = bench_log(12.0, 12.4, 11.7)
+    off = values.pop("atb_replica_off")
+    write_log(tmp_path, values, ["atb_replica_off     =  %.9e from=  3.0e-07 to=  5.0e-07" % off])
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["detector_error_db"] == pytest.approx(0.4, abs=1e-3)
+
+
 @pytest.mark.parametrize("change", ["missing", "duplicated", "garbled", "nan"])
 def test_post_bad_log_fails(tmp_path, change):
     values = bench_log()

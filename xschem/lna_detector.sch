@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by lna_detector.py. Edit the script, not this file.} -400 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=0.5e-6 l=49e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=ib_det}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=vbias}
@@ -17,7 +18,7 @@ T {bias diode: 10 uA at 0.1 uA/um, deep weak inversion like the pairs} 40 -350 0
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CDETP model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=det_gp}
-T {coupling 32 fF: k near 0.8 on an 8 fF gate, under 10 fF load on the output} 420 -50 0 0 0.2 0.2 {}
+T {coupling 26 fF: k = 0.69 into the gate, 8.4 fF load on the output} 420 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDETN model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=det_gn}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 420 120 0 0 {name=l15 lab=det_pd}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l16 lab=det_gp}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l18 lab=vss}
-T {pair: 0.5 uA at 0.1 uA/um, 1/20 of the diode, n near 1.36} 440 100 0 0 0.2 0.2 {}
+T {pair: 0.5 uA at 0.1 uA/um (1/20 of the diode), deep weak inversion. rfmode=1 for NQS at 3.5 GHz} 440 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 150 0 0 {name=MDETN l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l19 lab=det_pd}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l20 lab=det_gn}
@@ -51,7 +52,7 @@ T {cascode: holds the pair drains near 0.2 V, so DIBL leaves dV alone} 540 250 0
 C {sg13g2_pr/rppd.sym} 500 450 0 0 {name=RDETD w=0.5e-6 l=688e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l28 lab=det_d}
-T {R_D 350k: 0.35 V drop at 1 uA} 520 400 0 0 0.2 0.2 {}
+T {R_D 350k: 0.36 V drop at 1 uA} 520 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=RDETF w=0.5e-6 l=98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l29 lab=det_d}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l30 lab=det_f}
@@ -59,13 +60,13 @@ T {filter 50k} 520 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 750 0 0 {name=CDETF model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 720 0 0 {name=l31 lab=det_f}
 C {devices/lab_pin.sym} 500 780 0 0 {name=l32 lab=vss}
-T {filter 0.25 pF, 12 ns with RDETF} 520 700 0 0 0.2 0.2 {}
+T {filter 60 fF, 3 ns with RDETF} 520 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MDETI l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l33 lab=det_m}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l34 lab=det_f}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l35 lab=det_t}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l36 lab=vss}
-T {buffer input pair: 10 uA each} 440 850 0 0 0.2 0.2 {}
+T {buffer input pair: 45 uA each, long L for loop gain} 440 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MDETO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l37 lab=det_out}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l38 lab=det_out}
@@ -84,12 +85,12 @@ C {devices/lab_pin.sym} 580 1050 0 0 {name=l46 lab=det_m}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l47 lab=det_out}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l48 lab=vdd}
 T {buffer mirror output} 640 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MDETT l=0.3u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MDETT l=0.3u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1170 0 0 {name=l49 lab=det_t}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l50 lab=vbias}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 520 1200 0 0 {name=l52 lab=vss}
-T {buffer tail 20 uA: slews the 2 pF bus at 8 V/us} 540 1150 0 0 0.2 0.2 {}
+T {buffer tail 90 uA: slews the 2 pF bus at 36 V/us, so a read settles in 100 ns} 540 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1350 0 0 {name=CDETO model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1320 0 0 {name=l53 lab=det_out}
 C {devices/lab_pin.sym} 500 1380 0 0 {name=l54 lab=vss}
@@ -97,7 +98,7 @@ T {0.5 pF: dominant pole with the bus switch open} 520 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CREPP model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l56 lab=rep_gp}
-T {coupling 32 fF: k near 0.8 on an 8 fF gate, under 10 fF load on the output} 1020 -50 0 0 0.2 0.2 {}
+T {coupling 26 fF to vss, so the replica gates match the detector's} 1020 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CREPN model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l58 lab=rep_gn}
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 1020 120 0 0 {name=l63 lab=rep_pd}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l64 lab=rep_gp}
 C {devices/lab_pin.sym} 1020 180 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l66 lab=vss}
-T {pair: 0.5 uA at 0.1 uA/um, 1/20 of the diode, n near 1.36} 1040 100 0 0 0.2 0.2 {}
+T {pair: 0.5 uA at 0.1 uA/um (1/20 of the diode), deep weak inversion. rfmode=1 for NQS at 3.5 GHz} 1040 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 150 0 0 {name=MREPN l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l67 lab=rep_pd}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l68 lab=rep_gn}
@@ -131,7 +132,7 @@ T {cascode: holds the pair drains near 0.2 V, so DIBL leaves dV alone} 1140 250 
 C {sg13g2_pr/rppd.sym} 1100 450 0 0 {name=RREPD w=0.5e-6 l=688e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 420 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l76 lab=rep_d}
-T {R_D 350k: 0.35 V drop at 1 uA} 1120 400 0 0 0.2 0.2 {}
+T {R_D 350k: 0.36 V drop at 1 uA} 1120 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RREPF w=0.5e-6 l=98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l77 lab=rep_d}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l78 lab=rep_f}
@@ -139,13 +140,13 @@ T {filter 50k} 1120 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 750 0 0 {name=CREPF model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 720 0 0 {name=l79 lab=rep_f}
 C {devices/lab_pin.sym} 1100 780 0 0 {name=l80 lab=vss}
-T {filter 0.25 pF, 12 ns with RREPF} 1120 700 0 0 0.2 0.2 {}
+T {filter 60 fF, 3 ns with RREPF} 1120 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MREPI l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l81 lab=rep_m}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l82 lab=rep_f}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l83 lab=rep_t}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l84 lab=vss}
-T {buffer input pair: 10 uA each} 1040 850 0 0 0.2 0.2 {}
+T {buffer input pair: 45 uA each, long L for loop gain} 1040 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MREPO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=rep_out}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=rep_out}
@@ -164,12 +165,12 @@ C {devices/lab_pin.sym} 1180 1050 0 0 {name=l94 lab=rep_m}
 C {devices/lab_pin.sym} 1220 1080 0 0 {name=l95 lab=rep_out}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l96 lab=vdd}
 T {buffer mirror output} 1240 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=MREPT l=0.3u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=MREPT l=0.3u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1170 0 0 {name=l97 lab=rep_t}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l98 lab=vbias}
 C {devices/lab_pin.sym} 1120 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1120 1200 0 0 {name=l100 lab=vss}
-T {buffer tail 20 uA: slews the 2 pF bus at 8 V/us} 1140 1150 0 0 0.2 0.2 {}
+T {buffer tail 90 uA: slews the 2 pF bus at 36 V/us, so a read settles in 100 ns} 1140 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1350 0 0 {name=CREPO model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1320 0 0 {name=l101 lab=rep_out}
 C {devices/lab_pin.sym} 1100 1380 0 0 {name=l102 lab=vss}
