@@ -8,7 +8,7 @@ PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("vb_cg", "opin"), ("vb_cs", "opin"
          ("mon_bias", "opin")]
 
 P = {"pmos_finger_w": 2.5, "core_fingers": 8, "n1_w": 1, "n_l": "0.13u", "K": 4, "RB": 5150.0,
-     "cg_fingers": 17, "cs_fingers": 11, "Rsh": 14700.0, "tail_fingers": 43, "fol_fingers": 13,
+     "cg_fingers": 17, "cs_fingers": 13, "Rsh": 12400.0, "tail_fingers": 43, "fol_fingers": 13,
      "Rfol": 13200.0, "det_fingers": 4, "mon_fingers": 4}
 
 
@@ -48,11 +48,8 @@ def pmos_out(name, d, fingers, note, gate="p1"):
 # core
 pmos_out("MP1", "n1", P["core_fingers"], "core mirror, long channel for matching")
 pmos_out("MP2", "p1", P["core_fingers"], "core diode, same as MP1")
-rf_core = P["n_l"] == "0.13u"
-mos("nmos", "MN1", "n1", "n1", "vss", "vss", f"{P['n1_w']:g}u", P["n_l"], 1, "reference device of the constant-gm loop", rf=rf_core)
-if P.get("casc"):
-    mos("nmos", "MN2c", "p1", "na", "n2", "vss", f"{P['casc_w']:g}u", "0.13u", P["casc_ng"], "holds the MN2 drain off vdd, against DIBL", rf=True)
-mos("nmos", "MN2", "n2" if P.get("casc") else "p1", "n1", "nr", "vss", f"{P['n1_w'] * P['K']:g}u", P["n_l"], P["K"], f"K = {P['K']} copies of MN1", rf=rf_core)
+mos("nmos", "MN1", "n1", "n1", "vss", "vss", f"{P['n1_w']:g}u", P["n_l"], 1, "reference device of the constant-gm loop, half an RF finger", rf=True)
+mos("nmos", "MN2", "p1", "n1", "nr", "vss", f"{P['n1_w'] * P['K']:g}u", P["n_l"], P["K"], f"K = {P['K']} copies of MN1", rf=True)
 res("RB", "nr", "vss", P["RB"], 1e-6, "R_B = 5.15k sets gm of MN1, 20 uA a branch at typical")
 
 # start-up
@@ -61,15 +58,15 @@ mos("nmos", "MS2", "su", "n1", "vss", "vss", "2u", "0.5u", 1, "pulls su low once
 mos("nmos", "MS1", "p1", "su", "vss", "vss", "1u", "0.5u", 1, "kicks p1 low while the core is off")
 
 # cg replica
-pmos_out("MPcg", "dcg", P["cg_fingers"], "CG replica current, below 41.7 uA because the CG sits at 0.8 V")
-mos("nmos", "MRcg", "dcg", "dcg", "vss", "vss", "2u", "0.13u", 1, "one CG finger, 1:48", rf=True)
+pmos_out("MPcg", "dcg", P["cg_fingers"], "CG replica, 42.5 uA: a diode finger at Vds = Vgs, for 0.4 mA a CG unit at 0.6 V")
+mos("nmos", "MRcg", "dcg", "dcg", "vss", "vss", "2u", "0.13u", 1, "one CG finger of the 50", rf=True)
 res("Rcg", "dcg", "vb_cg", 20e3, 0.5e-6, "bias filter")
 cap("Ccg", "vb_cg", "vss", 2e-12, "bias filter, 40 ns")
 
 # cs and cascode replica
-pmos_out("MPcs", "na", P["cs_fingers"], "CS replica current, one finger of 120")
-res("Rsh", "na", "nb", P["Rsh"], 0.5e-6, "puts the CS drain 0.26 to 0.38 V over corners, I*R tracks the overdrive")
-mos("nmos", "MRcas", "nb", "na", "nx", "vss", "2u", "0.13u", 1, "cascode finger, 1:120", rf=True)
+pmos_out("MPcs", "na", P["cs_fingers"], "CS replica, 32.5 uA: one 2 um finger of the 200 in the CS device")
+res("Rsh", "na", "nb", P["Rsh"], 0.5e-6, "sets the CS drain about 0.3 V above ground, I*R tracks the overdrive")
+mos("nmos", "MRcas", "nb", "na", "nx", "vss", "2u", "0.13u", 1, "cascode finger", rf=True)
 mos("nmos", "MRcs", "nx", "nb", "vss", "vss", "2u", "0.13u", 1, "CS finger at the CS drain voltage", rf=True)
 res("Rcs", "nb", "vb_cs", 20e3, 0.5e-6, "bias filter")
 cap("Ccs", "vb_cs", "vss", 2e-12, "bias filter, 40 ns")
@@ -77,9 +74,9 @@ res("Rcas", "na", "vb_cas", 20e3, 0.5e-6, "bias filter")
 cap("Ccas", "vb_cas", "vss", 2e-12, "bias filter, 40 ns")
 
 # tail replica
-pmos_out("MPtail", "dt", P["tail_fingers"], "tail replica current, 1:20")
-mos("nmos", "MRtail", "dt", "dt", "nt", "vss", "4u", "0.26u", 2, "tail finger pair, 1:20")
-res("Rtail", "nt", "vss", 1e3, 1e-6, "1 kohm = 20 x the 50 ohm degeneration")
+pmos_out("MPtail", "dt", P["tail_fingers"], "tail replica current, 100 uA for 3 mA tails")
+mos("nmos", "MRtail", "dt", "dt", "nt", "vss", "4u", "0.26u", 2, "tail finger pair, 1:30")
+res("Rtail", "nt", "vss", 1e3, 1e-6, "1 kohm = 30 x the 33 ohm degeneration of a tail")
 res("Rtf", "dt", "vb_tail", 20e3, 0.5e-6, "bias filter")
 cap("Ctf", "vb_tail", "vss", 2e-12, "bias filter, 40 ns")
 

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 lab=n1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 lab=n1}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
-T {reference device of the constant-gm loop} 540 60 0 0 0.2 0.2 {}
+T {reference device of the constant-gm loop, half an RF finger} 540 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 0 0 0 {name=MN2 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l21 lab=p1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=n1}
@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l40 lab=p1}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l41 lab=dcg}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l42 lab=vdd}
-T {CG replica current, below 41.7 uA because the CG sits at 0.8 V} -60 360 0 0 0.2 0.2 {}
+T {CG replica, 42.5 uA: a diode finger at Vds = Vgs, for 0.4 mA a CG unit at 0.6 V} -60 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 300 0 0 {name=MRcg l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l43 lab=dcg}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l44 lab=dcg}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l46 lab=vss}
-T {one CG finger, 1:48} 240 360 0 0 0.2 0.2 {}
+T {one CG finger of the 50} 240 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rcg w=5e-07 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l47 lab=dcg}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l48 lab=vb_cg}
@@ -80,22 +80,22 @@ C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=Ccg model=cap_cmim w=36.51e-6 l=36.
 C {devices/lab_pin.sym} 900 270 0 1 {name=l49 lab=vb_cg}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l50 lab=vss}
 T {bias filter, 40 ns} 840 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPcs l=1u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPcs l=1u w=32.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l52 lab=p1}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l53 lab=na}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l54 lab=vdd}
-T {CS replica current, one finger of 120} 1140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=Rsh w=5e-07 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CS replica, 32.5 uA: one 2 um finger of the 200 in the CS device} 1140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=Rsh w=5e-07 l=23.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 270 0 1 {name=l55 lab=na}
 C {devices/lab_pin.sym} 1500 330 0 1 {name=l56 lab=nb}
-T {puts the CS drain 0.26 to 0.38 V over corners, I*R tracks the overdrive} 1440 360 0 0 0.2 0.2 {}
+T {sets the CS drain about 0.3 V above ground, I*R tracks the overdrive} 1440 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 300 0 0 {name=MRcas l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l57 lab=nb}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l58 lab=na}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l59 lab=nx}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l60 lab=vss}
-T {cascode finger, 1:120} 1740 360 0 0 0.2 0.2 {}
+T {cascode finger} 1740 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2100 300 0 0 {name=MRcs l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l61 lab=nx}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l62 lab=nb}
@@ -123,17 +123,17 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l74 lab=p1}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l75 lab=dt}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l76 lab=vdd}
-T {tail replica current, 1:20} 1140 660 0 0 0.2 0.2 {}
+T {tail replica current, 100 uA for 3 mA tails} 1140 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MRtail l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l77 lab=dt}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l78 lab=dt}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l79 lab=nt}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l80 lab=vss}
-T {tail finger pair, 1:20} 1440 660 0 0 0.2 0.2 {}
+T {tail finger pair, 1:30} 1440 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=Rtail w=1e-06 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l81 lab=nt}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l82 lab=vss}
-T {1 kohm = 20 x the 50 ohm degeneration} 1740 660 0 0 0.2 0.2 {}
+T {1 kohm = 30 x the 33 ohm degeneration of a tail} 1740 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=Rtf w=5e-07 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 570 0 1 {name=l83 lab=dt}
 C {devices/lab_pin.sym} 2100 630 0 1 {name=l84 lab=vb_tail}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lna_buffer: AC-coupled differential source followers} 0 -420 0 0 0.4 0.4 {}
-T {coupling 1 pF: k about 0.95 into the bootstrapped follower gate} 80 -300 0 0 0.2 0.2 {}
+T {coupling 1 pF: k = 0.92 into the bootstrapped follower gate} 80 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 lab=inp}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 lab=gate_p}
@@ -19,8 +19,8 @@ C {devices/lab_pin.sym} 400 -270 0 0 {name=p6 lab=gate_p}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=p7 lab=vb_fol}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=p8 lab=gate_n}
-T {followers: twelve 5-finger units a side, 3 mA, gm about 25 mS:
-output pole into 150 fF above 20 GHz, noise behind the stage gain only} 80 0 0 0 0.2 0.2 {}
+T {followers: twelve 5-finger units a side at 3 mA, path gain 0.75 into 150 fF.
+Their noise sits behind the stage gain only, so they run at 3 mA.} 80 0 0 0 0.2 0.2 {}
 T {M1 and M3 are unit 1 of 12, kept apart so that benches can probe them} 80 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p9 lab=gate_p}

@@ -20,8 +20,8 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=p5 lab=gate}
 C {devices/lab_pin.sym} 20 90 0 0 {name=p6 lab=cg_out}
 C {devices/lab_pin.sym} 20 150 0 0 {name=p7 lab=rfin}
 C {devices/lab_pin.sym} 20 120 0 0 {name=p8 lab=vss}
-T {R_CG about 300 ohm: stage gain gm R_CG = 6, 0.6 V drop at 2 mA.
-4 um wide for 0.5 mA/um and matching to R_CS} 80 -200 0 0 0.2 0.2 {}
+T {R_CG about 300 ohm: CG stage gain 3.7 at 3.5 GHz, 0.6 V drop at 2 mA.
+4 um wide for 0.5 mA/um} 80 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=4e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=p9 lab=vdd}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=p10 lab=cg_out}
