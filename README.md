@@ -29,10 +29,50 @@ gain through an analog test bus.
 ## Results at typical
 
 Every figure is from the schematic (all blocks on transistors, estimated wire
-loads), typical corner (tt, 1.2 V, 27 C). They were made by `make`, which runs
-`signoff sim signoff/lna.toml BENCH --corner typical` for each bench.
+loads) at the typical corner (tt, 1.2 V, 27 C). They come from a whole
+`signoff run signoff/lna.toml` on these sources, and the `detector` row from
+`signoff sim signoff/lna.toml detector --corner typical`. `make` prints the same
+figures bench by bench.
 
-RESULTS_TABLE
+| figure | bench | typical | limit (row) |
+|---|---|---|---|
+| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 13.39 dB (14.50 at 3.5 GHz) | at least 10 (`gain`); stretch 14, missed |
+| noise figure, highest over the band | `noise` | 3.97 dB | at most 4.5 (`noise_figure`) |
+| noise figure at 3.5 GHz | `noise` | 3.43 dB | stretch 3.5 |
+| S11, highest over the band | `sparam` | -9.77 dB | at most -8 (`input_match`) |
+| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.49 | at least 1 (`stability`) |
+| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 3.2 to 5.5% | at most 30 (`noise_cancellation`) |
+| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +2.4 dBm | at least -12 (`iip3`) |
+| power, whole circuit, test mode on | `function` | 17.2 mW | at most 22 (`power`) |
+| gain in transient, -30 dBm at 3.5 GHz | `function` | 14.34 dB | at least 10 (`function_typical`) |
+| gain predicted by the detector against the measured gain | `function` | 0.69 dB | at most 2 (`test_mode`) |
+| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.15 to 1.04 dB | at most 2 (`detector_mismatch`, our own row) |
+| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.41 us and 0 | at most 10 (`startup`) |
+| input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | at least 9.3 (`coil_q`, our own row) |
+
+At the other corners, in the same run of `signoff run signoff/lna.toml`, every
+binding row is met but the noise figure at slow_hot (5.08 dB at 4.5 GHz, see
+`signoff/pending`). The test-mode error reaches 1.93 dB at fast_cold, where the
+port falls to 8.6 mV against the 10 mV that the readout assumes.
+
+The supply current at typical is 14.4 mA: CG 1.98 mA, CS 6.02 mA, each follower
+2.96 mA, and 0.45 mA for bias and detector. At 3.5 GHz the output noise splits
+into the source (45%), the CS stage (21%), the buffer (17%), the CG stage with
+R_CG (13%) and the input coil (4%).
+
+Against the plan's own targets at typical: the gain stays above 14 dB only up
+to about 4 GHz (13.39 dB at 4.5 GHz), NF at 3.5 GHz is 3.43 dB (target 3.5),
+S11 reaches -9.77 dB at its worst in the band (target -10), mu is above 1, IIP3 is
++2.4 dBm (target -10) and the power is 17.2 mW (plan 14 mW, because the CS
+stage and the followers carry more current for noise).
+
+Every bench prints Vds - Vdsat of the CG, CS, cascode, follower and tail
+devices (`hr_*`). At typical they keep 0.41, 0.12, 0.14, 0.60 and 0.09 V.
+
+A run of `function` takes 4.6 CPU minutes, `cancel` about 3 s a sample and
+`twotone` about a minute. A whole `signoff run` took 44 CPU minutes before the
+`detector` row was added, and that row adds about 32, so about 10 minutes on
+8 cores.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
