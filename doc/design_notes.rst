@@ -35,6 +35,16 @@ to 11 fingers with a 14.7 kohm level-shift resistor, which gives 5.1 mA and
 while the CG device sits at about 0.6 V, so equal gate voltage gave less current
 per finger. The replica feed was raised from 15 to 17 fingers.
 
+**NF of 5.30 dB at slow_hot, against 4.5.** The worst point is 4.5 GHz, where
+the gain rolls off, and the bias gives about 20% less current at slow_hot than
+at typical. First attempt: the CS current from 5.1 to 6.0 mA (replica feed from
+11 to 13 fingers, level-shift resistor from 14.7 to 12.4 kohm to keep the CS
+drain where it was), which gave 5.08 dB at slow_hot and 3.43 dB at 3.5 GHz at
+typical. Second attempt: the follower tail degeneration from 33 to 20 ohm,
+which raised the tail margin at slow_hot from 0.02 to 0.05 V but gave 5.14 dB,
+so it was reverted. The row stays on the pending list for the corner work,
+where the bias's supply sensitivity is the next thing to fix.
+
 Benches
 -------
 

@@ -49,8 +49,9 @@ Findings of the first review
      - The figure comes from the unchanged circuit: the CG devices' noise is
        referred to the input through the whole differential path and through
        the CG path alone (``v(cg_out)`` over the source).
-     - ``cancel`` bench; a recorded run with the CS path removed in a copy
-       (``make cancel-without-cs``), which must read above 90%.
+     - ``cancel`` bench (3.2 to 5.5% at typical over 20 mismatch samples); a
+       recorded run with the CS path removed in a copy
+       (``make cancel-without-cs``), which must read above 90% and read 100%.
    * - R4
      - A strong-inversion detector on a constant-gm bias reads the gain up to
        1.9 dB off at the slow corners, a tail-fed pair shows no rectified
@@ -60,7 +61,8 @@ Findings of the first review
        dV/(vdd - V_rep) = (k Vp)^2/(16 n^2 (kT/q)^2). The readout needs the
        tone-off reads and the die temperature. The port term
        20 log|1 + S11| is budgeted.
-     - ``function`` bench ``detector_error_db``; the readout's own tests.
+     - ``function`` bench ``detector_error_db`` at every corner; the
+       readout's own tests; the ``detector`` mismatch row.
    * - R5
      - At slow_hot the constant-gm core raises the currents, the load drops
        grow and the CS device and cascode keep only about 60 mV above Vdsat.
@@ -145,7 +147,10 @@ Cases of the second reading
      - The readout refuses to run without the tone-off reads and subtracts
        them.
      - Readout tests; the ``function`` bench reads both pairs with the tone
-       off. A recorded mismatch run of the detector is still to be made.
+       off. The ``detector`` bench with 20 mismatch samples (our own
+       ``detector_mismatch`` row) shows a pair offset of 44 mV (sigma) against
+       a signal of 19 mV, and a gain error of 0.15 to 1.04 dB once the
+       tone-off reads are subtracted.
    * - C4
      - Vp scales with n kT/q, so the temperature error is 20 log of the
        temperature ratio (1.5 dB from 27 to 85 C), not 10 log.

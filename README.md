@@ -66,6 +66,10 @@ S11 reaches -9.77 dB at its worst in the band (target -10), mu is above 1, IIP3 
 +2.4 dBm (target -10) and the power is 17.2 mW (plan 14 mW, because the CS
 stage and the followers carry more current for noise).
 
+The two-tone deck was run once more by hand with -25 dBm tones, on the design
+with 5.1 mA in the CS stage. It read +3.3 dBm against +3.5 dBm at -30 dBm, so
+the products follow the third-order slope rather than a numerical floor.
+
 Every bench prints Vds - Vdsat of the CG, CS, cascode, follower and tail
 devices (`hr_*`). At typical they keep 0.41, 0.12, 0.14, 0.60 and 0.09 V.
 
