@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_cg lna_cs lna_buffer lna_bias lna_detector lna_testbus
 NETLISTS := $(CELLS:%=build/%.spice)
-BENCHES := coil sparam noise cancel twotone startup function
+BENCHES := coil sparam noise cancel twotone startup function detector
 PYTHON ?= python3
 
 .PHONY: all netlists characterise test pytest signoff clean cancel-without-cs
