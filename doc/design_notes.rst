@@ -42,7 +42,9 @@ at typical. First attempt: the CS current from 5.1 to 6.0 mA (replica feed from
 drain where it was), which gave 5.08 dB at slow_hot and 3.43 dB at 3.5 GHz at
 typical. Second attempt: the follower tail degeneration from 33 to 20 ohm,
 which raised the tail margin at slow_hot from 0.02 to 0.05 V but gave 5.14 dB,
-so it was reverted. The row stays on the pending list for the corner work,
+so it was reverted. With the followers at the plan's 2 mA instead of 3 mA, NF
+reads 4.09 dB at worst at typical and 5.24 dB at slow_hot, so they stay at
+3 mA. The row stays on the pending list for the corner work,
 where the bias's supply sensitivity is the next thing to fix.
 
 Benches
