@@ -94,7 +94,7 @@ def half(prefix, x0, rf_p, rf_n, out):
     res("R%sF" % tag, x0 + 100, 600, load, filt, P["lrf"], "filter 50k")
     cap("C%sF" % tag, x0 + 100, 750, filt, "vss", P["cf"], "filter 60 fF, 3 ns with R%sF" % tag)
     mos(NMOS, "M%sI" % tag, x0, 900, mirror, filt, tail, "vss", P["wi"], P["li"], P["ngi"],
-        "buffer input pair: 45 uA each, long L for loop gain")
+        "buffer input pair: 43 uA each, long L for loop gain")
     mos(NMOS, "M%sO" % tag, x0 + 200, 900, out, out, tail, "vss", P["wi"], P["li"], P["ngi"],
         "same as M%sI, output fed back for unity gain" % tag)
     mos(PMOS, "M%sM" % tag, x0, 1050, mirror, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
@@ -102,7 +102,7 @@ def half(prefix, x0, rf_p, rf_n, out):
     mos(PMOS, "M%sL" % tag, x0 + 200, 1050, out, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
         "buffer mirror output")
     mos(NMOS, "M%sT" % tag, x0 + 100, 1200, tail, "vbias", "vss", "vss", P["wt"], P["lt"], P["ngt"],
-        "buffer tail 90 uA: slews the 2 pF bus at 36 V/us, so a read settles in 100 ns")
+        "buffer tail, 85 uA at typical: slews the 2 pF bus at 34 V/us, so a read settles in under 100 ns")
     cap("C%sO" % tag, x0 + 100, 1350, out, "vss", P["co"],
         "0.5 pF: dominant pole with the bus switch open")
 

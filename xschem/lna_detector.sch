@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 420 870 0 0 {name=l33 lab=det_m}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l34 lab=det_f}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l35 lab=det_t}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l36 lab=vss}
-T {buffer input pair: 45 uA each, long L for loop gain} 440 850 0 0 0.2 0.2 {}
+T {buffer input pair: 43 uA each, long L for loop gain} 440 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MDETO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l37 lab=det_out}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l38 lab=det_out}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 520 1170 0 0 {name=l49 lab=det_t}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l50 lab=vbias}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 520 1200 0 0 {name=l52 lab=vss}
-T {buffer tail 90 uA: slews the 2 pF bus at 36 V/us, so a read settles in 100 ns} 540 1150 0 0 0.2 0.2 {}
+T {buffer tail, 85 uA at typical: slews the 2 pF bus at 34 V/us, so a read settles in under 100 ns} 540 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1350 0 0 {name=CDETO model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1320 0 0 {name=l53 lab=det_out}
 C {devices/lab_pin.sym} 500 1380 0 0 {name=l54 lab=vss}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1020 870 0 0 {name=l81 lab=rep_m}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l82 lab=rep_f}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l83 lab=rep_t}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l84 lab=vss}
-T {buffer input pair: 45 uA each, long L for loop gain} 1040 850 0 0 0.2 0.2 {}
+T {buffer input pair: 43 uA each, long L for loop gain} 1040 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MREPO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l85 lab=rep_out}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=rep_out}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1120 1170 0 0 {name=l97 lab=rep_t}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l98 lab=vbias}
 C {devices/lab_pin.sym} 1120 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1120 1200 0 0 {name=l100 lab=vss}
-T {buffer tail 90 uA: slews the 2 pF bus at 36 V/us, so a read settles in 100 ns} 1140 1150 0 0 0.2 0.2 {}
+T {buffer tail, 85 uA at typical: slews the 2 pF bus at 34 V/us, so a read settles in under 100 ns} 1140 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1350 0 0 {name=CREPO model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1320 0 0 {name=l101 lab=rep_out}
 C {devices/lab_pin.sym} 1100 1380 0 0 {name=l102 lab=vss}
