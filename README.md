@@ -119,7 +119,8 @@ OPEN means that everything that failed is on the pending list.
 | `lna_core` | SPICE | CG, CS and buffer with estimated wire loads |
 | `lna` | SPICE | the macro: core, coil model, bias, detector and test bus |
 
-The three cells typed out by scripts have a regular structure. Edit the script
+The three cells typed out by scripts are placed on a grid with a label at every
+pin, from a device table in the script. Edit the script
 and run it, not the schematic.
 
 ## Test mode
