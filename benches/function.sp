@@ -10,6 +10,7 @@ rsource source rfin 50
 xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
+.include benches/headroom.inc
 
 * Tester: ten and tsel through 1 kohm with 1 ns edges. It starts with ten low
 * and every tsel high, then reads replica, detector, CG, CS, buffer and bias
@@ -54,13 +55,6 @@ btemp die_temp 0 v=temper
 
 .control
 save vdd outp outn rfin atb vsupply#branch out_sin out_cos in_sin in_cos die_temp
-op
-let hr_cg = @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
-let hr_cs = @n.xlna.xcore.xcs.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcs.xm1.nsg13_lv_nmos[vdss]
-let hr_cascode = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vdss]
-let hr_follower = @n.xlna.xcore.xbuf.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xbuf.xm1.nsg13_lv_nmos[vdss]
-let hr_tail = @n.xlna.xcore.xbuf.xm5.nsg13_lv_nmos[vds] - @n.xlna.xcore.xbuf.xm5.nsg13_lv_nmos[vdss]
-print hr_cg hr_cs hr_cascode hr_follower hr_tail
 run
 
 * bus held by nothing while ten is low, every tsel high

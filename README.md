@@ -144,7 +144,7 @@ kick from the precharged bus cancels only in the difference.
 |---|---|
 | `xschem/` | leaf cells, and the scripts that type out the regular ones |
 | `spice/` | hand-written levels above the leaf cells |
-| `benches/` | one ngspice deck per bench |
+| `benches/` | one ngspice deck per bench, and two includes they share (the idle tester pins, the headroom print) |
 | `scripts/` | measurement scripts used as post steps (IIP3, start-up, noise shares and cancellation, detector readout) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
