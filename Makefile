@@ -3,10 +3,10 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_cg lna_cs lna_buffer lna_bias lna_detector lna_testbus
 NETLISTS := $(CELLS:%=build/%.spice)
-BENCHES := coil sparam noise cancel twotone startup function detector
+BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists characterise test pytest signoff clean cancel-without-cs
+.PHONY: all netlists characterise test pytest signoff clean cancel-without-cs headroom precharge crossings
 
 all: characterise
 
@@ -52,3 +52,41 @@ cancel-without-cs: netlists
 	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical > cancel.log 2>&1 || true
 	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
 	  | awk -F'[=.]' '{ print "without the CS path: " $$0; exit !($$2 >= 90) }'
+
+# Recorded run: Vds - Vdsat of every stacked core device at every corner, 20
+# mismatch samples each, on the schematic (the extracted core can't be probed)
+CORNERS := typical slow_hot slow_cold fast_cold
+headroom: netlists
+	@mkdir -p doc/records
+	@{ echo "# Written by make headroom: signoff sim benches/headroom.toml headroom --schematic, nominal and 20 samples a corner"; \
+	  for corner in $(CORNERS); do \
+	    signoff sim benches/headroom.toml headroom --schematic --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
+	    signoff sim benches/headroom.toml headroom --schematic --corner $$corner --samples 20 2>&1 | grep '^headroom' || exit 1; \
+	  done; } > doc/records/headroom.txt
+	@cat doc/records/headroom.txt
+
+# Recorded run: the test-mode reads with atb precharged to 0 V and to vdd at
+# typical, whose predicted gains must agree
+precharge: netlists
+	@mkdir -p doc/records
+	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical, atb precharged to 0 V and to vdd"; \
+	  for level in 0 1.2; do \
+	    signoff sim signoff/lna.toml function --corner typical --at precharge=$$level 2>&1 | grep '^function' || exit 1; \
+	  done; } > doc/records/precharge.txt
+	@cat doc/records/precharge.txt
+
+# Recorded run: the crossings beyond the sign-off corners, each block's
+# shortest bench and the function bench, once (figures in doc/design_notes.rst)
+CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in sparam noise supply detector function; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | grep "^$$bench" || exit 1; \
+	  done; \
+	  signoff sim benches/crossings.toml headroom --schematic --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
+	  for ramp in 0.1 100; do \
+	    signoff sim benches/crossings.toml startup --corner $$corner --at ramp_us=$$ramp 2>&1 | grep '^startup' || exit 1; \
+	  done; \
+	done > build/crossings/crossings.txt
+	@cat build/crossings/crossings.txt

@@ -9,7 +9,6 @@ vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
-.include benches/headroom.inc
 
 * ideal balun to a 100 ohm port for the two-port; opened by rbalun for the gain
 * run, and DC-blocked so that it never forces outp and outn to one level
@@ -21,6 +20,7 @@ fbalun 0 port2 vbalun 1
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 100
 
 .control
+op
 let supply_ma = -1000*i(vsupply)
 print supply_ma
 

@@ -12,7 +12,6 @@ rsource source rfin 50
 xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
-.include benches/headroom.inc
 
 .control
 save outp outn

@@ -47,6 +47,164 @@ reads 4.09 dB at worst at typical and 5.24 dB at slow_hot, so they stay at
 3 mA. The row stays on the pending list for the corner work,
 where the bias's supply sensitivity is the next thing to fix.
 
+Corners and mismatch
+--------------------
+
+**CG current followed the supply.** The 0.13 um CG device has 1.2 mS of output
+conductance over its 50 fingers, and its drain follows vdd through R_CG, so a
+replica at any other drain voltage let the CG current move about 11% over 1.08
+to 1.32 V. The bias now holds the CG drain itself: an OTA in ``lna_bias``
+compares the CG drain (through a 20 kohm sense resistor, ``cg_dc``) with a copy
+of the load drop, a mirrored current in a resistor of 40 times R_CG, and drives
+``vb_cg``. The CG current moves 0.2% over the supply range.
+
+**Reference moved 5%, then 1%, over the supply.** The mirror outputs and MN2's
+drain followed vdd. Cascoding the PMOS mirror, with its diode taken at the
+cascode drain so that every leg sees the same drain voltage, left 1%, because
+MN2 moves about 1% per 10 mV of its drain. Regulated cascodes on MN1 and MN2
+bring it to 0.3%. Their regulating devices first had only 0.2 V of Vgs, which
+left MN2 in triode, so they are 6 um x 2 um.
+
+**Start-up deadlock and a start-up that never fired.** The sink of the cascode
+bias ``vcp`` was a cascoded leg that itself needed ``vcp``, so the reference took
+12 us to start. It is a 50 kohm resistor. On the 100 us ramp both NMOS cascodes
+were off, the node that the start-up sensed floated to 0.36 V and the kick was
+withheld. The start-up now senses the current in the PMOS diode instead.
+
+**Bias levels near vdd at 1.08 V.** ``vb_fol`` (about 1.05 V) and ``vb_cas``
+(about 0.95 V) were fed by PMOS sources that fell into triode at 1.08 V and
+moved the output level 32 mV over the supply. Each replica is now fed low
+through a cascoded leg and shifted up to its gate by a PMOS follower.
+
+**OTA offset of 14 mV.** The OTA's load diode sat at 0.3 V and its output at
+0.58 V. Loads of 1 um x 8 um bring the systematic offset to 3 mV, 0.5% of the
+CG current.
+
+**Follower tails in triode at slow_hot.** At 3.5 mA the 120 um x 0.26 um tails
+need 0.25 to 0.30 V of Vdsat, and the output level at slow_hot is 0.37 V with
+``vb_fol`` within 3 mV of vdd, so the tails kept -0.006 V after their 0.12 V of
+degeneration. They are 240 um wide (a 1:30 replica of 8 um), which keeps
+0.035 V at slow_hot and 0.068 V at typical. NF at slow_hot rose 0.04 dB with the
+extra drain capacitance.
+
+**Monitor diode stopped the function bench.** The RF-model monitor diode gave
+"timestep too small" under trapezoidal integration when the bus switched onto
+it. It is a plain nmos finger.
+
+**NF at slow_hot: attempts of the corner work.** The first circuit read 5.08 dB
+at 4.5 GHz. The aim was 4.2 dB on the schematic, to leave room for extraction.
+
+1. Sizes found on the core with the bias currents held by ideal servos in a
+   scratch deck. Raising R_CG from 300 to 450 ohm lowered the typical NF at
+   4.5 GHz only from 3.97 to 3.80 dB, because ``cg_out`` sees 308 ohm and
+   184 fF (CG drain 87 fF, follower input 77 fF, wire 20 fF), a pole near
+   2.8 GHz, and the CG's gain-bandwidth is fixed by its gm, which the match
+   fixes. Resistor tails on the followers saved 0.25 dB but cost 1.3 dB of gain
+   (10.5 dB at slow_hot), so they were not taken. Taken: CG 1.55 mA with
+   R_CG 400 ohm, CS 6 mA with R_CS 80 ohm, C_in 4.5 pF, coil 2.5 nH, coupling
+   1.35 pF, followers of ten units at 3.5 mA. 4.23 dB at slow_hot.
+2. The same core on the new bias: 4.36 dB at slow_hot. The constant-gm
+   currents fall about 9% there because R_B is 10% higher at wcs. 9% more
+   reference current read 4.22 dB but left the cascode 0.01 V and the tails
+   -0.02 V above Vdsat, so it was not taken.
+3. CS at 7 mA with six load units (67 ohm): 4.41 dB, because the CS gain fell
+   and the CG noise was cancelled less. Reverted.
+
+With the wider tails the schematic reads 4.41 dB at slow_hot (3.78 dB typical).
+The row's 4.5 dB is met on the schematic, with 0.09 dB left for extraction, and
+the 4.2 dB aim is missed. At 4.5 GHz the followers and tails are 18% of the
+output noise at slow_hot, the CS stage 20% and the CG stage with R_CG 17%.
+
+**Crossings.** Each block's shortest bench and the function bench were run
+once at the crossings that the ranges allow beyond the four corners, on the
+schematic, with ``signoff sim benches/crossings.toml BENCH --corner CROSSING``
+(``make crossings`` repeats them). Passives are wcs or bcs as named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.32 V, -20 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.2 V, 27 C, bcs
+     - ff, 1.2 V, 27 C, wcs
+   * - gain_min_db (sparam)
+     - 13.30
+     - 12.53
+     - 13.37
+     - 12.98
+   * - s11_max_db (sparam)
+     - -11.19
+     - -9.89
+     - -10.80
+     - -10.45
+   * - mu_min (sparam)
+     - 1.35
+     - 1.40
+     - 1.39
+     - 1.36
+   * - nf_max_db (noise)
+     - 3.44
+     - 4.26
+     - 3.75
+     - 3.86
+   * - current_change_pct (supply)
+     - 1.37
+     - 1.61
+     - 3.32
+     - 1.35
+   * - start_us, 0.1 and 100 us ramps (startup)
+     - 0.20, 0
+     - 0.14, 0
+     - 0.13, 0
+     - 0.17, 0
+   * - hr_min, V (headroom)
+     - 0.077
+     - 0.004
+     - 0.063
+     - 0.068
+   * - detector_error_db (detector, nominal)
+     - 0.38
+     - 0.68
+     - 0.22
+     - 0.09
+   * - gain_db (function)
+     - 14.50
+     - 13.37
+     - 14.27
+     - 14.09
+   * - detector_error_db (function)
+     - 0.66
+     - 0.68
+     - 0.24
+     - 0.33
+   * - power_mw (function)
+     - 16.4
+     - 20.8
+     - 20.7
+     - 16.7
+
+Every block works and every binding row holds at the crossings. Two figures
+are thin. With ff devices, bcs passives, 1.08 V and 85 C the cascode keeps only
+4 mV above Vdsat, because the bcs reference raises the CS current to 6.75 mA
+while the supply is low. With ss devices and bcs passives the tail current
+moves 3.3% over the supply range against our own 3% at typical, because the
+followers' Vgs leaves ``vb_fol`` no room at 1.08 V and the tails lose Vds. The
+second is listed in ``signoff/pending``. The function bench with fast passives
+at 85 C, left open by the first circuit, reads a test-mode error of 0.68 dB.
+
+**Test-bus reads settle in 300 to 450 ns.** After a switch closes, the
+precharged 2 pF bus kicks the detector buffer's input node, which recovers
+through R_D. With the old bias at typical, reads of the replica 75 ns after
+the switch closed differed by 7.5 mV between a bus precharged to 0 V and to
+vdd, 0.95 mV at 200 ns, 0.19 mV at 300 ns and 0.04 mV at 400 ns. Every read is
+now taken 450 ns after its select rises (nine cycles of the 20 MHz tester
+clock).
+
+**Function bench grew to 9.5 CPU minutes.** Settled reads need 500 ns slots, so
+the run is 4.1 us long with the tone on for the last 1 us (replica and detector
+only), against 0.6 us before. The precharge comparison moved to a recorded run.
+
 Benches
 -------
 
@@ -78,10 +236,11 @@ precharge, and the kick cancels in their difference.
 Blocks
 ------
 
-**Constant-gm currents fall at the slow corners.** R_B is 11% higher at
-``res_wcs``, and the core is sensitive to supply (about 9% per 10% of vdd), so
-the CS current falls 23% at slow_hot and 35% at slow_cold instead of rising.
-Open for the corner work.
+**Constant-gm currents fell at the slow corners.** R_B is 11% higher at
+``res_wcs``, and the first bias was sensitive to supply (about 9% per 10% of
+vdd), so the CS current fell 23% at slow_hot and 35% at slow_cold instead of
+rising. The new bias removes the supply term (see Corners and mismatch), and
+what remains at slow_hot is R_B's own corner.
 
 **Transmission gate dead zone.** At 1.08 V, ss and -20 C, 0.13 um switches
 reached 32 kohm near mid-rail. Switches of 0.3 um length gave 3.7 kohm at the

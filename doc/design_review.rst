@@ -167,3 +167,91 @@ Cases of the second reading
      - One scan load gives one pass: after the last source ``ten`` stays low
        until a new scan load sets run.
      - Not built yet: listed in ``signoff/pending``.
+
+Measurements of the first circuit
+---------------------------------
+
+A whole sign-off run of the first circuit, and separate decks of a different
+method (NF from the noisy source resistor itself, S11 from the input impedance
+under a 1 A drive), gave these facts. Each is a failing case of the corner
+work, with its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The supply current moved from 12.66 to 15.87 mA over 1.08 to 1.32 V
+       at typical (about 11% each way). The constant-gm loop's 0.13 um
+       devices had drains that followed the supply, and each replica was a
+       simple mirror output at a drain voltage unlike its diode's.
+     - high
+     - A reference loop under regulated cascodes, cascoded mirrors whose
+       legs all see the diode's drain voltage, a servo that holds the CG's own
+       drain, and replicas fed low and shifted up to their gates.
+     - ``supply`` bench and our own ``supply_sensitivity`` row (1.5% at
+       typical, at most 3%).
+   * - M2
+     - CG gm + gmb spread from 18.4 to 27.9 mS over the corners, far more
+       than the resistor corner's 10%, so the match and the test mode's port
+       term moved with it.
+     - high
+     - The reference devices are the CG's own unit at the CG's density, so
+       the CG's gm follows 1/R_B. 19.7 mS at typical, 17.9 at slow_hot and
+       21.6 at fast_cold.
+     - ``sparam`` S11 at every corner (-10.1 dB at worst).
+   * - M3
+     - The input at 3.5 GHz was 40.7 - j11.6 ohm, and the test-mode error
+       was nearly all port term (9.25 mV at the port against the 10 mV that
+       the readout assumes, 1.93 dB of error at fast_cold).
+     - medium
+     - gm at 19.5 mS and the coil retuned to 2.5 nH: the port reads 9.84 mV
+       at typical.
+     - ``function`` ``detector_error_db`` at every corner (0.91 dB at worst).
+   * - M4
+     - NF at 4.5 GHz rose from 3.97 dB at typical to 5.08 dB at slow_hot:
+       0.54 dB from temperature alone, 0.18 dB from slow devices and 0.39 dB
+       from the supply.
+     - high
+     - The supply term went with the bias, and the stage currents, loads and
+       coupling were resized (the attempts are in the design notes). 4.41 dB
+       at slow_hot on the schematic.
+     - ``noise`` at every corner.
+   * - M5
+     - At 4.5 GHz the followers and tails made 22% of the output noise at
+       typical and 27% at slow_hot.
+     - medium
+     - Followers of ten units at 3.5 mA with wider tails: 15% at typical and
+       18% at slow_hot.
+     - ``noise`` prints each block's share.
+   * - M6
+     - IIP3 read +2.4 dBm against -12, 14 dB of margin that could buy gm per
+       mA.
+     - low
+     - A CS device at the CG's density was tried at 7 mA, and the CS current
+       stays at 6 mA because the CS gain and the cancellation fell. IIP3 reads
+       +1.0 dBm.
+     - ``twotone`` at typical.
+   * - M7
+     - Reads taken 75 ns after a bus switch closed differed by 7 mV between a
+       bus precharged to 0 V and to vdd.
+     - high
+     - Each read is taken 450 ns after its select rises. Precharged to 0 V
+       and to vdd, the reads differ by 0.04 mV at typical, slow_hot and
+       slow_cold.
+     - ``detector`` bench at both precharge levels; ``make precharge`` on the
+       whole circuit at typical.
+   * - M8
+     - In 20 mismatch samples the cascode's Vds - Vdsat spanned -0.05 to
+       0.31 V, because each replica was one finger or half of one against
+       50 to 200 in the core, and the follower tails kept 0.02 V at slow_hot.
+     - high
+     - Replicas of five CS and three cascode units, a reference of four CG
+       units against sixty-four, and tails of 240 um.
+     - ``make headroom``: every stacked device above Vdsat at every corner in
+       every sample, 0.02 V at least.

@@ -11,8 +11,7 @@ from detector_readout import ReadoutError, predicted_gain_db  # noqa: E402
 NAMES = (
     "vdd_read", "temp_read", "source_dbm", "gain_db",
     "atb_replica_off", "atb_detector_off",
-    "atb_replica_pre0", "atb_detector_pre0",
-    "atb_replica_prevdd", "atb_detector_prevdd",
+    "atb_replica_on", "atb_detector_on",
 )
 
 # ngspice appends the window to some measures (x = 1.0e-01 from= ... to= ...)
@@ -53,26 +52,22 @@ def read_log(path):
 
 
 def detector_figures(values):
-    gains = {}
-    for precharge in ("pre0", "prevdd"):
-        gains[precharge] = predicted_gain_db(
-            values["vdd_read"],
-            values["atb_replica_" + precharge], values["atb_detector_" + precharge],
-            values["atb_replica_off"], values["atb_detector_off"],
-            values["source_dbm"], values["temp_read"])
-    error = max(abs(gains[precharge] - values["gain_db"]) for precharge in gains)
-    return gains["pre0"], gains["prevdd"], error
+    predicted = predicted_gain_db(
+        values["vdd_read"],
+        values["atb_replica_on"], values["atb_detector_on"],
+        values["atb_replica_off"], values["atb_detector_off"],
+        values["source_dbm"], values["temp_read"])
+    return predicted, abs(predicted - values["gain_db"])
 
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        pre0, prevdd, error = detector_figures(read_log(path))
+        predicted, error = detector_figures(read_log(path))
     except (PostError, ReadoutError) as failure:
         print("function_post: %s" % failure, file=sys.stderr)
         return 1
-    print("detector_gain_pre0_db = %.4f" % pre0)
-    print("detector_gain_prevdd_db = %.4f" % prevdd)
+    print("detector_gain_db = %.4f" % predicted)
     print("detector_error_db = %.4f" % error)
     return 0
 

@@ -4,8 +4,8 @@
 
 .subckt lna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd vss
 xcoil rfin vss input_coil
-xcore vdd vss rfin vb_cg vb_cs vb_cas vb_tail vb_fol outp outn mon_cg mon_cs mon_buf lna_core
-xbias vdd vss vb_cg vb_cs vb_cas vb_tail vb_fol ib_det mon_bias lna_bias
+xcore vdd vss rfin vb_cg vb_cs vb_cas vb_tail vb_fol outp outn mon_cg mon_cs mon_buf cg_dc lna_core
+xbias vdd vss vb_cg vb_cs vb_cas vb_tail vb_fol ib_det mon_bias cg_dc lna_bias
 xdet vdd vss outp outn ib_det det_out rep_out lna_detector
 xbus vdd vss ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 rep_out det_out mon_cg mon_cs mon_buf mon_bias atb lna_testbus
 

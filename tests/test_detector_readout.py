@@ -158,14 +158,12 @@ def test_command_line_missing_fails():
 
 # post step of the whole-circuit bench
 
-def bench_log(gain_db=12.0, pre0_db=12.3, prevdd_db=11.9, temperature_c=27.0):
-    pre0 = readings(pre0_db, temperature_c=temperature_c)
-    prevdd = readings(prevdd_db, temperature_c=temperature_c)
+def bench_log(gain_db=12.0, predicted_db=12.3, temperature_c=27.0):
+    reads = readings(predicted_db, temperature_c=temperature_c)
     return {
         "vdd_read": VDD, "temp_read": temperature_c, "source_dbm": -30.0, "gain_db": gain_db,
-        "atb_replica_off": pre0["replica_off"], "atb_detector_off": pre0["detector_off"],
-        "atb_replica_pre0": pre0["replica_on"], "atb_detector_pre0": pre0["detector_on"],
-        "atb_replica_prevdd": prevdd["replica_on"], "atb_detector_prevdd": prevdd["detector_on"],
+        "atb_replica_off": reads["replica_off"], "atb_detector_off": reads["detector_off"],
+        "atb_replica_on": reads["replica_on"], "atb_detector_on": reads["detector_on"],
     }
 
 
@@ -181,15 +179,14 @@ def figures(stdout):
     return {name.strip(): float(value) for name, value in pairs}
 
 
-@pytest.mark.parametrize("pre0_db, prevdd_db, worst", [(13.1, 11.8, 1.1), (12.2, 10.5, 1.5)])
-def test_post_picks_worst(tmp_path, pre0_db, prevdd_db, worst):
-    write_log(tmp_path, bench_log(12.0, pre0_db, prevdd_db, temperature_c=85.0))
+@pytest.mark.parametrize("predicted_db, error", [(13.1, 1.1), (10.5, 1.5)])
+def test_post_error_both_signs(tmp_path, predicted_db, error):
+    write_log(tmp_path, bench_log(12.0, predicted_db, temperature_c=85.0))
     result = run("function_post.py", directory=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["detector_gain_pre0_db"] == pytest.approx(pre0_db, abs=1e-3)
-    assert values["detector_gain_prevdd_db"] == pytest.approx(prevdd_db, abs=1e-3)
-    assert values["detector_error_db"] == pytest.approx(worst, abs=1e-3)
+    assert values["detector_gain_db"] == pytest.approx(predicted_db, abs=1e-3)
+    assert values["detector_error_db"] == pytest.approx(error, abs=1e-3)
 
 
 def test_post_accepts_repeated_equal_reading(tmp_path):
@@ -199,7 +196,7 @@ def test_post_accepts_repeated_equal_reading(tmp_path):
 
 
 def test_post_reads_ngspice_measure_lines(tmp_path):
-    values = bench_log(12.0, 12.4, 11.7)
+    values = bench_log(12.0, 12.4)
     off = values.pop("atb_replica_off")
     write_log(tmp_path, values, ["atb_replica_off     =  %.9e from=  3.0e-07 to=  5.0e-07" % off])
     result = run("function_post.py", directory=tmp_path)
@@ -212,13 +209,13 @@ def test_post_bad_log_fails(tmp_path, change):
     values = bench_log()
     extra = []
     if change == "missing":
-        del values["atb_detector_prevdd"]
+        del values["atb_detector_on"]
     elif change == "duplicated":
         extra = ["atb_replica_off = %r" % (values["atb_replica_off"] + 0.001)]
     elif change == "garbled":
         values["temp_read"] = "2x7"
     else:
-        values["atb_detector_pre0"] = "nan"
+        values["atb_detector_on"] = "nan"
     write_log(tmp_path, values, extra)
     result = run("function_post.py", directory=tmp_path)
     assert result.returncode != 0

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {lna_buffer: AC-coupled differential source followers} 0 -420 0 0 0.4 0.4 {}
-T {coupling 1 pF: k = 0.92 into the bootstrapped follower gate} 80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {coupling 1.35 pF: k = 0.94 into the bootstrapped follower gate} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 lab=inp}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 lab=gate_p}
-C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -330 0 0 {name=p3 lab=inn}
 C {devices/lab_pin.sym} -200 -270 0 0 {name=p4 lab=gate_n}
 T {gate bias 20 kohm: corner at 8 MHz, far below the band} 480 -300 0 0 0.2 0.2 {}
@@ -19,15 +19,15 @@ C {devices/lab_pin.sym} 400 -270 0 0 {name=p6 lab=gate_p}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=p7 lab=vb_fol}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=p8 lab=gate_n}
-T {followers: twelve 5-finger units a side at 3 mA, path gain 0.75 into 150 fF.
-Their noise sits behind the stage gain only, so they run at 3 mA.} 80 0 0 0 0.2 0.2 {}
-T {M1 and M3 are unit 1 of 12, kept apart so that benches can probe them} 80 40 0 0 0.2 0.2 {}
+T {followers: ten 5-finger units a side at 3.5 mA. Their noise sits behind the stage
+gain only, so they carry current, and fewer units would load cg_out less but add noise.} 80 0 0 0 0.2 0.2 {}
+T {M1 and M3 are unit 1 of 10, kept apart so that benches can probe them} 80 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p9 lab=gate_p}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p10 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p11 lab=outp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 120 0 0 {name=M2[10:0] l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 120 0 0 {name=M2[8:0] l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 120 0 0 {name=p13 lab=gate_p}
 C {devices/lab_pin.sym} 20 90 0 0 {name=p14 lab=vdd}
 C {devices/lab_pin.sym} 20 150 0 0 {name=p15 lab=outp}
@@ -37,23 +37,23 @@ C {devices/lab_pin.sym} -220 0 0 0 {name=p17 lab=gate_n}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=p18 lab=vdd}
 C {devices/lab_pin.sym} -180 30 0 0 {name=p19 lab=outn}
 C {devices/lab_pin.sym} -180 0 0 0 {name=p20 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -200 120 0 0 {name=M4[10:0] l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -200 120 0 0 {name=M4[8:0] l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 120 0 0 {name=p21 lab=gate_n}
 C {devices/lab_pin.sym} -180 90 0 0 {name=p22 lab=vdd}
 C {devices/lab_pin.sym} -180 150 0 0 {name=p23 lab=outn}
 C {devices/lab_pin.sym} -180 120 0 0 {name=p24 lab=vss}
-T {tails: 120 um x 0.26 um at 3 mA, mirrored 1:30 from the 100 uA bias replica} 80 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.26u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tails: 120 um x 0.26 um at 3.5 mA, mirrored 1:30 from the bias replica} 80 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.26u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 260 0 0 {name=p25 lab=vb_tail}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p26 lab=outp}
 C {devices/lab_pin.sym} 20 290 0 0 {name=p27 lab=tail_p}
 C {devices/lab_pin.sym} 20 260 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=M6 l=0.26u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=M6 l=0.26u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 260 0 0 {name=p29 lab=vb_tail}
 C {devices/lab_pin.sym} -180 230 0 0 {name=p30 lab=outn}
 C {devices/lab_pin.sym} -180 290 0 0 {name=p31 lab=tail_n}
 C {devices/lab_pin.sym} -180 260 0 0 {name=p32 lab=vss}
-T {degeneration about 33 ohm (1 kohm replica over 30): 0.1 V at 3 mA, lowers the tail's noise current and mismatch} 80 380 0 0 0.2 0.2 {}
+T {degeneration about 33 ohm (1 kohm replica over 30): 0.12 V at 3.5 mA, lowers the tail's noise current and mismatch} 80 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R3 w=15e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=p33 lab=tail_p}
 C {devices/lab_pin.sym} 0 410 0 0 {name=p34 lab=vss}

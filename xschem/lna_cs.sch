@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {lna_cs: cascoded common-source cancelling stage} 0 -420 0 0 0.4 0.4 {}
-T {C_in 3.75 pF: k_in = 0.80 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {C_in 4.5 pF: k_in = 0.83 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 lab=rfin}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 lab=gate}
 T {gate bias 10 kohm: its noise current is shunted by C_in into the port} 480 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -330 0 0 {name=p3 lab=vb_cs}
 C {devices/lab_pin.sym} 400 -270 0 0 {name=p4 lab=gate}
-T {CS device: forty 5-finger units of 2 um x 0.13 um, 6.0 mA below the CG's
-current density for more gm per mA. Short units keep the per-instance gate
+T {CS device: forty 5-finger units of 2 um x 0.13 um, 6.0 mA at about the CG's
+current density. Short units keep the per-instance gate
 resistance near 1 ohm.} 80 0 0 0 0.2 0.2 {}
 T {M1 is unit 1 of 40, kept apart so that benches can probe it} 80 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=5 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
@@ -46,9 +46,9 @@ C {devices/lab_pin.sym} 400 -130 0 0 {name=p22 lab=cas_gate}
 C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=p23 lab=cas_gate}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=p24 lab=vss}
-T {R_CS about 95 ohm: CS path gain 3.4 against the CG's 3.7 at 3.5 GHz, near the
-cancelling condition, 0.56 V drop} 80 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R3 w=8e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_CS: five of R_CG's 400 ohm units in parallel, 80 ohm. They are interleaved with
+R_CG in one row, so the gain ratio that sets the cancellation tracks. 0.48 V at 6 mA.} 80 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R3[4:0] w=4e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -410 0 0 {name=p25 lab=vdd}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=p26 lab=cs_out}
 T {monitor isolation 20 kohm} 480 80 0 0 0.2 0.2 {}

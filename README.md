@@ -13,70 +13,57 @@ gain through an analog test bus.
 ```
           vdd                   vdd
            |                     |
-         R_CG 300              R_CS 95
+         R_CG 400            R_CS 80 (5 x 400)
            |--- cg_out           |--- cs_out       +-------------+
  rfin --+--| CG (5 units)     cascode (6 units)    | two source  |--- outp
         |    gate: vb_cg         |                 | followers,  |--- outn
-      L_in 3 nH             CS (40 units) <- C_in  | 3 mA each   |
+      L_in 2.5 nH           CS (40 units) <- C_in  | 3.5 mA each |
   (Q 9.3 to 10, off-core)                     |    +-------------+
         +-------------------------------------+          |
                                                 detector + replica --+
-  lna_bias: constant gm, start-up, replica diodes --> vb_* of every block |
+  lna_bias: constant gm, start-up, CG drain servo, replicas --> vb_*  |
   CG, CS, buffer and bias monitors -------------------> lna_testbus --> atb
                                           tester --> tsel[5:0], ten
 ```
 
-## Results at typical
+## Results
 
-Every figure is from the schematic (all blocks on transistors, estimated wire
-loads) at the typical corner (tt, 1.2 V, 27 C). They come from a whole
-`signoff run signoff/lna.toml` on these sources, and the `detector` row from
-`signoff sim signoff/lna.toml detector --corner typical`. `make` prints the same
-figures bench by bench.
+Every figure below is from the schematic (all blocks on transistors, estimated
+wire loads), run one bench at one corner with `signoff sim signoff/lna.toml
+BENCH --corner CORNER` on these sources. The worst corner is the worst of
+typical, slow_hot, slow_cold and fast_cold.
 
-| figure | bench | typical | limit (row) |
-|---|---|---|---|
-| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 13.39 dB (14.50 at 3.5 GHz) | at least 10 (`gain`); stretch 14, missed |
-| noise figure, highest over the band | `noise` | 3.97 dB | at most 4.5 (`noise_figure`) |
-| noise figure at 3.5 GHz | `noise` | 3.43 dB | stretch 3.5 |
-| S11, highest over the band | `sparam` | -9.77 dB | at most -8 (`input_match`) |
-| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.49 | at least 1 (`stability`) |
-| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 3.2 to 5.5% | at most 30 (`noise_cancellation`) |
-| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +2.4 dBm | at least -12 (`iip3`) |
-| power, whole circuit, test mode on | `function` | 17.2 mW | at most 22 (`power`) |
-| gain in transient, -30 dBm at 3.5 GHz | `function` | 14.34 dB | at least 10 (`function_typical`) |
-| gain predicted by the detector against the measured gain | `function` | 0.69 dB | at most 2 (`test_mode`) |
-| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.15 to 1.04 dB | at most 2 (`detector_mismatch`, our own row) |
-| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.41 us and 0 | at most 10 (`startup`) |
-| input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | at least 9.3 (`coil_q`, our own row) |
+| figure | bench | typical | worst corner | limit (row) |
+|---|---|---|---|---|
+| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 13.17 dB | 12.40 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
+| noise figure, highest over the band | `noise` | 3.78 dB | 4.41 dB, slow_hot | at most 4.5 (`noise_figure`) |
+| noise figure at 3.5 GHz | `noise` | 3.32 dB | | stretch 3.5 at typical |
+| S11, highest over the band | `sparam` | -10.60 dB | -10.10 dB, fast_cold | at most -8 (`input_match`) |
+| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.38 | 1.35, slow_hot | at least 1 (`stability`) |
+| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 6.8 to 8.2% | 9.1%, slow_hot | at most 30 (`noise_cancellation`) |
+| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +1.0 dBm | | at least -12 (`iip3`) |
+| power, whole circuit, test mode on | `function` | 18.8 mW | | at most 22 (`power`) |
+| gain in transient, -30 dBm at 3.5 GHz | `function` | 14.16 dB | 13.54 dB, slow_hot | at least 10 (`function_typical`, `function`) |
+| gain predicted by the detector against the measured gain | `function` | 0.01 dB | 0.91 dB, fast_cold | at most 2 (`test_mode`) |
+| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.005 to 0.84 dB | | at most 2 (`detector_mismatch`, our own row) |
+| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.35 us, slow_cold | at most 10 (`startup`) |
+| change of the core currents over 1.08 to 1.32 V | `supply` | 1.5% | | at most 3 (`supply_sensitivity`, our own row) |
+| input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
 
-At the other corners, in the same run of `signoff run signoff/lna.toml`, every
-binding row is met but the noise figure at slow_hot (5.08 dB at 4.5 GHz, see
-`signoff/pending`). The test-mode error reaches 1.93 dB at fast_cold, where the
-port falls to 8.6 mV against the 10 mV that the readout assumes.
+The supply current at typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower
+3.56 mA, and 0.9 mA for bias, detector and test bus. It is 14.4 mA at slow_hot,
+12.3 mA at slow_cold and 17.0 mA at fast_cold. At 4.5 GHz and typical the
+output noise splits into the source (47%), the CS stage (18%), the CG stage
+with R_CG (16%), the buffer (15%) and the input coil (4%).
 
-The supply current at typical is 14.4 mA: CG 1.98 mA, CS 6.02 mA, each follower
-2.96 mA, and 0.45 mA for bias and detector. At 3.5 GHz the output noise splits
-into the source (45%), the CS stage (21%), the buffer (17%), the CG stage with
-R_CG (13%) and the input coil (4%).
+Every stacked core device stays above Vdsat at every corner and in every one of
+20 mismatch samples a corner. The least margin is 0.02 V, a follower tail at
+slow_hot (`make headroom`, recorded in `doc/records/headroom.txt`). The
+crossings of the supply and temperature ranges beyond the four corners are
+recorded in `doc/design_notes.rst`.
 
-Against the plan's own targets at typical: the gain stays above 14 dB only up
-to about 4 GHz (13.39 dB at 4.5 GHz), NF at 3.5 GHz is 3.43 dB (target 3.5),
-S11 reaches -9.77 dB at its worst in the band (target -10), mu is above 1, IIP3 is
-+2.4 dBm (target -10) and the power is 17.2 mW (plan 14 mW, because the CS
-stage and the followers carry more current for noise).
-
-The two-tone deck was run once more by hand with -25 dBm tones, on the design
-with 5.1 mA in the CS stage. It read +3.3 dBm against +3.5 dBm at -30 dBm, so
-the products follow the third-order slope rather than a numerical floor.
-
-Every bench prints Vds - Vdsat of the CG, CS, cascode, follower and tail
-devices (`hr_*`). At typical they keep 0.41, 0.12, 0.14, 0.60 and 0.09 V.
-
-A run of `function` takes 4.6 CPU minutes, `cancel` about 3 s a sample and
-`twotone` about a minute. A whole `signoff run` took 44 CPU minutes before the
-`detector` row was added, and that row adds about 32, so about 10 minutes on
-8 cores.
+A run of `function` takes about 10 CPU minutes a corner, `cancel` about 3 s a
+sample and `twotone` about a minute. The other benches take seconds.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
@@ -88,6 +75,9 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make` | netlists the leaf cells and characterises the LNA at typical |
 | `make test` | runs the script tests, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make cancel-without-cs` | recorded run: the cancellation figure of a copy with the CS path removed, which must read above 90% |
+| `make headroom` | recorded run: Vds - Vdsat of every stacked core device at every corner, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
+| `make precharge` | recorded run: the function bench at typical with the bus precharged to 0 V and to vdd, into `doc/records/precharge.txt` |
+| `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), besides ngspice 45, xschem and the IHP SG13G2 PDK under
@@ -109,17 +99,17 @@ OPEN means that everything that failed is on the pending list.
 
 | cell | view | contents |
 |---|---|---|
-| `lna_cg` | xschem | CG device (5 units of 10 fingers), R_CG, gate feed and decoupling, monitor tap |
-| `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS, monitor tap |
-| `lna_buffer` | xschem | two AC-coupled source followers (12 units a side) with degenerated tails, monitor tap |
-| `lna_bias` | xschem, typed out by `lna_bias.py` | constant-gm core with start-up, replica diodes for every bias, RC filters, monitor diode |
+| `lna_cg` | xschem | CG device (5 units of 10 fingers), R_CG, gate feed and decoupling, monitor tap, DC sense of the drain |
+| `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS (five R_CG units), monitor tap |
+| `lna_buffer` | xschem | two AC-coupled source followers (10 units a side) with degenerated tails, monitor tap |
+| `lna_bias` | xschem | constant-gm reference with regulated cascodes and start-up, an OTA that servos the CG drain to a copy of its load drop, replicas for the CS, cascode, follower and tail biases, RC filters, detector current, monitor diode |
 | `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, filters and unity-gain bus buffers |
 | `lna_testbus` | xschem, typed out by `lna_testbus.py` | six transmission gates, each gated by `ten` and its `tsel` |
 | `input_coil` | SPICE | lumped L with series and parallel loss, Q 9.3 to 10 over the band |
 | `lna_core` | SPICE | CG, CS and buffer with estimated wire loads |
 | `lna` | SPICE | the macro: core, coil model, bias, detector and test bus |
 
-The three cells typed out by scripts are placed on a grid with a label at every
+The two cells typed out by scripts are placed on a grid with a label at every
 pin, from a device table in the script. Edit the script
 and run it, not the schematic.
 
@@ -134,9 +124,10 @@ temperature into a gain:
     Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
 
 with the pair's slope factor n = 1.43, the coupling ratio k = 0.692 and the
-bus buffer gain G = 0.943, all fixed. Both reads of a pair must use the same
-precharge and the same delay after the switch closes, because the buffer's
-kick from the precharged bus cancels only in the difference.
+bus buffer gain G = 0.943, all fixed. Each read is taken 450 ns after its
+select rises, with the tester's 2 pF on `atb`. By then a bus precharged to 0 V
+and one precharged to vdd read within 0.05 mV of each other at typical and at
+both slow corners (`make precharge` keeps the whole-circuit comparison).
 
 ## Layout of the repository
 
@@ -144,8 +135,8 @@ kick from the precharged bus cancels only in the difference.
 |---|---|
 | `xschem/` | leaf cells, and the scripts that type out the regular ones |
 | `spice/` | hand-written levels above the leaf cells |
-| `benches/` | one ngspice deck per bench, and two includes they share (the idle tester pins, the headroom print) |
+| `benches/` | one ngspice deck per bench, the idle tester pins they share, and the configurations of the recorded headroom and crossing runs |
 | `scripts/` | measurement scripts used as post steps (IIP3, start-up, noise shares and cancellation, detector readout) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, and `records/` of the recorded runs |
