@@ -6,11 +6,29 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists characterise test pytest signoff clean cancel-without-cs headroom precharge crossings
+.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings
 
 all: characterise
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lna_core.spice
+
+# schematic of the drawn core: its three leaf cells and the core level
+build/lna_core.spice: build/lna_cg.spice build/lna_cs.spice build/lna_buffer.spice spice/lna_core.spice
+	cat $^ > $@
+
+# the drawn core: Magic writes the GDS, then rppd bodies get their EXTBlock
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/cg_stage.tcl layout/cs_stage.tcl layout/buffer_stage.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/lna_core_magic.gds $@
+
+# the picture of the core in doc/, committed with this generator
+layout-png: build/layout/lna_core.gds
+	$(PYTHON) layout/render.py $< doc/lna_core_layout.png
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/%.spice: xschem/%.sch
@@ -31,7 +49,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, then the list of what is not met yet
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -49,7 +67,7 @@ cancel-without-cs: netlists
 	git ls-files | tar -cf - -T - | tar -xf - -C build/without-cs
 	cd build/without-cs && patch -p1 -s < ../../tests/cases/cancel_without_cs.patch && $(MAKE) -s netlists
 	# the copy misses the row by design, so its verdict is not the result here
-	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical > cancel.log 2>&1 || true
+	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical --schematic > cancel.log 2>&1 || true
 	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
 	  | awk -F'[=.]' '{ print "without the CS path: " $$0; exit !($$2 >= 90) }'
 

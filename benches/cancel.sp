@@ -2,6 +2,9 @@
 * whole differential path and through the CG path alone, in the unchanged circuit
 .include spice/lna.spice
 
+* straight to gmin stepping, which the bias loops need anyway
+.option noopiter
+
 vsupply vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
 * The source resistor is kept noiseless and its noise at 290 K is added in
@@ -16,18 +19,17 @@ cmixer_n outn 0 150f
 
 .control
 
-ac lin 1 3.5e9 3.5e9
-let full_sq = mag(v(outp) - v(outn))^2
-let cg_sq = mag(v(xlna.xcore.cg_out))^2
+* Each run's gain from the source is its output noise over its input-referred
+* noise, which saves an AC run (and its operating point) on the extracted core.
 
 * whole differential path
 noise v(outp,outn) vsource lin 1 3.5e9 3.5e9 1
-let gain_sq = ac1.full_sq
+let gain_sq = (onoise_spectrum/inoise_spectrum)^2
 print all > noise_full.txt
 
 * CG path alone, the same generators seen at cg_out
 noise v(xlna.xcore.cg_out) vsource lin 1 3.5e9 3.5e9 1
-let gain_sq = ac1.cg_sq
+let gain_sq = (onoise_spectrum/inoise_spectrum)^2
 print all > noise_cg_path.txt
 .endc
 .end

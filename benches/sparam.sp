@@ -1,5 +1,6 @@
 * LNA small signal: gain into the mixer load, input match, stability
 .include spice/lna.spice
+.include benches/klu.inc
 
 vsupply vdd 0 {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,5 +1,6 @@
 * Start-up of the whole LNA from a supply ramp of ramp_us
 .include spice/lna.spice
+.include benches/klu.inc
 
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 

@@ -1,5 +1,6 @@
 * Supply sensitivity of the core currents from 1.08 to 1.32 V, idle LNA
 .include spice/lna.spice
+.include benches/klu.inc
 
 vsupply vdd 0 {vdd}
 vport rfin_src 0 0
@@ -19,8 +20,8 @@ cmixer_n outn 0 150f
 dc vsupply 1.08 1.32 0.12
 let cg_ma = 1000*(v(vdd) - v(xlna.xcore.cg_out))/399
 let cs_ma = 1000*(v(vdd) - v(xlna.xcore.cs_out))/79.8
-let tail_p_ma = 1000*v(xlna.xcore.xbuf.tail_p)/34.1
-let tail_n_ma = 1000*v(xlna.xcore.xbuf.tail_n)/34.1
+let tail_p_ma = 1000*v(xlna.xcore.xbuf_tail_p)/34.1
+let tail_n_ma = 1000*v(xlna.xcore.xbuf_tail_n)/34.1
 let supply_ma = -1000*i(vsupply)
 
 let cg_ma_1v2 = cg_ma[1]

@@ -1,5 +1,6 @@
 * Two-tone intermodulation: 3.50 and 3.52 GHz at -30 dBm each from 50 ohm
 .include spice/lna.spice
+.include benches/klu.inc
 
 vsupply vdd 0 {vdd}
 * 20 mV open-circuit peak into 50 ohm is -30 dBm available per tone

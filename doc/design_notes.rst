@@ -197,13 +197,70 @@ at 85 C, left open by the first circuit, reads a test-mode error of 0.68 dB.
 precharged 2 pF bus kicks the detector buffer's input node, which recovers
 through R_D. With the old bias at typical, reads of the replica 75 ns after
 the switch closed differed by 7.5 mV between a bus precharged to 0 V and to
-vdd, 0.95 mV at 200 ns, 0.19 mV at 300 ns and 0.04 mV at 400 ns. Every read is
-now taken 450 ns after its select rises (nine cycles of the 20 MHz tester
-clock).
+vdd, 0.95 mV at 200 ns, 0.19 mV at 300 ns and 0.04 mV at 400 ns. Every settled
+read is taken 450 ns after its select rises (nine cycles of the 20 MHz tester
+clock). Precharged to 0 V and to vdd, such reads agree within 0.04 mV at
+typical, slow_hot and slow_cold (``detector`` bench).
 
-**Function bench grew to 9.5 CPU minutes.** Settled reads need 500 ns slots, so
-the run is 4.1 us long with the tone on for the last 1 us (replica and detector
-only), against 0.6 us before. The precharge comparison moved to a recorded run.
+**Tone-on reads at 450 ns cost 30 minutes.** On the extracted core two
+settled reads with the tone on keep the tone for 0.9 us, about 30 CPU minutes a
+run. The tester now reads the pair that the readout needs in 100 ns slots:
+each source precharged to its own settled tone-off reading and read 79 ns
+after its select rises, the replica and the detector with the tone off and
+then again with it on. A single such read still carries the switch's kick
+(0.04 to 0.9 mV at typical), which is the same in the tone-off and tone-on
+reads of one source, so it cancels in dV. In the ``detector`` bench at typical
+the pair's dV reads 18.61 mV against 18.65 mV from reads left to settle for
+370 ns, 0.2%, or 0.01 dB of gain. Precharging through the first 30 ns after the
+select made it worse (19.09 mV), so the precharge ends before the select.
+Drawn core
+----------
+
+**Magic leaves EXTBlock out of rppd.** The kit's DRC passes the raw GDS, but
+LVS finds no resistor, because Magic's GDS reader recognises an rppd only
+where its own cell holds EXTBlock. A first post step drew EXTBlock over the pSD
+touching each body and placed it in the top cell: the pSD of a resistor merged
+with its guard ring's, so EXTBlock covered the ring's contacts (934 Rppd.c
+errors), and the top-cell shapes were not seen by the reader. ``extblock.py``
+now grows each resistor's poly, heads and body, by 0.18 um inside the
+resistor's own cell.
+
+**Bottom ring vias shorted every pin to vss.** The via array that ties the
+bottom of the ring to its Metal3 strap carried Metal2 across the whole side,
+and every bias and monitor pin crosses that side on Metal2. The array now stops
+short of the pin channels.
+
+**A stale cell after a generator call.** ``cellname list self`` can still name
+the last generated device after a ``load``, so a stage could be drawn into a
+capacitor cell. ``core_unit`` returns to ``cellname list window`` instead.
+
+**Extraction adds about 1 dB of band-edge loss.** The extracted core reads
+12.10 dB lowest gain at typical against 13.17 dB on the schematic, and mu falls
+from 1.38 to 1.20. Each output carries about 135 fF of drawn wiring and finger
+metal (half of it inside the units' own straps), against the schematic's
+15 fF estimate, and ``cg_out`` carries about 40 fF more. Every row still holds.
+The noise figure falls instead (3.65 dB at typical, 4.38 dB at slow_hot, against
+3.78 and 4.41), because the extracted RF fingers are simulated one by one with
+less gate resistance than the schematic's units. Shorter source and drain vias
+in the shared unit would take about 37 fF off each output and 15 fF off
+``cg_out``, which was measured on the buffer and CG stages alone and is not
+taken yet.
+
+**rfmode on the extracted core.** The simulated netlist of an extracted
+``sparam`` run at typical (``cells.spice`` of the run folder) was read once:
+every CG finger (50, source and drain on ``rfin`` and ``cg_out``), CS finger
+(200), cascode finger (120) and follower finger (100) carries ``rfmode=1``, and
+the 240 tail fingers and 100 dummy fingers carry none, as in the schematic.
+
+**Extracted runs were slow.** The default sparse solver took 30 ms an
+iteration on the 840 extracted fingers, and every analysis needed gmin
+stepping, so one cancellation sample took 80 s and a function run did not end
+in 30 minutes. KLU takes a quarter of the time in every deck without
+``.noise``, ``noopiter`` skips the failed first Newton attempt, and the noise
+decks take the gain from their own output and input-referred noise instead of
+an extra AC run (33 s a cancellation sample). With the tone on, the transient
+still costs about 1.9 s per ns, so the function bench keeps the tone to its
+last 200 ns (see Test-bus reads).
 
 Benches
 -------

@@ -91,7 +91,8 @@ Findings of the first review
        have nothing to fail.
      - medium
      - The layout fault goes in the core's own configuration of kind analog.
-     - Not built yet: listed in ``signoff/pending``.
+     - ``signoff/core.toml``: the patch ``tie_ring_offset`` fails ``drc``
+       (LU.b) and our own ``tie_distance`` row.
    * - R9
      - A coil with a fixed series R has Q = 6.9 at 2.4 GHz.
      - medium
@@ -130,16 +131,20 @@ Cases of the second reading
        spacings, which the specification asks to measure in a script of our own
        as well.
      - medium
-     - The core's layout will come with its own measuring script for both
-       rules, with tests at known distances, run on every landing.
-     - Not built yet: listed in ``signoff/pending``.
+     - ``scripts/tie_distance.py`` measures the farthest point of every N+
+       area from its tie, with tests at known distances. The wide-line rules
+       run in the sign-off's DRC as the specification words them, so they
+       have no second script (README, Layout).
+     - ``latchup`` bench and ``tie_distance`` row of ``signoff/core.toml``
+       (12.97 um on the drawn core).
    * - C2
      - Magic's extracted netlist carries no ``rfmode``, so extracted noise and
        match rows would lose the gate resistance without notice.
      - medium
-     - The extracted core must have ``rfmode=1`` on its RF devices, and the
-       benches must fail when it is missing.
-     - Not built yet: listed in ``signoff/pending``.
+     - The sign-off carries ``rfmode=1`` onto every drawn device whose gate
+       is the gate of an RF device in the schematic.
+     - The simulated netlist of one extracted run was read once: all 470 CG,
+       CS, cascode and follower fingers carry it (design notes).
    * - C3
      - Without a tone-off read, mismatch between detector and replica pairs is
        as large as the signal.
@@ -166,7 +171,7 @@ Cases of the second reading
      - medium
      - One scan load gives one pass: after the last source ``ten`` stays low
        until a new scan load sets run.
-     - Not built yet: listed in ``signoff/pending``.
+     - Not built yet: the sequencer is listed in ``signoff/pending``.
 
 Measurements of the first circuit
 ---------------------------------
@@ -255,3 +260,68 @@ work, with its fix and the run that now covers it.
        units against sixty-four, and tails of 240 um.
      - ``make headroom``: every stacked device above Vdsat at every corner in
        every sample, 0.02 V at least.
+
+Review of the corner and layout plan
+------------------------------------
+
+A reading of the changed plan against the specification, the locked limits,
+the sign-off manual and the first circuit's files found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Once the core comes from its layout, device probes name devices that
+       the flat extracted netlist does not have, so the headroom print voids
+       every run, and the noise post step finds no CG device by its instance
+       path.
+     - high
+     - Vds - Vdsat moved to ``make headroom`` (``signoff sim --schematic``,
+       recorded in ``doc/records/headroom.txt``), and sign-off decks print net
+       voltages only. The noise post step finds the CG fingers by their
+       terminals (drain and source on ``cg_out`` and ``rfin``) in the run's
+       netlist.
+     - Extracted ``cancel`` and ``noise`` runs at typical; the post step's
+       tests on a hierarchical and a flat netlist.
+   * - R13
+     - Extracted RF transistors are simulated finger by finger, so the
+       function run grows by the ratio of fingers to instances, and settled
+       reads with the tone on for every read would pass the 30 minute aim.
+     - high
+     - The tone is on only for the replica and detector pair, read in 100 ns
+       slots after a precharge to each source's settled level. The 0 V against
+       vdd comparison is the recorded ``make precharge``. KLU and
+       ``noopiter`` in every deck without ``.noise``.
+     - An extracted function run at typical timed at about 12 minutes; CPU
+       time of each bench in the README.
+   * - R14
+     - A typical band-edge NF of 3.5 dB with the first circuit's
+       sensitivities gives 4.5 to 4.6 dB at slow_hot before extraction.
+     - high
+     - The supply term went with the new bias and the core was resized. The
+       4.2 dB aim at slow_hot on the schematic was missed after three recorded
+       attempts (4.41 dB).
+     - ``noise`` at every corner on the extracted core (4.38 dB at slow_hot).
+   * - R15
+     - The first circuit's fault patches ``lna_cg``, which no row reads once
+       the core comes from its layout, so it would stop failing.
+     - medium
+     - The circuit fault is planted in ``lna_bias``: the CG servo's
+       reference leg entered with the width of one finger.
+     - ``faults`` check of ``signoff/lna.toml`` (``input_match``, -6.8 dB at
+       typical on a copy).
+   * - R16
+     - A pending 'tool:' row alone for LU.b leaves nothing failing under it,
+       and the own script in no check.
+     - medium
+     - The own script is the ``latchup`` command bench of
+       ``signoff/core.toml`` with the ``tie_distance`` row at 20 um, and the
+       layout fault has one entry on ``drc`` and one on that row. The 'tool:'
+       row stays as the written record of the kit's rule.
+     - ``signoff run signoff/core.toml``.

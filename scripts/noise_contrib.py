@@ -5,6 +5,9 @@ The benches write every generator at one frequency with `print all > FILE`.
 `shares FILE` prints each block's share of the output noise power, and
 `cancel FULL CG_PATH` prints the CG devices' input-referred noise through the
 whole differential path as a percentage of its value through the CG path alone.
+The CG devices are found in the run's netlist by their terminals (drain on
+cg_out, source on rfin inside lna_core), so a flat extracted core serves as
+well as the schematic's hierarchy.
 """
 import argparse
 import math
@@ -14,11 +17,18 @@ import sys
 
 LINE = re.compile(r"^(\S.*?)\s*=\s*(\S+)\s*$")
 
-# instance path inside the bench's xlna, first match wins
+CORE_CELL = "lna_core"
+CORE_PATH = "xlna.xcore."
+CG_DRAIN, CG_SOURCE = "cg_out", "rfin"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# instance path inside the bench's xlna, first match wins; the core's own
+# devices, once extracted, are flat and fall to "core"
 BLOCKS = [
     ("cg", "xlna.xcore.xcg."),
     ("cs", "xlna.xcore.xcs."),
     ("buffer", "xlna.xcore.xbuf."),
+    ("core", "xlna.xcore."),
     ("coil", "xlna.xcoil."),
     ("bias", "xlna.xbias."),
     ("detector", "xlna.xdet."),
@@ -61,6 +71,72 @@ def read(path):
     return entries
 
 
+def netlist_lines(paths):
+    """Logical lines of SPICE netlists, continuations joined, comments dropped."""
+    lines = []
+    for path in paths:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        if not os.path.isabs(path):
+            path = os.path.join(folder, path)
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise NoiseFileError(f"can't read {path}: {error.strerror}")
+        for raw in text.lower().splitlines():
+            line = raw.split(";", 1)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """Each subcircuit's ports and instance lines, by name."""
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = cells[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current[1].append(words)
+    return cells
+
+
+def cg_devices(paths):
+    """Instance paths of the MOS whose drain is cg_out and source rfin in the core."""
+    cells = subcircuits(netlist_lines(paths))
+    if CORE_CELL not in cells:
+        raise NoiseFileError(f"no subcircuit {CORE_CELL} in {', '.join(paths)}")
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell][1]:
+            plain = [word for word in words[1:] if "=" not in word]
+            name, model, pins = words[0], plain[-1], plain[:-1]
+            mapped = [nets.get(pin, path + pin) for pin in pins]
+            if model in cells:
+                ports = cells[model][0]
+                if len(ports) != len(mapped):
+                    raise NoiseFileError(f"{path}{name}: {len(mapped)} pins for {model}'s {len(ports)} ports")
+                walk(model, dict(zip(ports, mapped)), f"{path}{name}.")
+            elif model in MOS_MODELS and len(mapped) == 4:
+                # an extraction may name either diffusion the drain
+                if {mapped[0], mapped[2]} == {CG_DRAIN, CG_SOURCE}:
+                    found.append(f"{CORE_PATH}{path}{name}.")
+
+    ports = cells[CORE_CELL][0]
+    walk(CORE_CELL, {port: port for port in ports}, "")
+    if not found:
+        raise NoiseFileError(f"no MOS with drain {CG_DRAIN} and source {CG_SOURCE} in {CORE_CELL}")
+    return found
+
+
 def scalar(entries, name):
     values = {value for key, value in entries if key == name}
     if len(values) != 1:
@@ -96,16 +172,22 @@ def generators(entries):
     return totals
 
 
-def block_of(name):
-    path = name[len("onoise_"):]
-    path = path.split(".", 1)[1] if re.match(r"^[a-z]\.", path) else path
+def instance_path(name):
+    path = name[len("onoise_"):].lower()
+    return path.split(".", 1)[1] if re.match(r"^[a-z]\.", path) else path
+
+
+def block_of(name, cg=()):
+    path = instance_path(name)
+    if any(path.startswith(prefix) for prefix in cg):
+        return "cg"
     for block, prefix in BLOCKS:
         if path.startswith(prefix):
             return block
     return "bench"
 
 
-def shares(entries):
+def shares(entries, cg=()):
     """Percent of the total output noise power, the source's included, by block."""
     totals = generators(entries)
     device_power = scalar(entries, "onoise_spectrum") ** 2
@@ -117,16 +199,16 @@ def shares(entries):
     whole = device_power + source_power
     result = {"source": 100 * source_power / whole}
     for name, value in totals.items():
-        block = block_of(name)
+        block = block_of(name, cg)
         result[block] = result.get(block, 0.0) + 100 * value ** 2 / whole
     return result
 
 
-def cg_input_noise(entries):
+def cg_input_noise(entries, cg):
     """CG devices' noise power over the gain squared from the source to this output."""
     totals = generators(entries)
     cg = [value ** 2 for name, value in totals.items()
-          if block_of(name) == "cg" and "nsg13_lv_nmos" in name]
+          if any(instance_path(name).startswith(prefix) for prefix in cg)]
     if not cg:
         raise NoiseFileError("no CG device among the generators")
     gain_sq = scalar(entries, "gain_sq")
@@ -143,15 +225,19 @@ def main(argv=None):
     cancel_parser = commands.add_parser("cancel")
     cancel_parser.add_argument("full")
     cancel_parser.add_argument("cg_path")
+    for command in (share_parser, cancel_parser):
+        command.add_argument("--netlist", action="append", required=True,
+                             help="the run's netlist files (repeat), searched for the CG devices")
     arguments = parser.parse_args(argv)
     try:
+        cg = cg_devices(arguments.netlist)
         if arguments.command == "shares":
-            result = shares(read(arguments.file))
+            result = shares(read(arguments.file), cg)
             lines = [f"share_{block}_pct = {value:.4g}" for block, value in
                      sorted(result.items(), key=lambda item: -item[1])]
         else:
-            full = cg_input_noise(read(arguments.full))
-            alone = cg_input_noise(read(arguments.cg_path))
+            full = cg_input_noise(read(arguments.full), cg)
+            alone = cg_input_noise(read(arguments.cg_path), cg)
             lines = [f"cg_noise_ratio_pct = {100 * full / alone:.4g}"]
     except NoiseFileError as error:
         print(f"noise_contrib: {error}", file=sys.stderr)

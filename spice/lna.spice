@@ -9,8 +9,12 @@ xbias vdd vss vb_cg vb_cs vb_cas vb_tail vb_fol ib_det mon_bias cg_dc lna_bias
 xdet vdd vss outp outn ib_det det_out rep_out lna_detector
 xbus vdd vss ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 rep_out det_out mon_cg mon_cs mon_buf mon_bias atb lna_testbus
 
-* wire loads between blocks, estimated: detector outputs to the bus cell,
-* about 100 um of narrow metal
+* wire loads between blocks, estimated at about 0.1 fF/um: the port to the
+* core's rfin pin and the outputs to the pins and detector taps, about 100 um
+* each, and the detector outputs to the bus cell, about 100 um of narrow metal
+cw_rfin rfin vss 10f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 cw_det_out det_out vss 10f
 cw_rep_out rep_out vss 10f
 .ends lna

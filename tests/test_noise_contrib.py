@@ -40,6 +40,68 @@ GENERATORS = {
 }
 
 
+HIERARCHY = """* schematic core
+.subckt lna_cg vdd vss rfin vb_cg cg_out mon_cg cg_dc
+XM1 cg_out gate rfin vss sg13_lv_nmos w=20u l=0.13u ng=10 m=1 rfmode=1
+XM2[0] cg_out gate rfin vss sg13_lv_nmos w=20u l=0.13u
++ ng=10 m=1 rfmode=1
+XR1 vdd cg_out vss rppd w=4e-6 l=5.88e-6 m=1 b=0
+.ends
+.subckt lna_cs vdd vss rfin vb_cs vb_cas cs_out mon_cs
+XM1 mid gate vss vss sg13_lv_nmos w=10u l=0.13u ng=5 m=1 rfmode=1
+XM3 cs_out cas_gate mid vss sg13_lv_nmos w=40u l=0.13u ng=20 m=1 rfmode=1
+.ends
+.subckt lna_core vdd vss rfin vb_cg vb_cs vb_cas vb_tail vb_fol outp outn mon_cg mon_cs mon_buf cg_dc
+xcg vdd vss rfin vb_cg cg_out mon_cg cg_dc lna_cg
+xcs vdd vss rfin vb_cs vb_cas cs_out mon_cs lna_cs
+.ends
+"""
+
+# extracted: flat and renumbered, one CG finger with its diffusions named the
+# other way round, one device on cg_out that is no CG finger
+FLAT = """.subckt lna_core vdd vss rfin vb_cg vb_cs vb_cas vb_tail vb_fol outp outn mon_cg mon_cs mon_buf cg_dc
+X17 cg_out xcg_gate rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+X18 rfin xcg_gate cg_out vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+X19 cg_out xcg_gate rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+X20 xcs_mid xcs_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+X21 cg_out xcg_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+C1 cg_out vss 1f
+.ends
+"""
+
+
+def netlist(tmp_path, text, name="cells.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_cg_devices_hierarchy(tmp_path):
+    found = noise_contrib.cg_devices([netlist(tmp_path, HIERARCHY)])
+    assert found == ["xlna.xcore.xcg.xm1.", "xlna.xcore.xcg.xm2[0]."]
+
+
+def test_cg_devices_flat(tmp_path):
+    found = noise_contrib.cg_devices([netlist(tmp_path, FLAT)])
+    assert found == ["xlna.xcore.x17.", "xlna.xcore.x18.", "xlna.xcore.x19."]
+
+
+def test_cg_devices_none_fails(tmp_path):
+    text = FLAT.replace("cg_out xcg_gate rfin", "cg_out xcg_gate vss").replace("rfin xcg_gate cg_out", "vss xcg_gate cg_out")
+    with pytest.raises(noise_contrib.NoiseFileError, match="no MOS"):
+        noise_contrib.cg_devices([netlist(tmp_path, text)])
+
+
+def test_cg_devices_missing_core_fails(tmp_path):
+    with pytest.raises(noise_contrib.NoiseFileError, match="no subcircuit"):
+        noise_contrib.cg_devices([netlist(tmp_path, HIERARCHY.replace("lna_core", "other_core"))])
+
+
+def test_cg_devices_missing_file_fails(tmp_path):
+    with pytest.raises(noise_contrib.NoiseFileError, match="can't read"):
+        noise_contrib.cg_devices([str(tmp_path / "none.spice")])
+
+
 def test_shares_known(tmp_path):
     path = write(tmp_path, "n.txt", GENERATORS, source=3e-9)
     result = noise_contrib.shares(noise_contrib.read(path))
@@ -71,37 +133,50 @@ def test_sum_must_match_output(tmp_path):
         noise_contrib.shares(noise_contrib.read(path))
 
 
-def test_cancel_ratio_and_order(tmp_path):
-    full = write(tmp_path, "full.txt", {"n.xlna.xcore.xcg.xm1.nsg13_lv_nmos": 1e-9,
-                                        "n.xlna.xcore.xcs.xm1.nsg13_lv_nmos": 4e-9}, gain_sq=25.0)
-    alone = write(tmp_path, "cg.txt", {"n.xlna.xcore.xcg.xm1.nsg13_lv_nmos": 2e-9,
-                                       "n.xlna.xcore.xcs.xm1.nsg13_lv_nmos": 1e-10}, gain_sq=4.0)
-    output = subprocess.run([sys.executable, SCRIPT, "cancel", full, alone],
+@pytest.mark.parametrize("text, cg, other", [
+    (HIERARCHY, "n.xlna.xcore.xcg.xm1.nsg13_lv_nmos", "n.xlna.xcore.xcs.xm1.nsg13_lv_nmos"),
+    (FLAT, "n.xlna.xcore.x17.nsg13_lv_nmos", "n.xlna.xcore.x20.nsg13_lv_nmos"),
+])
+def test_cancel_ratio_and_order(tmp_path, text, cg, other):
+    cells = netlist(tmp_path, text)
+    full = write(tmp_path, "full.txt", {cg: 1e-9, other: 4e-9}, gain_sq=25.0)
+    alone = write(tmp_path, "cg.txt", {cg: 2e-9, other: 1e-10}, gain_sq=4.0)
+    output = subprocess.run([sys.executable, SCRIPT, "cancel", full, alone, "--netlist", cells],
                             capture_output=True, text=True, check=True).stdout
     ratio = float(output.split("=")[1])
     assert ratio == pytest.approx(100 * (1e-18 / 25) / (4e-18 / 4), rel=1e-3)
-    swapped = subprocess.run([sys.executable, SCRIPT, "cancel", alone, full],
+    swapped = subprocess.run([sys.executable, SCRIPT, "cancel", alone, full, "--netlist", cells],
                              capture_output=True, text=True, check=True).stdout
     assert float(swapped.split("=")[1]) == pytest.approx(100 * 100 / ratio, rel=1e-3)
+
+
+def test_cancel_without_netlist_fails(tmp_path):
+    full = write(tmp_path, "full.txt", GENERATORS, gain_sq=1.0)
+    result = subprocess.run([sys.executable, SCRIPT, "cancel", full, full, "--netlist",
+                             str(tmp_path / "none.spice")], capture_output=True, text=True)
+    assert result.returncode != 0 and "cg_noise_ratio_pct" not in result.stdout
 
 
 def test_cancel_needs_gain(tmp_path):
     full = write(tmp_path, "full.txt", GENERATORS)
     with pytest.raises(noise_contrib.NoiseFileError):
-        noise_contrib.cg_input_noise(noise_contrib.read(full))
+        noise_contrib.cg_input_noise(noise_contrib.read(full), ["xlna.xcore.xcg.xm1."])
 
 
 @pytest.mark.parametrize("text", ["", "onoise_spectrum = abc\n", "this is not a noise file\n"])
 def test_garbled_fails(tmp_path, text):
     path = tmp_path / "bad.txt"
     path.write_text(text)
-    result = subprocess.run([sys.executable, SCRIPT, "shares", str(path)], capture_output=True, text=True)
+    cells = netlist(tmp_path, HIERARCHY)
+    result = subprocess.run([sys.executable, SCRIPT, "shares", str(path), "--netlist", cells],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "share_" not in result.stdout
     assert result.stderr
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT, "shares", str(tmp_path / "none.txt")],
+    cells = netlist(tmp_path, HIERARCHY)
+    result = subprocess.run([sys.executable, SCRIPT, "shares", str(tmp_path / "none.txt"), "--netlist", cells],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "can't read" in result.stderr

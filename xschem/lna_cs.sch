@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lna_cs: cascoded common-source cancelling stage} 0 -420 0 0 0.4 0.4 {}
-T {C_in 4.5 pF: k_in = 0.83 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+T {C_in 4.6 pF, four 27.5 um units as drawn: k_in = 0.83 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[3:0] model=cap_cmim w=27.5e-6 l=27.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 lab=rfin}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 lab=gate}
 T {gate bias 10 kohm: its noise current is shunted by C_in into the port} 480 -300 0 0 0.2 0.2 {}

@@ -1,0 +1,12 @@
+* Tester: the tone-off reading of the replica and of the detector is held and
+* used as the precharge level of the same source's tone-on read, so that read
+* starts within a few mV of its final value and settles in under 80 ns. The
+* decks drive sample_rep, sample_det, precharge_rep and precharge_det.
+shold_rep atb hold_rep sample_rep 0 tester_switch
+chold_rep hold_rep 0 1p
+ehold_rep level_rep 0 hold_rep 0 1
+sprecharge_rep atb level_rep precharge_rep 0 tester_switch
+shold_det atb hold_det sample_det 0 tester_switch
+chold_det hold_det 0 1p
+ehold_det level_det 0 hold_det 0 1
+sprecharge_det atb level_det precharge_det 0 tester_switch

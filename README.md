@@ -84,6 +84,26 @@ The project needs `signoff`, the sign-off command installed on this machine
 `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
+## Layout
+
+The CG stage, the CS stage and the buffer are drawn as one core, `lna_core`, by
+the Magic Tcl script `layout/lna_core.tcl` with the kit's device generators.
+Every RF transistor of the core is an instance of one 10 um unit (five 2 um
+fingers, `layout/units.tcl`). The stage subcells are drawn by
+`layout/cg_stage.tcl`, `layout/cs_stage.tcl` and `layout/buffer_stage.tcl`,
+and `layout/extblock.py` adds the EXTBlock layer over each rppd, which Magic
+does not write. `make layout` writes `build/layout/lna_core.gds`.
+`signoff/core.toml` judges the core on its own (DRC, LVS, extraction and its
+gain row), and `signoff/lna.toml` simulates every row of the whole circuit on
+the extracted core.
+
+The kit's LU.b check flags only an N+ area that touches no tie region grown by
+20 um, so `scripts/tie_distance.py` measures the farthest point of every N+
+area in PWell from its nearest substrate tie on the drawn core, and the row
+`tie_distance` of `signoff/core.toml` holds it at 20 um. The wide-line spacing
+rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are run by the sign-off's DRC as the
+specification words them, so they have no script of their own.
+
 ## Ports of `lna`
 
 | port | direction | description |
@@ -106,7 +126,7 @@ OPEN means that everything that failed is on the pending list.
 | `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, filters and unity-gain bus buffers |
 | `lna_testbus` | xschem, typed out by `lna_testbus.py` | six transmission gates, each gated by `ten` and its `tsel` |
 | `input_coil` | SPICE | lumped L with series and parallel loss, Q 9.3 to 10 over the band |
-| `lna_core` | SPICE | CG, CS and buffer with estimated wire loads |
+| `lna_core` | SPICE and Magic layout | CG, CS and buffer, drawn by `layout/lna_core.tcl`; every whole-circuit row simulates its extracted netlist |
 | `lna` | SPICE | the macro: core, coil model, bias, detector and test bus |
 
 The two cells typed out by scripts are placed on a grid with a label at every
@@ -134,9 +154,10 @@ both slow corners (`make precharge` keeps the whole-circuit comparison).
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells, and the scripts that type out the regular ones |
+| `layout/` | the Magic script of the drawn core, its stage subcells, and the EXTBlock step |
 | `spice/` | hand-written levels above the leaf cells |
 | `benches/` | one ngspice deck per bench, the idle tester pins they share, and the configurations of the recorded headroom and crossing runs |
-| `scripts/` | measurement scripts used as post steps (IIP3, start-up, noise shares and cancellation, detector readout) |
+| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, and `records/` of the recorded runs |
