@@ -43,15 +43,20 @@ class NoiseFileError(Exception):
     pass
 
 
-def read(path):
-    """Every 'name = value' line of the file, as (name, value) in file order."""
+def text_of(path):
+    """A file of the run, relative paths taken from the run's folder."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isabs(path):
         path = os.path.join(folder, path)
     try:
-        text = open(path).read()
+        return path, open(path).read()
     except OSError as error:
         raise NoiseFileError(f"can't read {path}: {error.strerror}")
+
+
+def read(path):
+    """Every 'name = value' line of the file, as (name, value) in file order."""
+    path, text = text_of(path)
     entries = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -75,14 +80,7 @@ def netlist_lines(paths):
     """Logical lines of SPICE netlists, continuations joined, comments dropped."""
     lines = []
     for path in paths:
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        if not os.path.isabs(path):
-            path = os.path.join(folder, path)
-        try:
-            text = open(path).read()
-        except OSError as error:
-            raise NoiseFileError(f"can't read {path}: {error.strerror}")
-        for raw in text.lower().splitlines():
+        for raw in text_of(path)[1].lower().splitlines():
             line = raw.split(";", 1)[0].strip()
             if not line or line.startswith("*"):
                 continue

@@ -11,6 +11,7 @@ import numpy as np
 
 # GDS layer/datatype pairs, as in the kit deck's layers_def.drc
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -307,8 +308,43 @@ def round_up(value, step=0.01):
     return math.ceil(value / step + 1e-6) * step
 
 
-def measure(path, top_name):
+def netlist_transistors(path, cell):
+    """MOS instances of one subcircuit of a SPICE netlist (an extracted one lists every finger)."""
+    try:
+        text = open(path).read().lower()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}")
+    count, inside, found = 0, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.lower()
+            found = found or inside
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xm":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and ("nmos" in plain[-1] or "pmos" in plain[-1]):
+                count += 1
+    if not found:
+        raise MeasureError(f"no subcircuit {cell} in {path}")
+    return count
+
+
+def check_netlist(path, layout, top):
+    """The layout must be the one the netlist came from: one gate a transistor."""
+    gates = (flat_region(layout, top, ACTIV) & flat_region(layout, top, GATPOLY)).merged().count()
+    transistors = netlist_transistors(path, top.name)
+    if gates != transistors:
+        raise MeasureError(f"{top.name} has {gates} gates in the layout but {transistors} transistors in {path}")
+
+
+def measure(path, top_name, netlist=None):
     layout, top = load_layout(path, top_name)
+    if netlist:
+        check_netlist(netlist, layout, top)
     nact_fet, ptap = derive_layers(layout, top)
     if nact_fet.is_empty():
         raise MeasureError(f"no N+ active in PWell in cell {top.name}")
@@ -326,10 +362,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Farthest N+ active point from a substrate tie (LU.b).")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--top", help="cell to measure (default: the single top cell)")
+    parser.add_argument("--netlist", help="extracted netlist of the same cell, whose transistors must match the layout's gates")
     arguments = parser.parse_args(argv)
 
     try:
-        upper, lower, where = measure(arguments.layout, arguments.top)
+        upper, lower, where = measure(arguments.layout, arguments.top, arguments.netlist)
     except MeasureError as error:
         print(f"tie_distance: {error}", file=sys.stderr)
         return 1

@@ -300,3 +300,45 @@ def test_several_top_cells(tmp_path):
     assert_fails(run(path))
     values = figures(run(path, "--top", "core"))
     assert abs(values["tie_distance_um"] - 19.0) <= CLOSE
+
+
+# the layout must match the netlist it is signed with
+
+GATPOLY = (5, 0)
+
+
+def two_fingers():
+    shapes = square_beside_tie(6.0, 1.0)
+    shapes[GATPOLY] = [(1.0, -0.5, 1.13, 6.5), (3.0, -0.5, 3.13, 6.5)]
+    return shapes
+
+
+def netlist_file(tmp_path, fingers, cell="core"):
+    lines = [f".subckt {cell} d g s b"]
+    lines += [f"X{index} d g s b sg13_lv_nmos w=6u l=0.13u" for index in range(fingers)]
+    lines += ["C1 d b 1f", ".ends", ".subckt other a b", "X9 a a b b sg13_lv_nmos w=1u l=0.13u", ".ends"]
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_netlist_matching_gates(tmp_path):
+    path = write_gds(tmp_path / "fingers.gds", two_fingers())
+    values = figures(run(path, "--netlist", str(netlist_file(tmp_path, 2))))
+    assert abs(values["tie_distance_um"] - 7.0) <= CLOSE
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_netlist_other_count_fails(tmp_path, fingers):
+    path = write_gds(tmp_path / "fingers.gds", two_fingers())
+    assert_fails(run(path, "--netlist", str(netlist_file(tmp_path, fingers))))
+
+
+def test_netlist_of_other_cell_fails(tmp_path):
+    path = write_gds(tmp_path / "fingers.gds", two_fingers())
+    assert_fails(run(path, "--netlist", str(netlist_file(tmp_path, 2, cell="elsewhere"))))
+
+
+def test_netlist_missing_fails(tmp_path):
+    path = write_gds(tmp_path / "fingers.gds", two_fingers())
+    assert_fails(run(path, "--netlist", str(tmp_path / "none.spice")))
