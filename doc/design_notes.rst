@@ -202,6 +202,14 @@ read is taken 450 ns after its select rises (nine cycles of the 20 MHz tester
 clock). Precharged to 0 V and to vdd, such reads agree within 0.04 mV at
 typical, slow_hot and slow_cold (``detector`` bench).
 
+**CG monitor read 0.9 mV apart after 500 ns.** On the extracted core, the CG
+monitor read 450 ns after its select differed by 0.9 mV between a bus
+precharged to 0 V and to vdd, while every other source agreed within 0.2 mV.
+The bus charge is drawn through the monitor tap from the CG drain, and the CG
+servo (``lna_bias``) pulls the drain back with its own slow loop. The CG monitor
+now gets a 1 us slot and is read 950 ns after its select, and the two reads
+agree within 0.09 mV (``make precharge``, ``doc/records/precharge.txt``).
+
 **Tone-on reads at 450 ns cost 30 minutes.** On the extracted core two
 settled reads with the tone on keep the tone for 0.9 us, about 30 CPU minutes a
 run. The tester now reads the pair that the readout needs in 100 ns slots:

@@ -28,42 +28,55 @@ gain through an analog test bus.
 
 ## Results
 
-Every figure below is from the schematic (all blocks on transistors, estimated
-wire loads), run one bench at one corner with `signoff sim signoff/lna.toml
-BENCH --corner CORNER` on these sources. The worst corner is the worst of
-typical, slow_hot, slow_cold and fast_cold.
+The figures below come from `signoff run signoff/lna.toml` in the CI run of
+commit 7228333 on a clean clone (`.ci/run`, 2026-12-24). Every row simulates
+the whole circuit with the core (`lna_core`) extracted from its layout and the
+bias, detector and test bus as schematics with estimated wire loads. The
+sign-off's own table calls these rows "on the schematic" because three of the
+four blocks are schematics (listed in `signoff/pending`). The worst corner is
+the worst of typical, slow_hot, slow_cold and fast_cold.
 
 | figure | bench | typical | worst corner | limit (row) |
 |---|---|---|---|---|
-| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 13.17 dB | 12.40 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
-| noise figure, highest over the band | `noise` | 3.78 dB | 4.41 dB, slow_hot | at most 4.5 (`noise_figure`) |
-| noise figure at 3.5 GHz | `noise` | 3.32 dB | | stretch 3.5 at typical |
-| S11, highest over the band | `sparam` | -10.60 dB | -10.10 dB, fast_cold | at most -8 (`input_match`) |
-| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.38 | 1.35, slow_hot | at least 1 (`stability`) |
-| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 6.8 to 8.2% | 9.1%, slow_hot | at most 30 (`noise_cancellation`) |
-| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +1.0 dBm | | at least -12 (`iip3`) |
+| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 12.10 dB | 11.13 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
+| noise figure, highest over the band | `noise` | 3.65 dB | 4.38 dB, slow_hot | at most 4.5 (`noise_figure`) |
+| noise figure at 3.5 GHz | `noise` | 3.17 dB | | stretch 3.5 at typical |
+| S11, highest over the band | `sparam` | -10.30 dB | -9.96 dB, fast_cold | at most -8 (`input_match`) |
+| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.20 | 1.17, slow_cold | at least 1 (`stability`) |
+| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.7 to 5.9% | 6.7%, slow_hot | at most 30 (`noise_cancellation`) |
+| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +0.5 dBm | | at least -12 (`iip3`) |
 | power, whole circuit, test mode on | `function` | 18.8 mW | | at most 22 (`power`) |
-| gain in transient, -30 dBm at 3.5 GHz | `function` | 14.16 dB | 13.54 dB, slow_hot | at least 10 (`function_typical`, `function`) |
-| gain predicted by the detector against the measured gain | `function` | 0.01 dB | 0.91 dB, fast_cold | at most 2 (`test_mode`) |
-| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.005 to 0.84 dB | | at most 2 (`detector_mismatch`, our own row) |
-| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.35 us, slow_cold | at most 10 (`startup`) |
+| gain in transient, -30 dBm at 3.5 GHz | `function` | 13.40 dB | 12.59 dB, slow_hot | at least 10 (`function_typical`, `function`) |
+| gain predicted by the detector against the measured gain | `function` | 0.0005 dB | 0.75 dB, fast_cold | at most 2 (`test_mode`) |
+| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.008 to 0.80 dB | | at most 2 (`detector_mismatch`, our own row) |
+| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.36 us, slow_cold | at most 10 (`startup`) |
 | change of the core currents over 1.08 to 1.32 V | `supply` | 1.5% | | at most 3 (`supply_sensitivity`, our own row) |
 | input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
+| core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.16 dB | 11.20 dB, slow_hot | at least 10 (`core_gain`) |
+| farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 12.97 um | | at most 20 (`tie_distance`, our own row) |
 
-The supply current at typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower
-3.56 mA, and 0.9 mA for bias, detector and test bus. It is 14.4 mA at slow_hot,
-12.3 mA at slow_cold and 17.0 mA at fast_cold. At 4.5 GHz and typical the
-output noise splits into the source (47%), the CS stage (18%), the CG stage
-with R_CG (16%), the buffer (15%) and the input coil (4%).
+The extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
+typical on the schematic), 0.2 dB of S11 and 0.13 dB of noise figure at
+typical; the design notes give the cause. At slow_hot the extracted noise
+figure is 4.38 dB against 4.41 dB on the schematic. The supply current at
+typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower 3.56 mA, and 0.9 mA
+for bias, detector and test bus.
 
 Every stacked core device stays above Vdsat at every corner and in every one of
 20 mismatch samples a corner. The least margin is 0.02 V, a follower tail at
-slow_hot (`make headroom`, recorded in `doc/records/headroom.txt`). The
-crossings of the supply and temperature ranges beyond the four corners are
-recorded in `doc/design_notes.rst`.
+slow_hot (`make headroom`, on the schematic, recorded in
+`doc/records/headroom.txt`). The crossings of the supply and temperature ranges
+beyond the four corners are recorded in `doc/design_notes.rst`.
 
-A run of `function` takes about 10 CPU minutes a corner, `cancel` about 3 s a
-sample and `twotone` about a minute. The other benches take seconds.
+Run times in that CI run, each run on one thread, with the machine shared by
+other work (a load of about ten on eight cores, and a run alone takes about
+half as long): extracting the core 3 s, its DRC 10 s and LVS 3 s; `sparam` 28
+to 55 s a corner, `noise` 72 to 138 s, `cancel` 36 to 149 s a sample (80
+samples, 104 minutes in all), `detector` 61 to 94 s a sample (27 minutes),
+`function` 13 to 16 minutes a corner (57 minutes), `startup` 34 minutes for its
+eight runs, `twotone` 9 minutes, and the others seconds. The whole CI run took
+33.3 minutes of wall time and 183 CPU minutes. The 30 minute aim was met with
+the machine to itself in the run before (29.8 minutes).
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
@@ -144,10 +157,19 @@ temperature into a gain:
     Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
 
 with the pair's slope factor n = 1.43, the coupling ratio k = 0.692 and the
-bus buffer gain G = 0.943, all fixed. Each read is taken 450 ns after its
-select rises, with the tester's 2 pF on `atb`. By then a bus precharged to 0 V
-and one precharged to vdd read within 0.05 mV of each other at typical and at
-both slow corners (`make precharge` keeps the whole-circuit comparison).
+bus buffer gain G = 0.943, all fixed.
+
+Every source is first read with the tone off, 450 ns after its select rises
+(1 us for the CG monitor, whose bus load the CG servo takes that long to
+recover from), with the tester's 2 pF on `atb` precharged in the dead cycle
+before the select. The tester holds the replica's and the detector's readings.
+The four reads that the readout needs are then taken in 100 ns slots, each
+source precharged to its own held reading and read 79 ns after its select
+rises, with the tone off and then with it on. At typical on the extracted core,
+settled reads of a bus precharged to 0 V and one precharged to vdd agree within
+0.2 mV for every source (0.09 mV for the CG monitor), and the two predicted
+gains within 0.0003 dB (`make precharge`, recorded in
+`doc/records/precharge.txt`).
 
 ## Layout of the repository
 
