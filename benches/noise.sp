@@ -28,6 +28,7 @@ let nf_max_db = vecmax(nf)
 let nf_min_db = vecmin(nf)
 let nf_3g5_db = nf[11]
 print nf_max_db nf_min_db nf_3g5_db
+wrdata noise_curve.txt nf
 
 * every generator at 3.5 GHz, grouped by block in the post step; the source's
 * own noise at the output is its density times the gain, onoise over inoise

@@ -34,6 +34,7 @@ let gain_max_db = vecmax(gain)
 let s11_max_db = vecmax(s11)
 meas ac gain_3g5_db find gain at=3.5e9
 print gain_min_db gain_max_db s11_max_db
+wrdata sparam_curves.txt gain s11
 
 * two-port from 0.1 to 20 GHz, output port differential 100 ohm
 alter rbalun = 1m
