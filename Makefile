@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings
+.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow
 
 all: characterise
 
@@ -57,6 +57,13 @@ signoff: netlists layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# test sequencer: testbench and reset test in Icarus, and the stock flow
+sequencer:
+	scripts/sequencer_bench.sh
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

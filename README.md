@@ -78,6 +78,8 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make headroom` | recorded run: Vds - Vdsat of every stacked core device at every corner, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
 | `make precharge` | recorded run: the function bench at typical with the bus precharged to 0 V and to vdd, into `doc/records/precharge.txt` |
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
+| `make sequencer` | the test sequencer's testbench around the macro model and its reset test, in Icarus |
+| `make flow` | the test sequencer through the stock OpenROAD flow, and its slack at the slow and fast corners, into `build/flow/` |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), besides ngspice 45, xschem and the IHP SG13G2 PDK under
@@ -149,6 +151,41 @@ select rises, with the tester's 2 pF on `atb`. By then a bus precharged to 0 V
 and one precharged to vdd read within 0.05 mV of each other at typical and at
 both slow corners (`make precharge` keeps the whole-circuit comparison).
 
+## Test sequencer
+
+The tester drives the test bus through `test_sequencer` (`rtl/`), clocked by
+the tester at 20 MHz. While `scan_en` is high, `scan_in` is shifted into a
+15-bit scan register on every rising edge of `clk`, bit 0 first, so the run
+bit is the last one in. `scan_out` is bit 0, so the next word pushes the
+previous one out in the order it went in.
+
+| bits | field | meaning |
+|---|---|---|
+| 5:0 | mask | sources to read: bit 0 replica, 1 detector, 2 CG monitor, 3 CS monitor, 4 buffer monitor, 5 bias monitor |
+| 13:6 | settle | clock cycles from a select rising to `valid` rising (0 raises both together) |
+| 14 | run | start a pass when the load ends |
+
+On the first rising edge after `scan_en` falls, with run set and a mask that
+is not empty, `ten` goes high and the masked sources are visited in bit order.
+Each one takes settle + 5 cycles: a dead cycle with `tsel` low, so that two
+sources never share the bus, then its select for settle + 4 cycles, the last
+four of them with `valid` high. `ten` falls with the end of the last window,
+and the bus stays off until a new load sets run again. For example, the word
+0x453F (run, settle 20, all six sources) reads every source after 1 us of
+settling, and its pass takes 150 cycles (7.5 us).
+
+Raising `scan_en` ends a pass on the next clock edge (a load with run clear
+is ended that way too), and a reset ends it at once. A load cut short leaves a partly shifted word, whose run bit is the
+last bit shifted in. Every output comes straight from a register.
+
+`make sequencer` compiles the RTL with the macro model (`model/lna_model.sv`)
+and the testbench `tb/test_sequencer_tb.sv`, which holds every cycle of
+`tsel`, `ten`, `valid` and `scan_out` against its own reference of the pass,
+and `atb` in each window against the selected source's level. It also runs the
+reset test `tb/test_sequencer_reset_tb.sv`. `make flow` takes the RTL through
+the stock OpenROAD flow with both Liberty corners (`flow/`), and then times
+the routed block one corner at a time with the flow's SPEF and a 5% derate.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -157,7 +194,10 @@ both slow corners (`make precharge` keeps the whole-circuit comparison).
 | `layout/` | the Magic script of the drawn core, its stage subcells, and the EXTBlock step |
 | `spice/` | hand-written levels above the leaf cells |
 | `benches/` | one ngspice deck per bench, the idle tester pins they share, and the configurations of the recorded headroom and crossing runs |
-| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance) |
+| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance, the sequencer's benches) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, and `records/` of the recorded runs |
+| `rtl/` | the test sequencer |
+| `tb/` | the test sequencer's testbench and reset test |
+| `flow/` | the stock-flow configuration, constraints and scripts of the test sequencer |
