@@ -27,6 +27,7 @@ run() {
     fi
 }
 
-run test_sequencer_tb failures "$rtl" "$model" "$root/tb/test_sequencer_tb.sv"
+# the model's stage modules are found in its folder
+run test_sequencer_tb failures "$rtl" "$model" -y "$root/model" -Y .sv "$root/tb/test_sequencer_tb.sv"
 run test_sequencer_reset_tb reset_unknowns "$rtl" "$root/tb/test_sequencer_reset_tb.sv"
 exit $status

@@ -50,7 +50,7 @@ module test_sequencer_tb;
     task automatic fail(input string message);
         failures++;
         if (failures <= MAX_PRINTED)
-            $display("FAIL at %0t ns: %s", $time, message);
+            $display("FAIL at %t: %s", $realtime, message);
     endtask
 
     // word and source helpers
@@ -275,6 +275,7 @@ module test_sequencer_tb;
     int          gap;
 
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         #(PERIOD_NS / 5.0) rst_n = 1'b0;
         wait_cycles(3);
         rst_n = 1'b1;
