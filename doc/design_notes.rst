@@ -327,3 +327,21 @@ its source at the top. The scripts place the labels by device type.
 **IIP3 test signal.** An ngspice B-source ``v(b)^3`` gave no third-order
 products, because the power takes the magnitude of its base. The check deck
 writes ``v(b)*v(b)*v(b)``.
+
+Test sequencer and flow
+-----------------------
+
+**Slack printed as 0.0000.** ``sta::worst_slack_cmd`` returns seconds, so the
+nanosecond print rounded every slack to zero. The STA script reads
+``worst_slack -max`` and ``-min``, which return ns.
+
+**ABC got a clock period of 0.** The platform takes the period from an SDC
+line ``set clk_period``, and the SDC named its variable ``period``. With the
+name changed, ABC gets 50000 ps.
+
+**Testbench failures before reset.** The first checks came before reset, when
+the outputs are rightly unknown. Reset is now asserted before the first clock
+edge.
+
+**Model stage modules not found.** The macro model keeps each stage in its own
+file, so the testbench's compile line adds ``-y model -Y .sv``.
