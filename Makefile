@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow
+.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow
 
 all: characterise
 
@@ -29,6 +29,11 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/cg_stage.
 # the picture of the core in doc/, committed with this generator
 layout-png: build/layout/lna_core.gds
 	$(PYTHON) layout/render.py $< doc/lna_core_layout.png
+
+# the datasheet's curves, committed with their generators (they need matplotlib)
+plots: netlists layout layout-png
+	$(PYTHON) scripts/plot_curves.py doc/lna_curves.png
+	$(PYTHON) scripts/plot_detector.py doc/lna_detector.png
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/%.spice: xschem/%.sch

@@ -3,15 +3,18 @@
 .include benches/klu.inc
 
 .param precharge=0
+.param swing_mv=25
+.csparam swing_mv={swing_mv}
 
 vsupply vdd 0 {vdd}
 
 * The LNA's outputs as the detector sees them: 0.41 V common mode, 50 mV
-* differential peak from 1.3 us on, through the followers' 60 ohm, 150 fF a side.
-* At -30 dBm into a matched port (10 mV) that is a gain of 13.98 dB.
+* differential peak (swing_mv a side) from 1.3 us on, through the followers'
+* 60 ohm, 150 fF a side. At -30 dBm into a matched port (10 mV) that is a gain
+* of 13.98 dB.
 vcommon common 0 0.41
-vswing_p common swing_p dc 0 sin(0 25m 3.5e9 1.3u)
-vswing_n swing_n common dc 0 sin(0 25m 3.5e9 1.3u)
+vswing_p common swing_p dc 0 sin(0 {swing_mv*1m} 3.5e9 1.3u)
+vswing_n swing_n common dc 0 sin(0 {swing_mv*1m} 3.5e9 1.3u)
 rfollower_p swing_p outp 60
 rfollower_n swing_n outn 60
 cmixer_p outp 0 150f
@@ -67,7 +70,7 @@ meas tran atb_detector_on find v(atb) at=1490n
 meas tran vdd_read find v(vdd) at=1390n
 meas tran temp_read find v(die_temp) at=1390n
 let source_dbm = -30
-let gain_db = 20*log10(50/10)
+let gain_db = 20*log10(2*swing_mv/10)
 let offset_mv = 1000*(atb_replica_off - atb_detector_off)
 let signal_mv = 1000*(atb_replica_on - atb_detector_on) - offset_mv
 print source_dbm
