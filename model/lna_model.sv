@@ -1,0 +1,334 @@
+`timescale 1ps/1fs
+
+// Real-number model of the LNA's RF path and its test bus. On each rising clk the
+// source sample passes the input network, the CG and CS stages into their RC loads
+// and the two followers into their output poles, one clock of latency a stage. The
+// noise figure at noise_hz is worked out from the two-port noise terms of the same
+// parameters. Every parameter is read from the file named by +lna_params=FILE.
+module lna_model (
+  input  logic       clk,
+  input  real        source,
+  output real        rfin,
+  output real        outp,
+  output real        outn,
+  input  real        noise_hz,
+  output real        nf_db,
+  input  logic [5:0] tsel,
+  input  logic       ten,
+  output real        atb,
+  output logic       bus_short
+);
+
+  // test-bus levels at typical, from the function bench
+  parameter real ATB_REPLICA = 0.826;
+  parameter real ATB_DETECTOR = 0.826;
+  parameter real ATB_CG = 0.566;
+  parameter real ATB_CS = 0.720;
+  parameter real ATB_BUFFER = 0.378;
+  parameter real ATB_BIAS = 0.525;
+
+  // atb while ten is low, no source is selected or two are
+  localparam real SENTINEL = -1.0;
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real T0_K = 290.0;
+  localparam real PI = 3.14159265358979;
+
+  // parameters, NaN until read
+  real source_ohm, temp_c, vdd_v;
+  real coil_h, coil_series_ohm, coil_parallel_ohm;
+  real input_cap_f, input_gm_s;
+  real cg_gm_s, cg_gm3, cg_load_ohm, cg_load_f;
+  real cs_coupling, cs_gm_s, cs_gm3, cs_load_ohm, cs_load_f;
+  real fol_p_gain, fol_p_cubic, out_p_s, out_p_f;
+  real fol_n_gain, fol_n_cubic, out_n_s, out_n_f;
+  real cg_noise, cg_load_noise, cs_noise, cs_load_noise;
+  real out_p_noise, out_n_noise, other_noise;
+
+  // test bus and detector, with defaults
+  real atb_replica_v, atb_detector_v, atb_cg_v, atb_cs_v, atb_buffer_v, atb_bias_v;
+  real det_slope, det_coupling, det_buffer_gain, det_tau_s;
+
+  logic ready;
+  real step_s, last_edge_s;
+  integer edges;
+  logic stepping;
+  logic rf_clk;
+
+  real v_cg, v_cs, detector_v;
+
+  function automatic real nan();
+    return $bitstoreal(64'h7ff8000000000000);
+  endfunction
+
+  function automatic logic missing(input real value);
+    return value != value;
+  endfunction
+
+  // parameter file
+  initial begin : read_parameters
+    string path, line, name;
+    real value;
+    integer fd, count, fields;
+
+    source_ohm = nan(); temp_c = nan(); vdd_v = nan();
+    coil_h = nan(); coil_series_ohm = nan(); coil_parallel_ohm = nan();
+    input_cap_f = nan(); input_gm_s = nan();
+    cg_gm_s = nan(); cg_gm3 = nan(); cg_load_ohm = nan(); cg_load_f = nan();
+    cs_coupling = nan(); cs_gm_s = nan(); cs_gm3 = nan(); cs_load_ohm = nan(); cs_load_f = nan();
+    fol_p_gain = nan(); fol_p_cubic = nan(); out_p_s = nan(); out_p_f = nan();
+    fol_n_gain = nan(); fol_n_cubic = nan(); out_n_s = nan(); out_n_f = nan();
+    cg_noise = nan(); cg_load_noise = nan(); cs_noise = nan(); cs_load_noise = nan();
+    out_p_noise = nan(); out_n_noise = nan(); other_noise = nan();
+
+    atb_replica_v = ATB_REPLICA; atb_detector_v = ATB_DETECTOR; atb_cg_v = ATB_CG;
+    atb_cs_v = ATB_CS; atb_buffer_v = ATB_BUFFER; atb_bias_v = ATB_BIAS;
+    det_slope = 1.43; det_coupling = 0.692; det_buffer_gain = 0.943; det_tau_s = 20e-9;
+    ready = 1'b0;
+
+    // Without a file only the test bus runs, at its typical levels.
+    if ($value$plusargs("lna_params=%s", path)) begin
+      fd = $fopen(path, "r");
+      if (fd == 0) $fatal(1, "lna_model: can't open %s", path);
+      count = 0;
+      while ($fgets(line, fd)) begin
+        fields = $sscanf(line, "%s %g", name, value);
+        if (fields <= 0 || name.substr(0, 0) == "#") continue;
+        if (fields != 2) $fatal(1, "lna_model: %s: not a 'name value' line: %s", path, line);
+        case (name)
+          "source_ohm":         source_ohm = value;
+          "temp_c":             temp_c = value;
+          "vdd_v":              vdd_v = value;
+          "coil_h":             coil_h = value;
+          "coil_series_ohm":    coil_series_ohm = value;
+          "coil_parallel_ohm":  coil_parallel_ohm = value;
+          "input_cap_f":        input_cap_f = value;
+          "input_gm_s":         input_gm_s = value;
+          "cg_gm_s":            cg_gm_s = value;
+          "cg_gm3":             cg_gm3 = value;
+          "cg_load_ohm":        cg_load_ohm = value;
+          "cg_load_f":          cg_load_f = value;
+          "cs_coupling":        cs_coupling = value;
+          "cs_gm_s":            cs_gm_s = value;
+          "cs_gm3":             cs_gm3 = value;
+          "cs_load_ohm":        cs_load_ohm = value;
+          "cs_load_f":          cs_load_f = value;
+          "fol_p_gain":         fol_p_gain = value;
+          "fol_p_cubic":        fol_p_cubic = value;
+          "out_p_s":            out_p_s = value;
+          "out_p_f":            out_p_f = value;
+          "fol_n_gain":         fol_n_gain = value;
+          "fol_n_cubic":        fol_n_cubic = value;
+          "out_n_s":            out_n_s = value;
+          "out_n_f":            out_n_f = value;
+          "cg_noise":           cg_noise = value;
+          "cg_load_noise":      cg_load_noise = value;
+          "cs_noise":           cs_noise = value;
+          "cs_load_noise":      cs_load_noise = value;
+          "out_p_noise":        out_p_noise = value;
+          "out_n_noise":        out_n_noise = value;
+          "other_noise":        other_noise = value;
+          "atb_replica_v":      atb_replica_v = value;
+          "atb_detector_v":     atb_detector_v = value;
+          "atb_cg_v":           atb_cg_v = value;
+          "atb_cs_v":           atb_cs_v = value;
+          "atb_buffer_v":       atb_buffer_v = value;
+          "atb_bias_v":         atb_bias_v = value;
+          "det_slope":          det_slope = value;
+          "det_coupling":       det_coupling = value;
+          "det_buffer_gain":    det_buffer_gain = value;
+          "det_tau_s":          det_tau_s = value;
+          default: $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
+        endcase
+        count = count + 1;
+      end
+      $fclose(fd);
+
+      if (missing(source_ohm) || missing(temp_c) || missing(vdd_v)
+          || missing(coil_h) || missing(coil_series_ohm) || missing(coil_parallel_ohm)
+          || missing(input_cap_f) || missing(input_gm_s)
+          || missing(cg_gm_s) || missing(cg_gm3) || missing(cg_load_ohm) || missing(cg_load_f)
+          || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm3)
+          || missing(cs_load_ohm) || missing(cs_load_f)
+          || missing(fol_p_gain) || missing(fol_p_cubic) || missing(out_p_s) || missing(out_p_f)
+          || missing(fol_n_gain) || missing(fol_n_cubic) || missing(out_n_s) || missing(out_n_f)
+          || missing(cg_noise) || missing(cg_load_noise) || missing(cs_noise)
+          || missing(cs_load_noise) || missing(out_p_noise) || missing(out_n_noise)
+          || missing(other_noise))
+        $fatal(1, "lna_model: %s lacks an RF parameter", path);
+      $display("lna_model: %0d parameters read from %s", count, path);
+      ready = 1'b1;
+    end
+  end
+
+  // sample step, taken from the clock itself
+  initial begin
+    stepping = 1'b0;
+    step_s = 0.0;
+    last_edge_s = 0.0;
+    edges = 0;
+  end
+
+  always @(posedge clk) begin
+    if (edges > 0) begin
+      step_s = $realtime * 1e-12 - last_edge_s;
+      stepping = 1'b1;
+    end
+    last_edge_s = $realtime * 1e-12;
+    edges = edges + 1;
+  end
+
+  assign rf_clk = clk & ready & stepping;
+
+  // RF path
+  lna_model_input input_network (
+    .clk(rf_clk), .step_s(step_s), .source(source), .source_ohm(source_ohm),
+    .coil_h(coil_h), .coil_series_ohm(coil_series_ohm), .coil_parallel_ohm(coil_parallel_ohm),
+    .input_cap_f(input_cap_f), .input_gm_s(input_gm_s), .rfin(rfin));
+
+  lna_model_stage cg_stage (
+    .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(1.0),
+    .gm_s(cg_gm_s), .gm3(cg_gm3), .load_ohm(cg_load_ohm), .load_f(cg_load_f),
+    .polarity(1.0), .v_out(v_cg));
+
+  lna_model_stage cs_stage (
+    .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(cs_coupling),
+    .gm_s(cs_gm_s), .gm3(cs_gm3), .load_ohm(cs_load_ohm), .load_f(cs_load_f),
+    .polarity(-1.0), .v_out(v_cs));
+
+  lna_model_follower follower_p (
+    .clk(rf_clk), .step_s(step_s), .v_in(v_cg), .gain(fol_p_gain), .cubic(fol_p_cubic),
+    .out_s(out_p_s), .out_f(out_p_f), .v_out(outp));
+
+  lna_model_follower follower_n (
+    .clk(rf_clk), .step_s(step_s), .v_in(v_cs), .gain(fol_n_gain), .cubic(fol_n_cubic),
+    .out_s(out_n_s), .out_f(out_n_f), .v_out(outn));
+
+  // complex arithmetic for the noise terms
+  function automatic real cmul_re(input real a_re, a_im, b_re, b_im);
+    return a_re * b_re - a_im * b_im;
+  endfunction
+
+  function automatic real cmul_im(input real a_re, a_im, b_re, b_im);
+    return a_re * b_im + a_im * b_re;
+  endfunction
+
+  function automatic real cdiv_re(input real a_re, a_im, b_re, b_im);
+    return (a_re * b_re + a_im * b_im) / (b_re * b_re + b_im * b_im);
+  endfunction
+
+  function automatic real cdiv_im(input real a_re, a_im, b_re, b_im);
+    return (a_im * b_re - a_re * b_im) / (b_re * b_re + b_im * b_im);
+  endfunction
+
+  function automatic real mag2(input real re, im);
+    return re * re + im * im;
+  endfunction
+
+  // Noise factor at one frequency. Each generator's output density is taken over
+  // the source's, whose noise is 4 k T0 Rs through the same input network.
+  function automatic real noise_factor(input real freq);
+    real w, kt;
+    real coil_re, coil_im, ycoil_re, ycoil_im;
+    real yx_re, yx_im, yt_re, yt_im;
+    real zcg_re, zcg_im, zcs_re, zcs_im;
+    real zop_re, zop_im, zon_re, zon_im;
+    real bp_re, bp_im, bn_re, bn_im;
+    real pcg_re, pcg_im, pcs_re, pcs_im;
+    real g_re, g_im, h_re, h_im;
+    real src, coil, cg_residual, cg_load, cs_channel, cs_load, buffer, t_re, t_im;
+
+    w = 2.0 * PI * freq;
+    kt = BOLTZMANN * (temp_c + 273.15);
+
+    // coil, rfin node without the CG's input conductance, and with it
+    coil_re = coil_series_ohm;
+    coil_im = w * coil_h;
+    ycoil_re = cdiv_re(1.0, 0.0, coil_re, coil_im) + 1.0 / coil_parallel_ohm;
+    ycoil_im = cdiv_im(1.0, 0.0, coil_re, coil_im);
+    yx_re = 1.0 / source_ohm + ycoil_re;
+    yx_im = ycoil_im + w * input_cap_f;
+    yt_re = yx_re + input_gm_s;
+    yt_im = yx_im;
+
+    // stage loads and output nodes
+    zcg_re = cdiv_re(cg_load_ohm, 0.0, 1.0, w * cg_load_ohm * cg_load_f);
+    zcg_im = cdiv_im(cg_load_ohm, 0.0, 1.0, w * cg_load_ohm * cg_load_f);
+    zcs_re = cdiv_re(cs_load_ohm, 0.0, 1.0, w * cs_load_ohm * cs_load_f);
+    zcs_im = cdiv_im(cs_load_ohm, 0.0, 1.0, w * cs_load_ohm * cs_load_f);
+    zop_re = cdiv_re(1.0, 0.0, out_p_s, w * out_p_f);
+    zop_im = cdiv_im(1.0, 0.0, out_p_s, w * out_p_f);
+    zon_re = cdiv_re(1.0, 0.0, out_n_s, w * out_n_f);
+    zon_im = cdiv_im(1.0, 0.0, out_n_s, w * out_n_f);
+
+    // followers from stage output to outp - outn, each with its output pole
+    bp_re = fol_p_gain * out_p_s * zop_re;
+    bp_im = fol_p_gain * out_p_s * zop_im;
+    bn_re = -fol_n_gain * out_n_s * zon_re;
+    bn_im = -fol_n_gain * out_n_s * zon_im;
+
+    // gain from rfin: G = gm_cg Zcg Bp - k gm_cs Zcs Bn
+    pcg_re = cmul_re(bp_re, bp_im, zcg_re, zcg_im);
+    pcg_im = cmul_im(bp_re, bp_im, zcg_re, zcg_im);
+    pcs_re = cmul_re(bn_re, bn_im, zcs_re, zcs_im);
+    pcs_im = cmul_im(bn_re, bn_im, zcs_re, zcs_im);
+    g_re = cg_gm_s * pcg_re - cs_coupling * cs_gm_s * pcs_re;
+    g_im = cg_gm_s * pcg_im - cs_coupling * cs_gm_s * pcs_im;
+
+    // a current into rfin reaches the output as G / Yt; the source's is vs / Rs
+    h_re = cdiv_re(g_re, g_im, yt_re, yt_im);
+    h_im = cdiv_im(g_re, g_im, yt_re, yt_im);
+    src = 4.0 * BOLTZMANN * T0_K / source_ohm * mag2(h_re, h_im);
+
+    coil = 4.0 * kt * ycoil_re * mag2(h_re, h_im);
+
+    // CG drain noise: G / Yt through rfin less Zcg Bp at cg_out, which cancel
+    t_re = h_re - pcg_re;
+    t_im = h_im - pcg_im;
+    cg_residual = cg_noise * mag2(t_re, t_im);
+
+    cg_load = cg_load_noise * mag2(pcg_re, pcg_im);
+    cs_channel = cs_noise * mag2(pcs_re, pcs_im);
+    cs_load = cs_load_noise * mag2(pcs_re, pcs_im);
+    buffer = out_p_noise * mag2(zop_re, zop_im) + out_n_noise * mag2(zon_re, zon_im);
+
+    return 1.0 + (coil + cg_residual + cg_load + cs_channel + cs_load + buffer + other_noise) / src;
+  endfunction
+
+  always @* begin
+    if (ready && noise_hz > 0.0)
+      nf_db = 10.0 * $log10(noise_factor(noise_hz));
+    else
+      nf_db = 0.0;
+  end
+
+  // test bus
+  lna_model_detector detector (
+    .clk(rf_clk), .step_s(step_s), .outp(outp), .outn(outn), .tau_s(det_tau_s),
+    .vdd_v(ready ? vdd_v : 1.2), .temp_c(ready ? temp_c : 27.0),
+    .replica_v(atb_replica_v), .idle_v(atb_detector_v), .slope(det_slope),
+    .coupling_ratio(det_coupling), .buffer_gain(det_buffer_gain), .detector_v(detector_v));
+
+  always @* begin
+    bus_short = 1'b0;
+    atb = SENTINEL;
+    if (ten === 1'b1) begin
+      if ($isunknown(tsel)) begin
+        bus_short = 1'bx;
+      end else if ($countones(tsel) > 1) begin
+        bus_short = 1'b1;
+      end else begin
+        case (tsel)
+          6'b000001: atb = atb_replica_v;
+          6'b000010: atb = detector_v;
+          6'b000100: atb = atb_cg_v;
+          6'b001000: atb = atb_cs_v;
+          6'b010000: atb = atb_buffer_v;
+          6'b100000: atb = atb_bias_v;
+          default:   atb = SENTINEL;
+        endcase
+      end
+    end
+  end
+
+endmodule
