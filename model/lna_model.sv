@@ -38,10 +38,10 @@ module lna_model (
   real source_ohm, temp_c, vdd_v;
   real coil_h, coil_series_ohm, coil_parallel_ohm;
   real input_cap_f, input_gm_s;
-  real cg_gm_s, cg_gm3, cg_load_ohm, cg_load_f;
-  real cs_coupling, cs_gm_s, cs_gm3, cs_load_ohm, cs_load_f;
-  real fol_p_gain, fol_p_cubic, out_p_s, out_p_f;
-  real fol_n_gain, fol_n_cubic, out_n_s, out_n_f;
+  real cg_gm_s, cg_gm2, cg_gm3, cg_load_ohm, cg_load_f;
+  real cs_coupling, cs_gm_s, cs_gm2, cs_gm3, cs_load_ohm, cs_load_f;
+  real fol_p_gain, fol_p_square, fol_p_cubic, out_p_s, out_p_f;
+  real fol_n_gain, fol_n_square, fol_n_cubic, out_n_s, out_n_f;
   real cg_noise, cg_load_noise, cs_noise, cs_load_noise;
   real out_p_noise, out_n_noise, other_noise;
 
@@ -74,10 +74,10 @@ module lna_model (
     source_ohm = nan(); temp_c = nan(); vdd_v = nan();
     coil_h = nan(); coil_series_ohm = nan(); coil_parallel_ohm = nan();
     input_cap_f = nan(); input_gm_s = nan();
-    cg_gm_s = nan(); cg_gm3 = nan(); cg_load_ohm = nan(); cg_load_f = nan();
-    cs_coupling = nan(); cs_gm_s = nan(); cs_gm3 = nan(); cs_load_ohm = nan(); cs_load_f = nan();
-    fol_p_gain = nan(); fol_p_cubic = nan(); out_p_s = nan(); out_p_f = nan();
-    fol_n_gain = nan(); fol_n_cubic = nan(); out_n_s = nan(); out_n_f = nan();
+    cg_gm_s = nan(); cg_gm2 = nan(); cg_gm3 = nan(); cg_load_ohm = nan(); cg_load_f = nan();
+    cs_coupling = nan(); cs_gm_s = nan(); cs_gm2 = nan(); cs_gm3 = nan(); cs_load_ohm = nan(); cs_load_f = nan();
+    fol_p_gain = nan(); fol_p_square = nan(); fol_p_cubic = nan(); out_p_s = nan(); out_p_f = nan();
+    fol_n_gain = nan(); fol_n_square = nan(); fol_n_cubic = nan(); out_n_s = nan(); out_n_f = nan();
     cg_noise = nan(); cg_load_noise = nan(); cs_noise = nan(); cs_load_noise = nan();
     out_p_noise = nan(); out_n_noise = nan(); other_noise = nan();
 
@@ -95,51 +95,54 @@ module lna_model (
         fields = $sscanf(line, "%s %g", name, value);
         if (fields <= 0 || name.substr(0, 0) == "#") continue;
         if (fields != 2) $fatal(1, "lna_model: %s: not a 'name value' line: %s", path, line);
-        case (name)
-          "source_ohm":         source_ohm = value;
-          "temp_c":             temp_c = value;
-          "vdd_v":              vdd_v = value;
-          "coil_h":             coil_h = value;
-          "coil_series_ohm":    coil_series_ohm = value;
-          "coil_parallel_ohm":  coil_parallel_ohm = value;
-          "input_cap_f":        input_cap_f = value;
-          "input_gm_s":         input_gm_s = value;
-          "cg_gm_s":            cg_gm_s = value;
-          "cg_gm3":             cg_gm3 = value;
-          "cg_load_ohm":        cg_load_ohm = value;
-          "cg_load_f":          cg_load_f = value;
-          "cs_coupling":        cs_coupling = value;
-          "cs_gm_s":            cs_gm_s = value;
-          "cs_gm3":             cs_gm3 = value;
-          "cs_load_ohm":        cs_load_ohm = value;
-          "cs_load_f":          cs_load_f = value;
-          "fol_p_gain":         fol_p_gain = value;
-          "fol_p_cubic":        fol_p_cubic = value;
-          "out_p_s":            out_p_s = value;
-          "out_p_f":            out_p_f = value;
-          "fol_n_gain":         fol_n_gain = value;
-          "fol_n_cubic":        fol_n_cubic = value;
-          "out_n_s":            out_n_s = value;
-          "out_n_f":            out_n_f = value;
-          "cg_noise":           cg_noise = value;
-          "cg_load_noise":      cg_load_noise = value;
-          "cs_noise":           cs_noise = value;
-          "cs_load_noise":      cs_load_noise = value;
-          "out_p_noise":        out_p_noise = value;
-          "out_n_noise":        out_n_noise = value;
-          "other_noise":        other_noise = value;
-          "atb_replica_v":      atb_replica_v = value;
-          "atb_detector_v":     atb_detector_v = value;
-          "atb_cg_v":           atb_cg_v = value;
-          "atb_cs_v":           atb_cs_v = value;
-          "atb_buffer_v":       atb_buffer_v = value;
-          "atb_bias_v":         atb_bias_v = value;
-          "det_slope":          det_slope = value;
-          "det_coupling":       det_coupling = value;
-          "det_buffer_gain":    det_buffer_gain = value;
-          "det_tau_s":          det_tau_s = value;
-          default: $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
-        endcase
+        // Icarus can't switch a case on a string
+        if (name == "source_ohm") source_ohm = value;
+        else if (name == "temp_c") temp_c = value;
+        else if (name == "vdd_v") vdd_v = value;
+        else if (name == "coil_h") coil_h = value;
+        else if (name == "coil_series_ohm") coil_series_ohm = value;
+        else if (name == "coil_parallel_ohm") coil_parallel_ohm = value;
+        else if (name == "input_cap_f") input_cap_f = value;
+        else if (name == "input_gm_s") input_gm_s = value;
+        else if (name == "cg_gm_s") cg_gm_s = value;
+        else if (name == "cg_gm2") cg_gm2 = value;
+        else if (name == "cg_gm3") cg_gm3 = value;
+        else if (name == "cg_load_ohm") cg_load_ohm = value;
+        else if (name == "cg_load_f") cg_load_f = value;
+        else if (name == "cs_coupling") cs_coupling = value;
+        else if (name == "cs_gm_s") cs_gm_s = value;
+        else if (name == "cs_gm2") cs_gm2 = value;
+        else if (name == "cs_gm3") cs_gm3 = value;
+        else if (name == "cs_load_ohm") cs_load_ohm = value;
+        else if (name == "cs_load_f") cs_load_f = value;
+        else if (name == "fol_p_gain") fol_p_gain = value;
+        else if (name == "fol_p_square") fol_p_square = value;
+        else if (name == "fol_p_cubic") fol_p_cubic = value;
+        else if (name == "out_p_s") out_p_s = value;
+        else if (name == "out_p_f") out_p_f = value;
+        else if (name == "fol_n_gain") fol_n_gain = value;
+        else if (name == "fol_n_square") fol_n_square = value;
+        else if (name == "fol_n_cubic") fol_n_cubic = value;
+        else if (name == "out_n_s") out_n_s = value;
+        else if (name == "out_n_f") out_n_f = value;
+        else if (name == "cg_noise") cg_noise = value;
+        else if (name == "cg_load_noise") cg_load_noise = value;
+        else if (name == "cs_noise") cs_noise = value;
+        else if (name == "cs_load_noise") cs_load_noise = value;
+        else if (name == "out_p_noise") out_p_noise = value;
+        else if (name == "out_n_noise") out_n_noise = value;
+        else if (name == "other_noise") other_noise = value;
+        else if (name == "atb_replica_v") atb_replica_v = value;
+        else if (name == "atb_detector_v") atb_detector_v = value;
+        else if (name == "atb_cg_v") atb_cg_v = value;
+        else if (name == "atb_cs_v") atb_cs_v = value;
+        else if (name == "atb_buffer_v") atb_buffer_v = value;
+        else if (name == "atb_bias_v") atb_bias_v = value;
+        else if (name == "det_slope") det_slope = value;
+        else if (name == "det_coupling") det_coupling = value;
+        else if (name == "det_buffer_gain") det_buffer_gain = value;
+        else if (name == "det_tau_s") det_tau_s = value;
+        else $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
         count = count + 1;
       end
       $fclose(fd);
@@ -147,11 +150,11 @@ module lna_model (
       if (missing(source_ohm) || missing(temp_c) || missing(vdd_v)
           || missing(coil_h) || missing(coil_series_ohm) || missing(coil_parallel_ohm)
           || missing(input_cap_f) || missing(input_gm_s)
-          || missing(cg_gm_s) || missing(cg_gm3) || missing(cg_load_ohm) || missing(cg_load_f)
-          || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm3)
+          || missing(cg_gm_s) || missing(cg_gm2) || missing(cg_gm3) || missing(cg_load_ohm) || missing(cg_load_f)
+          || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm2) || missing(cs_gm3)
           || missing(cs_load_ohm) || missing(cs_load_f)
-          || missing(fol_p_gain) || missing(fol_p_cubic) || missing(out_p_s) || missing(out_p_f)
-          || missing(fol_n_gain) || missing(fol_n_cubic) || missing(out_n_s) || missing(out_n_f)
+          || missing(fol_p_gain) || missing(fol_p_square) || missing(fol_p_cubic) || missing(out_p_s) || missing(out_p_f)
+          || missing(fol_n_gain) || missing(fol_n_square) || missing(fol_n_cubic) || missing(out_n_s) || missing(out_n_f)
           || missing(cg_noise) || missing(cg_load_noise) || missing(cs_noise)
           || missing(cs_load_noise) || missing(out_p_noise) || missing(out_n_noise)
           || missing(other_noise))
@@ -188,20 +191,20 @@ module lna_model (
 
   lna_model_stage cg_stage (
     .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(1.0),
-    .gm_s(cg_gm_s), .gm3(cg_gm3), .load_ohm(cg_load_ohm), .load_f(cg_load_f),
+    .gm_s(cg_gm_s), .gm2(cg_gm2), .gm3(cg_gm3), .load_ohm(cg_load_ohm), .load_f(cg_load_f),
     .polarity(1.0), .v_out(v_cg));
 
   lna_model_stage cs_stage (
     .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(cs_coupling),
-    .gm_s(cs_gm_s), .gm3(cs_gm3), .load_ohm(cs_load_ohm), .load_f(cs_load_f),
+    .gm_s(cs_gm_s), .gm2(cs_gm2), .gm3(cs_gm3), .load_ohm(cs_load_ohm), .load_f(cs_load_f),
     .polarity(-1.0), .v_out(v_cs));
 
   lna_model_follower follower_p (
-    .clk(rf_clk), .step_s(step_s), .v_in(v_cg), .gain(fol_p_gain), .cubic(fol_p_cubic),
+    .clk(rf_clk), .step_s(step_s), .v_in(v_cg), .gain(fol_p_gain), .square(fol_p_square), .cubic(fol_p_cubic),
     .out_s(out_p_s), .out_f(out_p_f), .v_out(outp));
 
   lna_model_follower follower_n (
-    .clk(rf_clk), .step_s(step_s), .v_in(v_cs), .gain(fol_n_gain), .cubic(fol_n_cubic),
+    .clk(rf_clk), .step_s(step_s), .v_in(v_cs), .gain(fol_n_gain), .square(fol_n_square), .cubic(fol_n_cubic),
     .out_s(out_n_s), .out_f(out_n_f), .v_out(outn));
 
   // complex arithmetic for the noise terms

@@ -1,12 +1,13 @@
 `timescale 1ps/1fs
 
-// Transconductance stage into its RC load: v = polarity Z (gm u + gm3 u^3), u = coupling v_in
+// Transconductance stage into its RC load: v = polarity Z (gm u + gm2 u^2 + gm3 u^3), u = coupling v_in
 module lna_model_stage (
   input  logic clk,
   input  real  step_s,
   input  real  v_in,
   input  real  coupling,
   input  real  gm_s,
+  input  real  gm2,
   input  real  gm3,
   input  real  load_ohm,
   input  real  load_f,
@@ -25,7 +26,7 @@ module lna_model_stage (
 
   always @(posedge clk) begin
     u = coupling * v_in;
-    current = gm_s * u + gm3 * u * u * u;
+    current = gm_s * u + gm2 * u * u + gm3 * u * u * u;
     drive = polarity * load_ohm * current;
 
     // load pole 1/(2 pi R C), bilinear transform
