@@ -112,10 +112,6 @@ def need(values, name, source):
     return value
 
 
-def complex_of(values, name, source):
-    return complex(need(values, name + "_re", source), need(values, name + "_im", source))
-
-
 # Netlist
 
 def lna_subcircuits():
@@ -274,31 +270,40 @@ def whole_circuit(env, source_lines):
             "cmixer_n outn 0 150f"]
 
 
-# Each AC run sets one excitation to 1 and the others to 0.
-INJECTIONS = {
-    "s": "vport1",
-    "p": "icg",
-    "n": "ics",
-    "d": "icg_ds",
-    "op": "iop",
-    "on": "ion",
+# Ports of the S-parameter run. The probe ports are DC-blocked, so the operating
+# point is the whole circuit's, and the Z-matrix leaves their z0 out anyway.
+PORTS = ["rfin", "cg", "cs", "gate", "outp", "outn", "coil"]
+PROBE_OHM = 1e4
+PROBE_BLOCK_F = 1e-6
+
+# Each block run is one current vector into the ports, rfin loaded by the 50 ohm
+# source: the signal (1 V behind 50 ohm), 1 A into cg_out, into cs_out, from cg_out
+# to rfin (the CG drain current), into outp and into outn.
+RUNS = {
+    "s": {"rfin": 1.0 / SOURCE_OHM},
+    "p": {"cg": 1.0},
+    "n": {"cs": 1.0},
+    "d": {"cg": -1.0, "rfin": 1.0},
+    "op": {"outp": 1.0},
+    "on": {"outn": 1.0},
 }
 
 
-def ac_deck(env, cells):
-    cg_out, cs_out = "xlna.xcore.cg_out", "xlna.xcore.cs_out"
-    cs_gate = "xlna.xcore." + inner_net(cells, "xcs", "gate")
-    lines = deck_head(env, "model bench: operating point and block AC runs at 3.5 GHz")
+def sp_deck(env, cells):
+    nodes = {"rfin": "rfin", "cg": "xlna.xcore.cg_out", "cs": "xlna.xcore.cs_out",
+             "gate": "xlna.xcore." + inner_net(cells, "xcs", "gate"),
+             "outp": "outp", "outn": "outn", "coil": "coil_port"}
+    lines = deck_head(env, "model bench: operating point and block runs at 3.5 GHz")
     lines += whole_circuit(env, ["vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50"])
+    for number, port in enumerate(PORTS[1:-1], 2):
+        lines.append(f"cport{number} {nodes[port]} port{number} {PROBE_BLOCK_F:g}")
+        lines.append(f"vport{number} port{number} 0 dc 0 ac 0 portnum {number} z0 {PROBE_OHM:g}")
     lines += [
-        f"icg 0 {cg_out} dc 0 ac 0",
-        f"ics 0 {cs_out} dc 0 ac 0",
-        f"icg_ds {cg_out} rfin dc 0 ac 0",
-        "iop 0 outp dc 0 ac 0",
-        "ion 0 outn dc 0 ac 0",
-        "* the coil on its own, 1 mV DC for its resistance",
-        "vcoil coil_probe 0 dc 1m ac 1",
-        "xcoil_probe coil_probe 0 input_coil",
+        f"vport{len(PORTS)} coil_port 0 dc 0 ac 0 portnum {len(PORTS)} z0 50",
+        "xcoil_port coil_port 0 input_coil",
+        "* the coil on its own again, 1 mV DC for its resistance",
+        "vcoil coil_dc 0 dc 1m",
+        "xcoil_dc coil_dc 0 input_coil",
         ".control",
         "set num_threads=1",
         "op",
@@ -307,25 +312,46 @@ def ac_deck(env, cells):
         lines.append(f"let op_{net} = v(xlna.{net})")
     lines.append("let op_coil_a = -i(vcoil)")
     lines.append("print " + " ".join(f"op_{net}" for net in BIAS_NETS) + " op_coil_a")
-    probes = {"rfin": "v(rfin)", "cg": f"v({cg_out})", "cs": f"v({cs_out})",
-              "gate": f"v({cs_gate})", "outp": "v(outp)", "outn": "v(outn)",
-              "coil": "-i(vcoil)"}
-    first = True
-    for run, source in INJECTIONS.items():
-        if not first:
-            for other in INJECTIONS.values():
-                lines.append(f"alter @{other}[acmag] = {1 if other == source else 0}")
-        first = False
-        lines.append(f"ac lin 1 {F0:g} {F0:g}")
-        names = []
-        for probe, vector in probes.items():
-            for part in ("re", "im"):
-                name = f"{run}_{probe}_{part}"
-                lines.append(f"let {name} = {'real' if part == 're' else 'imag'}({vector})")
-                names.append(name)
-        lines.append("print " + " ".join(names))
+    lines.append(f"sp lin 1 {F0:g} {F0:g}")
+    count = len(PORTS)
+    lines.append("print " + " ".join(f"z_{row}_{column}" for row in range(1, count + 1)
+                                     for column in range(1, count + 1)))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+COMPLEX = re.compile(r"^\s*z_(\d+)_(\d+)\s*=\s*(\S+?),(\S+)\s*$")
+
+
+def impedances(text, source):
+    """The Z-matrix of the S-parameter run, ports in PORTS order."""
+    count = len(PORTS)
+    matrix = np.full((count, count), np.nan, dtype=complex)
+    for line in text.splitlines():
+        match = COMPLEX.match(line)
+        if match:
+            row, column = int(match.group(1)) - 1, int(match.group(2)) - 1
+            if row < count and column < count:
+                matrix[row, column] = complex(float(match.group(3)), float(match.group(4)))
+    if not np.all(np.isfinite(matrix)):
+        raise BenchError(f"{source}: the Z-matrix is incomplete or not finite")
+    return matrix
+
+
+def block_runs(matrix):
+    """Port voltages of each block run, the input port loaded by the source."""
+    circuit = len(PORTS) - 1
+    admittance = np.linalg.inv(matrix[:circuit, :circuit])
+    admittance[0, 0] += 1.0 / SOURCE_OHM
+    loaded = np.linalg.inv(admittance)
+    runs = {}
+    for run, currents in RUNS.items():
+        vector = np.zeros(circuit, dtype=complex)
+        for port, current in currents.items():
+            vector[PORTS.index(port)] = current
+        voltages = loaded @ vector
+        runs[run] = {port: complex(voltages[index]) for index, port in enumerate(PORTS[:-1])}
+    return runs
 
 
 def dc_deck(env, cells, bias):
@@ -415,13 +441,9 @@ def curvature(path, column=1):
     return coefficients[2] / coefficients[1], coefficients[3] / coefficients[1]
 
 
-def parameters(env, ac, dc_files, noise):
+def parameters(env, op, matrix, dc_files, noise):
     omega = 2 * math.pi * F0
-    source = "ac run"
-    bias = {net: need(ac, f"op_{net}", source) for net in BIAS_NETS}
-    runs = {run: {probe: complex_of(ac, f"{run}_{probe}", source)
-                  for probe in ("rfin", "cg", "cs", "gate", "outp", "outn", "coil")}
-            for run in INJECTIONS}
+    runs = block_runs(matrix)
 
     signal = runs["s"]
     if abs(signal["rfin"]) == 0:
@@ -430,7 +452,7 @@ def parameters(env, ac, dc_files, noise):
     input_admittance = (1.0 - signal["rfin"]) / (SOURCE_OHM * signal["rfin"])
 
     coil_h, coil_series, coil_parallel = coil_parameters(
-        need(ac, "op_coil_a", source) / 1e-3, signal["coil"], omega)
+        need(op, "op_coil_a", "operating point") / 1e-3, 1.0 / matrix[-1, -1], omega)
     coil_y = 1.0 / (coil_series + 1j * omega * coil_h) + 1.0 / coil_parallel
     rest = input_admittance - coil_y
     if rest.real <= 0:
@@ -503,7 +525,7 @@ def parameters(env, ac, dc_files, noise):
     for name, value in values.items():
         if not math.isfinite(value):
             raise BenchError(f"parameter {name} is {value}")
-    return values, bias, 20 * math.log10(abs(circuit_gain))
+    return values, 20 * math.log10(abs(circuit_gain))
 
 
 def write_parameters(path, values, corner):
@@ -594,19 +616,20 @@ def characterise(env):
     os.chdir(env["SIGNOFF_DIR"])
     cells = noise_contrib.subcircuits(noise_contrib.netlist_lines([env["SIGNOFF_NETLIST"]]))
 
-    ac = figures(run_ngspice("model_ac.sp", ac_deck(env, cells)), "model_ac.sp")
-    bias = {net: need(ac, f"op_{net}", "model_ac.sp") for net in BIAS_NETS}
+    text = run_ngspice("model_sp.sp", sp_deck(env, cells))
+    op = figures(text, "model_sp.sp")
+    matrix = impedances(text, "model_sp.sp")
+    bias = {net: need(op, f"op_{net}", "model_sp.sp") for net in BIAS_NETS}
     run_ngspice("model_dc.sp", dc_deck(env, cells, bias), ["dc_cg.txt", "dc_cs.txt", "dc_fol.txt"])
-    noise_log = run_ngspice("model_noise.sp", noise_deck(env), ["noise_generators.txt"])
+    run_ngspice("model_noise.sp", noise_deck(env), ["noise_generators.txt"])
     entries = noise_contrib.read("noise_generators.txt")
     noise = noise_terms(entries, cells)
 
     inoise = noise_contrib.scalar(entries, "inoise_spectrum")
     circuit_nf = 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0_K * SOURCE_OHM))
-    del noise_log
 
     dc_files = {name: os.path.join(env["SIGNOFF_DIR"], f"dc_{name}.txt") for name in ("cg", "cs", "fol")}
-    values, _, circuit_gain = parameters(env, ac, dc_files, noise)
+    values, circuit_gain = parameters(env, op, matrix, dc_files, noise)
     parameter_file = os.path.join(env["SIGNOFF_DIR"], "lna_params.txt")
     write_parameters(parameter_file, values, env["SIGNOFF_CORNER"])
     return parameter_file, values, circuit_gain, circuit_nf
