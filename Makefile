@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings
+.PHONY: all netlists layout layout-png characterise test pytest signoff clean cancel-without-cs headroom precharge crossings model-records
 
 all: characterise
 
@@ -108,3 +108,33 @@ crossings: netlists
 	  done; \
 	done > build/crossings/crossings.txt
 	@cat build/crossings/crossings.txt
+
+# Recorded run: the model with parameters from block runs at every corner, its gain
+# and noise figure from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone
+# bench at typical beside it. The figures are taken from each run's own log, one
+# column a corner, and a corner that fails is recorded with its message.
+MODEL_RUNS := build/signoff/records.sim.model_records/spec/model_records
+model-records: netlists layout
+	@rm -rf build/model-records && mkdir -p build/model-records doc/records
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  signoff sim benches/records.toml model_records --corner $$corner > build/model-records/$$corner.log 2>&1 || status=1; \
+	  if grep -q ' = ' $(MODEL_RUNS)/$$corner/command.log 2>/dev/null && grep -q "^model_records $$corner: gain_error_db" build/model-records/$$corner.log; then \
+	    grep ' = ' $(MODEL_RUNS)/$$corner/command.log > build/model-records/$$corner.txt; \
+	  else \
+	    status=1; grep "^model_records" build/model-records/$$corner.log >> build/model-records/failures.txt \
+	      || echo "model_records $$corner: no result" >> build/model-records/failures.txt; \
+	  fi; \
+	done; \
+	signoff sim signoff/lna.toml twotone --corner typical > build/model-records/twotone.log 2>&1 || status=1; \
+	{ echo "# Written by make model-records: signoff sim benches/records.toml model_records --corner CORNER, and signoff sim signoff/lna.toml twotone --corner typical"; \
+	  awk 'FNR == 1 { column++; split(FILENAME, parts, "[/.]"); corner[column] = parts[3] } \
+	       { if (!($$1 in seen)) { seen[$$1] = 1; order[++count] = $$1 } value[$$1, column] = $$3 } \
+	       END { printf "%-16s", "figure"; for (c = 1; c <= column; c++) printf " %12s", corner[c]; print ""; \
+	             for (i = 1; i <= count; i++) { printf "%-16s", order[i]; \
+	               for (c = 1; c <= column; c++) printf " %12s", value[order[i], c]; print "" } }' \
+	    $$(for corner in $(CORNERS); do ls build/model-records/$$corner.txt 2>/dev/null; done); \
+	  cat build/model-records/failures.txt 2>/dev/null; \
+	  grep '^twotone' build/model-records/twotone.log || { echo "twotone typical: no result"; status=1; }; \
+	} > doc/records/model.txt; \
+	cat doc/records/model.txt; exit $$status

@@ -49,6 +49,8 @@ typical, slow_hot, slow_cold and fast_cold.
 | start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.35 us, slow_cold | at most 10 (`startup`) |
 | change of the core currents over 1.08 to 1.32 V | `supply` | 1.5% | | at most 3 (`supply_sensitivity`, our own row) |
 | input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
+| model gain at 3.5 GHz against the whole circuit's, extracted core | `model` | 0.005 dB | 0.10 dB, slow_cold | at most 1 (`model_agreement`) |
+| model's lowest gain from 2.4 to 4.5 GHz, extracted core | `model` | 12.18 dB | 11.20 dB, slow_hot | at least 10 (`model_gain`, our own row) |
 
 The supply current at typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower
 3.56 mA, and 0.9 mA for bias, detector and test bus. It is 14.4 mA at slow_hot,
@@ -63,7 +65,9 @@ crossings of the supply and temperature ranges beyond the four corners are
 recorded in `doc/design_notes.rst`.
 
 A run of `function` takes about 10 CPU minutes a corner, `cancel` about 3 s a
-sample and `twotone` about a minute. The other benches take seconds.
+sample and `twotone` about a minute, and `model` about a minute a corner on the
+extracted core. The other benches take seconds. The real-number model and its
+bench are described in `doc/model.rst`.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
@@ -78,6 +82,7 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make headroom` | recorded run: Vds - Vdsat of every stacked core device at every corner, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
 | `make precharge` | recorded run: the function bench at typical with the bus precharged to 0 V and to vdd, into `doc/records/precharge.txt` |
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
+| `make model-records` | recorded run: the model with parameters from block runs at every corner, gain and NF from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone bench at typical, into `doc/records/model.txt` |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), besides ngspice 45, xschem and the IHP SG13G2 PDK under
@@ -156,8 +161,9 @@ both slow corners (`make precharge` keeps the whole-circuit comparison).
 | `xschem/` | leaf cells, and the scripts that type out the regular ones |
 | `layout/` | the Magic script of the drawn core, its stage subcells, and the EXTBlock step |
 | `spice/` | hand-written levels above the leaf cells |
-| `benches/` | one ngspice deck per bench, the idle tester pins they share, and the configurations of the recorded headroom and crossing runs |
-| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance) |
+| `model/` | the real-number SystemVerilog model of the RF path and test bus |
+| `benches/` | one ngspice deck per bench, the idle tester pins they share, the model's testbench, and the configurations of the recorded headroom, crossing and model runs |
+| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance, the model bench) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, and `records/` of the recorded runs |
