@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench of the LNA model: block runs, parameter file, Icarus run, agreement.
-
-From the project's root, with the sign-off's SIGNOFF_* variables set, it works in
-$SIGNOFF_DIR: ngspice runs of the whole circuit (operating point, AC at 3.5 GHz with
-the port driven and with currents injected at the stage and output nodes, .noise),
-a DC run of the core with its bias held (gm3), the parameter file, and the model in
-Icarus with a 3.5 GHz tone and with two tones. With --records it also sweeps the
-model's gain and noise figure over 1 to 6 GHz and its input power to 1 dB
-compression.
-"""
+"""Command bench of the LNA model: parameters from block runs, the model in Icarus, its gain against the circuit's."""
 import argparse
 import cmath
 import math
