@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench of the LNA model: parameters from block runs, the model in Icarus, its gain against the circuit's."""
 import argparse
-import cmath
 import math
 import os
 import re
