@@ -54,6 +54,8 @@ the worst of typical, slow_hot, slow_cold and fast_cold.
 | input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
 | core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.16 dB | 11.20 dB, slow_hot | at least 10 (`core_gain`) |
 | farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 12.97 um | | at most 20 (`tie_distance`, our own row) |
+| model gain at 3.5 GHz against the whole circuit's, extracted core | `model` | 0.005 dB | 0.10 dB, slow_cold | at most 1 (`model_agreement`) |
+| model's lowest gain from 2.4 to 4.5 GHz, extracted core | `model` | 12.18 dB | 11.20 dB, slow_hot | at least 10 (`model_gain`, our own row) |
 
 The extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
 typical on the schematic), 0.2 dB of S11 and 0.13 dB of noise figure at
@@ -77,6 +79,8 @@ samples, 104 minutes in all), `detector` 61 to 94 s a sample (27 minutes),
 eight runs, `twotone` 9 minutes, and the others seconds. The whole CI run took
 33.3 minutes of wall time and 183 CPU minutes. The 30 minute aim was met with
 the machine to itself in the run before (29.8 minutes).
+A run of `model` takes about a minute a corner alone (49 to 66 s); the
+real-number model and its bench are described in `doc/model.rst`.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
@@ -93,6 +97,7 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
 | `make sequencer` | the test sequencer's testbench around the macro model and its reset test, in Icarus |
 | `make flow` | the test sequencer through the stock OpenROAD flow, and its slack at the slow and fast corners, into `build/flow/` |
+| `make model-records` | recorded run: the model with parameters from block runs at every corner, gain and NF from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone bench at typical, into `doc/records/model.txt` |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), besides ngspice 45, xschem and the IHP SG13G2 PDK under
@@ -215,8 +220,9 @@ the routed block one corner at a time with the flow's SPEF and a 5% derate.
 | `xschem/` | leaf cells, and the scripts that type out the regular ones |
 | `layout/` | the Magic script of the drawn core, its stage subcells, and the EXTBlock step |
 | `spice/` | hand-written levels above the leaf cells |
-| `benches/` | one ngspice deck per bench, the idle tester pins they share, and the configurations of the recorded headroom and crossing runs |
-| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance, the sequencer's benches) |
+| `model/` | the real-number SystemVerilog model of the RF path and test bus |
+| `benches/` | one ngspice deck per bench, the idle tester pins they share, the model's testbench, and the configurations of the recorded headroom, crossing and model runs |
+| `scripts/` | measurement scripts used as post steps and command benches (IIP3, start-up, noise shares and cancellation, detector readout, LU.b distance, the model bench and the sequencer's bench) |
 | `tests/` | pytest for the scripts; `cases/` inputs written here, `faults/` planted faults |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, and `records/` of the recorded runs |
