@@ -328,6 +328,38 @@ its source at the top. The scripts place the labels by device type.
 products, because the power takes the magnitude of its base. The check deck
 writes ``v(b)*v(b)*v(b)``.
 
+Model
+-----
+
+**Model bench at 95 s a corner.** Six ``ac`` runs each solved the operating
+point again with gmin stepping. One S-parameter run with probe ports gives
+every block transfer from one operating point.
+
+**Probe ports moved the bias.** The first probe ports were DC-coupled 1 Mohm
+loads, and the one on the CS gate pulled ``vb_cs`` down, which moved the CS
+gm3 from -0.18 to -0.056. The probe ports now sit behind 1 uF, and the block
+transfers match separate AC runs within 1e-7.
+
+**The CG servo cancels a DC sweep of the input.** The gm3 sweeps hold the bias
+nets at the whole circuit's operating point, so the servo can't follow.
+
+**Model IIP3 1.1 dB above the two-tone bench.** The model reads +1.6 dBm at
+typical against +0.5 dBm from the two-tone transient. Its curvatures come from
+DC sweeps, so distortion that only appears at RF is missed. The followers are
+the likely part, since their output current at 3.5 GHz is mostly the charge
+of the load capacitance. Adding the CG's nonlinear current at ``rfin`` moved
+the model to +4.2 dBm, further away, so that term is left out. Not mended.
+
+**Icarus 13.** A ``case`` on a string fails at run time, and
+``$value$plusargs`` does not write into an array element, so the model uses
+if/else and scalars.
+
+**A tail mirror slip does not reach 10 dB at 3.5 GHz.** Even a 1:1 tail
+replica leaves 10.9 dB at slow_hot, because the degenerated tails keep part of
+their current. The row on the model's own gain therefore reads its lowest gain
+over the band, as the ``gain`` row does. With the planted 1:3 ratio both read
+9.6 dB at slow_hot.
+
 Test sequencer and flow
 -----------------------
 
