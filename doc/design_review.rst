@@ -325,3 +325,72 @@ the sign-off manual and the first circuit's files found these cases.
        layout fault has one entry on ``drc`` and one on that row. The 'tool:'
        row stays as the written record of the kit's rule.
      - ``signoff run signoff/core.toml``.
+
+Cases found while building the model, the sequencer and its flow
+----------------------------------------------------------------
+
+The plan's reviewers left the sequencer's behaviour after an aborted scan and
+on back-to-back runs to the designers. Those cases, and the ones below, were
+found while the model, the sequencer and its flow were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A scan load cut short leaves a partly shifted word, whose run bit is
+       whatever bit was shifted in last, so a pass can start on a wrong mask.
+     - medium
+     - The tester always shifts all 15 bits (datasheet, test mode). No shift
+       counter was added, because it would break chaining the register
+       through ``scan_out``.
+     - ``tb/test_sequencer_tb.sv``, the cut-short load and the aborted scan
+       (``sequencer`` bench, 0 failures).
+   * - S2
+     - ``scan_en`` raised mid-pass, a load with run clear, and back-to-back
+       loads could leave ``ten`` high or give two passes.
+     - high
+     - Raising ``scan_en`` ends a pass on the next edge and a pass starts
+       only when a load ends with run set.
+     - ``tb/test_sequencer_tb.sv`` (one pass per load, run cleared
+       mid-pass, aborted scan).
+   * - S3
+     - The model's stage gains are taken at 3.5 GHz, so its gain there agrees
+       with the circuit's partly by construction, and the comparison mainly
+       checks the phases, the input network and the sampling.
+     - medium
+     - The model's own row reads its lowest gain over the band, where the
+       stage poles must be right, and the model's noise figure is printed
+       beside the circuit's at every corner.
+     - ``model`` bench (``model_agreement``, ``model_gain``), and
+       ``doc/records/model.txt`` (NF within 0.07 dB of the circuit's at
+       3.5 GHz at every corner).
+   * - S4
+     - The model's IIP3 comes from DC curvatures and misses distortion that
+       appears only at RF: +1.6 dBm at typical against +0.5 dBm from the
+       two-tone transient.
+     - low
+     - None yet. The model's IIP3 and compression point are recorded as the
+       model's own, with the two-tone figure beside them.
+     - ``make model-records`` (``doc/records/model.txt``).
+   * - S5
+     - A follower tail mirror of the wrong ratio lowers the gain below 10 dB
+       only at slow_hot, and not at 3.5 GHz at any corner.
+     - low
+     - The planted model fault uses a 1:3 ratio, and both rows it fails read
+       the lowest gain over the band.
+     - ``faults`` check of ``signoff/lna.toml`` (``gain`` and ``model_gain``,
+       9.6 dB at slow_hot on a copy).
+   * - S6
+     - The hold slack of the sequencer's ``valid`` output at the fast corner
+       is 0.09 ns against a tester hold of 0, the smallest margin of the
+       block.
+     - low
+     - None needed while the row holds. A tester that needs a hold time on
+       ``valid`` must sample on the clock's rising edge.
+     - ``flow`` bench (``sequencer_slack_fast``).
