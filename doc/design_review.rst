@@ -391,6 +391,6 @@ found while the model, the sequencer and its flow were built.
        is 0.09 ns against a tester hold of 0, the smallest margin of the
        block.
      - low
-     - None needed while the row holds. A tester that needs a hold time on
-       ``valid`` must sample on the clock's rising edge.
+     - None. The row holds the slack at zero or more, and the datasheet
+       gives the tester's input and output budgets.
      - ``flow`` bench (``sequencer_slack_fast``).
