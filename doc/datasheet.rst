@@ -78,3 +78,95 @@ Every figure was simulated at four corners: typical (tt, 1.2 V, 27 C),
 slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff,
 1.32 V, -20 C), with worst-case passives at the slow corners and best-case at
 the fast one.
+
+Test mode
+---------
+
+The tester reads the gain of the macro at -30 dBm and 3.5 GHz through the
+analog test bus. It clocks the test sequencer at 20 MHz, loads a 15-bit scan
+word, and samples ``atb`` while ``valid`` is high. ``atb`` carries the
+tester's own load (2 pF in the benches), which the tester precharges before
+each select rises.
+
+The procedure is three scan loads.
+
+#. Hold ``rst_n`` low through power-up, then release it.
+#. Load ``0x443F`` (all six sources, settle count 16), with no tone. Each
+   source is sampled at the rising clock edge that ends the third ``valid``
+   cycle, 19 cycles (950 ns) after its select rises. ``atb`` is precharged in
+   each dead cycle. This pass gives the bias monitors and the settled
+   tone-off levels of the replica and the detector, which the tester holds.
+#. Load ``0x4003`` (replica and detector, settle count 0), with no tone. Each
+   source is precharged to its own held level and sampled at the third
+   ``valid`` cycle, 150 ns after its select rises. These are ``V_rep,off`` and
+   ``V_det,off``.
+#. Apply the tone, load ``0x4003`` again and sample the same way. These are
+   ``V_rep,on`` and ``V_det,on``.
+
+The readout (``scripts/detector_readout.py``) turns the four readings, the
+supply and the die temperature into the output amplitude and the gain:
+
+.. code-block:: text
+
+   dV = (V_rep,on - V_det,on) - (V_rep,off - V_det,off)
+   Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
+
+with the detector pair's slope factor n = 1.43, the coupling ratio k = 0.692
+and the bus buffer gain G = 0.943, all fixed. The die temperature enters
+through kT/q. The tester gives it in degrees Celsius (``--temperature``),
+from its own chuck, because the macro has no temperature sensor. The
+switch kick on ``atb`` after a select is the same in the tone-off and tone-on
+reads of one source, so it cancels in dV. A settled read of a bus precharged
+to 0 V and one precharged to vdd agree within 0.2 mV.
+
+The settle count must let the slowest source settle the bus to well under
+1 mV. With 2 pF on ``atb`` that is the CG monitor, whose bus charge the CG
+servo takes about 1 us to recover from, so a count of 16 (read 19 cycles
+after the select) serves. The other sources settle in 300 to 450 ns. A
+heavier tester load needs a longer count, roughly in proportion to the load,
+and has not been simulated beyond 2 pF.
+
+Test sequencer
+--------------
+
+The scan register is shifted on the rising edge of ``clk`` while ``scan_en``
+is high, bit 0 first, so the run bit is the last one in. ``scan_out`` is bit 0,
+so the next word pushes the previous one out in the order it went in.
+
+=======  ========  ==========================================================
+bits     field     meaning
+=======  ========  ==========================================================
+5:0      mask      sources to read: bit 0 replica, 1 detector, 2 CG monitor, 3 CS monitor, 4 buffer monitor, 5 bias monitor
+13:6     settle    clock cycles from a select rising to ``valid`` rising (0 raises both together)
+14       run       start a pass when the load ends
+=======  ========  ==========================================================
+
+On the first rising edge after ``scan_en`` falls, with run set and a mask that
+is not empty, ``ten`` goes high and the masked sources are visited in bit
+order. Each source takes settle + 5 cycles: a dead cycle with every select
+low, so that two sources never share the bus, then its select for settle + 4
+cycles, the last four with ``valid`` high. ``ten`` falls at the end of the last
+window and stays low until a new load sets run. Raising ``scan_en`` ends a pass
+on the next clock edge, and a reset ends it at once. The tester must shift all
+15 bits of a word, because a load cut short leaves a partly shifted word whose
+run bit is the last bit shifted in.
+
+The sequencer is routed by the kit's stock OpenROAD flow and timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. The
+tester budgets are 10 ns of the 50 ns period for the tester's own paths on
+every input and output, and 1 ns of hold on the inputs.
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+
+The core (CG stage, CS stage and buffer, with their rppd resistors and
+cap_cmim capacitors) is drawn by the Magic script ``layout/lna_core.tcl`` with
+the kit's device generators, in 47,007 um^2. Every RF transistor is an
+instance of one 10 um unit of five 2 um fingers. The load resistor units are
+interdigitated, the follower pair and its tails are common-centroid with
+dummies, and a tie ring and tie rows keep every N+ area within 12.97 um of a
+substrate tie. The core is clean in the kit's DRC and matches its schematic in
+LVS (``signoff run signoff/core.toml``). The input coil, the bias, the
+detector, the test bus and the sequencer are not drawn.
