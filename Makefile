@@ -26,7 +26,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/cg_stage.
 	  || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/lna_core_magic.gds $@
 
-# the picture of the core in doc/, committed with this generator
+# the picture of the core in doc/, committed with this generator (needs matplotlib)
 layout-png: build/layout/lna_core.gds
 	$(PYTHON) layout/render.py $< doc/lna_core_layout.png
 
