@@ -10,7 +10,12 @@ PYTHON ?= python3
 
 all: characterise
 
-netlists: $(NETLISTS) build/lna_core.spice
+netlists: $(NETLISTS) build/lna_core.spice build/test_sequencer_cosim.vvp
+
+# the test sequencer compiled for ngspice's d_cosim, which the function bench runs
+build/test_sequencer_cosim.vvp: benches/test_sequencer_cosim.sv rtl/test_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -s test_sequencer_cosim -o $@ $^
 
 # schematic of the drawn core: its three leaf cells and the core level
 build/lna_core.spice: build/lna_cg.spice build/lna_cs.spice build/lna_buffer.spice spice/lna_core.spice
@@ -97,12 +102,11 @@ headroom: netlists
 
 # Recorded run: the test-mode reads with atb precharged to 0 V and to vdd at
 # typical, whose predicted gains must agree
-precharge: netlists
+precharge: netlists layout
 	@mkdir -p doc/records
-	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical, atb precharged to 0 V and to vdd"; \
-	  for level in 0 1.2; do \
-	    signoff sim signoff/lna.toml function --corner typical --at precharge=$$level 2>&1 | grep '^function' || exit 1; \
-	  done; } > doc/records/precharge.txt
+	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 (atb precharged to 0 V and to vdd)"; \
+	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 2>&1 | grep '^function' || exit 1; \
+	} > doc/records/precharge.txt
 	@cat doc/records/precharge.txt
 
 # Recorded run: the crossings beyond the sign-off corners, each block's

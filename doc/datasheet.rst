@@ -97,11 +97,13 @@ The procedure is three scan loads.
    each dead cycle. This pass gives the bias monitors and the settled
    tone-off levels of the replica and the detector, which the tester holds.
 #. Load ``0x4003`` (replica and detector, settle count 0), with no tone. Each
-   source is precharged to its own held level and sampled at the third
-   ``valid`` cycle, 150 ns after its select rises. These are ``V_rep,off`` and
+   source is precharged to its own held level. The replica is sampled 190 ns
+   after its select rises (late in its last ``valid`` cycle) and the detector
+   75 ns after its own (in its second). These are ``V_rep,off`` and
    ``V_det,off``.
-#. Apply the tone, load ``0x4003`` again and sample the same way. These are
-   ``V_rep,on`` and ``V_det,on``.
+#. Load ``0x4003`` again, apply the tone at least 60 ns before the replica's
+   sample, and sample at the same points. These are ``V_rep,on`` and
+   ``V_det,on``.
 
 The readout (``scripts/detector_readout.py``) turns the four readings, the
 supply and the die temperature into the output amplitude and the gain:
@@ -170,3 +172,30 @@ dummies, and a tie ring and tie rows keep every N+ area within 12.97 um of a
 substrate tie. The core is clean in the kit's DRC and matches its schematic in
 LVS (``signoff run signoff/core.toml``). The input coil, the bias, the
 detector, the test bus and the sequencer are not drawn.
+
+Records beyond the band
+-----------------------
+
+Sweeps too long for the sign-off use the real-number model (``doc/model.rst``)
+with its parameters from block runs of the extracted core at each corner.
+``make model-records`` wrote them into ``doc/records/model.txt`` (one run of
+``signoff sim benches/records.toml model_records`` a corner, and the two-tone
+bench at typical).
+
+=====================================  =======  ========  =========  =========
+model figure                           typical  slow_hot  slow_cold  fast_cold
+=====================================  =======  ========  =========  =========
+gain at 1 GHz (dB)                     17.07    16.76     17.38      17.13
+gain at 6 GHz (dB)                     10.13    8.91      9.45       10.94
+noise figure at 1 GHz (dB)             8.93     9.86      8.51       8.11
+noise figure at 6 GHz (dB)             5.00     5.91      4.70       4.33
+input 1 dB compression point (dBm)     -8.0     -11.8     -9.0       -7.5
+IIP3 (dBm)                             +1.6     -2.3      +0.8       +2.3
+=====================================  =======  ========  =========  =========
+
+The two-tone transient at typical reads an IIP3 of +0.5 dBm, 1.1 dB below the
+model's, because the model's curvatures come from DC sweeps and miss the
+distortion that appears only at RF. The model's compression point and its
+figures outside 2.4 to 4.5 GHz have not been compared with the transistors.
+Below 2.4 GHz the noise figure rises quickly, because the shunt input coil
+(16 ohm of reactance at 1 GHz) loads the 50 ohm port.

@@ -100,8 +100,10 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make model-records` | recorded run: the model with parameters from block runs at every corner, gain and NF from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone bench at typical, into `doc/records/model.txt` |
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`), besides ngspice 45, xschem and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+(`signoff help`), besides ngspice 45 with its Icarus library for d_cosim,
+Icarus Verilog 13, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`,
+Magic, KLayout's Python module, xschem and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `make plots` and `make layout-png` also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 ## Layout
@@ -155,28 +157,39 @@ and run it, not the schematic.
 
 ## Test mode
 
-The tester holds `ten` low through power-up. It then reads the replica and the
-detector with the tone off, applies -30 dBm at 3.5 GHz, and reads them again.
-`scripts/detector_readout.py` turns the four readings, the supply and the die
-temperature into a gain:
+The test sequencer (`rtl/test_sequencer.sv`, next section) drives `tsel[5:0]`
+and `ten`, clocked by the tester at 20 MHz. Reset, and with it `ten`, is held
+low through power-up. The tester precharges `atb` (2 pF in the benches) before
+each select rises and reads it while `valid` is high. It makes three loads:
+
+| load | word | sources | settle | read after the select rises | tone | `atb` precharged to |
+|---|---|---|---|---|---|---|
+| 1 | 0x443F | all six | 16 | 950 ns | off | 0 V |
+| 2 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 75 ns | off | the source's reading from load 1 |
+| 3 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 75 ns | on, from 60 ns before the replica's read | the source's reading from load 1 |
+
+`scripts/detector_readout.py` turns the four readings of loads 2 and 3, the
+supply and the die temperature into a gain:
 
     dV = (V_rep,on - V_det,on) - (V_rep,off - V_det,off)
     Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
 
 with the pair's slope factor n = 1.43, the coupling ratio k = 0.692 and the
-bus buffer gain G = 0.943, all fixed.
+bus buffer gain G = 0.943, all fixed. The switch kick after a select is the
+same in the tone-off and tone-on reads of one source, so it cancels in dV. The
+CG monitor sets the first load's settle count, because the CG servo takes
+about 1 us to recover from the bus charge. At 950 ns a bus precharged to 0 V
+and one precharged to vdd read within 0.1 mV of each other on every source at
+typical (`make precharge`, recorded in `doc/records/precharge.txt`).
 
-Every source is first read with the tone off, 450 ns after its select rises
-(1 us for the CG monitor, whose bus load the CG servo takes that long to
-recover from), with the tester's 2 pF on `atb` precharged in the dead cycle
-before the select. The tester holds the replica's and the detector's readings.
-The four reads that the readout needs are then taken in 100 ns slots, each
-source precharged to its own held reading and read 79 ns after its select
-rises, with the tone off and then with it on. At typical on the extracted core,
-settled reads of a bus precharged to 0 V and one precharged to vdd agree within
-0.2 mV for every source (0.09 mV for the CG monitor), and the two predicted
-gains within 0.0003 dB (`make precharge`, recorded in
-`doc/records/precharge.txt`).
+The `function` bench runs this sequence with the RTL in Icarus inside ngspice
+through d_cosim. `make netlists` compiles the RTL and its one-vector wrapper
+`benches/test_sequencer_cosim.sv` into `build/test_sequencer_cosim.vvp`, which
+the deck names as `$ROOT/build/test_sequencer_cosim.vvp`. The sequencer's
+outputs reach the `lna` pins through the kit's standard-cell buffers
+(sg13g2_buf_2) at transistor level, and the tester drives `rst_n`, `scan_en`
+and `scan_in` through 1 kohm and sg13g2_buf_1 input buffers, and `clk` through
+1 kohm, with 1 ns edges.
 
 ## Test sequencer
 
