@@ -28,7 +28,8 @@ xbias vdd 0 vb_cg vb_cs vb_cas vb_tail vb_fol ib_det mon_bias cg_dc lna_bias
 xdet vdd 0 outp outn ib_det det_out rep_out lna_detector
 xbus vdd 0 ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 rep_out det_out 0 0 0 mon_bias atb lna_testbus
 
-* tester, as in the function bench: replica and detector settled with the
+* tester, driving the selects straight through 1 kohm (the function bench
+* steps them by the test sequencer): replica and detector settled with the
 * tone off (500 ns slots, atb precharged to {precharge} volts, read 450 ns
 * after the select rises), then the pair with the tone off and on (100 ns
 * slots, each precharged to its own settled reading, read after 79 ns)

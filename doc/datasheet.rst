@@ -101,9 +101,12 @@ The procedure is three scan loads.
    after its select rises (late in its last ``valid`` cycle) and the detector
    75 ns after its own (in its second). These are ``V_rep,off`` and
    ``V_det,off``.
-#. Load ``0x4003`` again, apply the tone at least 60 ns before the replica's
-   sample, and sample at the same points. These are ``V_rep,on`` and
-   ``V_det,on``.
+#. Load ``0x4003`` again, apply the tone 60 ns before the replica's sample,
+   and sample at the same points, so that the detector is read 195 ns after
+   the tone starts. These are ``V_rep,on`` and ``V_det,on``. The detector's
+   output is still settling then, and the readout's fixed constants fit this
+   timing: reads 310 ns after the tone starts gave 0.2 dB more error at
+   typical.
 
 The readout (``scripts/detector_readout.py``) turns the four readings, the
 supply and the die temperature into the output amplitude and the gain:

@@ -363,6 +363,28 @@ over the band, as the ``gain`` row does. With the planted 1:3 ratio both read
 Test sequencer and flow
 -----------------------
 
+**XSPICE parts lowered trtol for the whole circuit.** With the d_cosim
+instance in the function bench, ngspice set trtol to 1 and the run slowed by
+the tone's steps. The deck sets ``xtrtol`` back to ngspice's 7.
+
+**A 0 V ammeter in the buffers' supply stopped the first time step.** The
+standard-cell buffers were first fed from vdd through a 0 V source, to keep
+their current out of the power figure. The extracted core then failed its
+first time step. The buffers now have their own source at the supply voltage.
+
+**A std-cell buffer on the clock tripled the iterations.** The tester clock
+goes to its bridge through 1 kohm without an input buffer at transistor level,
+because a buffer switching every 25 ns tripled the solver's iterations where
+the tone is off. The other tester inputs keep their sg13g2_buf_1.
+
+**Function bench at 18 CPU minutes.** With both pair reads at the third valid
+cycle, 250 ns apart, the tone stayed on for 310 ns and a run took 18 CPU
+minutes at typical. The replica is now read late in its last valid cycle and
+the detector in its second, 135 ns apart, so the tone is on for 195 ns and a
+run takes 13 CPU minutes. The detector error at typical went from 0.20 dB to
+0.009 dB at the same time, with the replica read 190 ns after its select
+instead of 150 ns.
+
 **Slack printed as 0.0000.** ``sta::worst_slack_cmd`` returns seconds, so the
 nanosecond print rounded every slack to zero. The STA script reads
 ``worst_slack -max`` and ``-min``, which return ns.

@@ -394,3 +394,15 @@ found while the model, the sequencer and its flow were built.
      - None. The row holds the slack at zero or more, and the datasheet
        gives the tester's input and output budgets.
      - ``flow`` bench (``sequencer_slack_fast``).
+   * - S7
+     - The detector's tone-on output is still falling when it is read: it
+       moves 0.84 mV further between 190 ns and 310 ns after the tone
+       starts at typical, and the readout's fixed constants fit a read near
+       190 ns. Reading the pair at the sequencer's third valid cycles (310 ns)
+       raised the detector error from 0.0005 to 0.20 dB at typical and to
+       0.96 dB at slow_hot.
+     - medium
+     - The function bench and the datasheet's procedure start the tone 60 ns
+       before the replica's read and read the detector 75 ns after its
+       select, 195 ns after the tone starts.
+     - ``function`` bench (``test_mode`` at every corner).
