@@ -79,6 +79,174 @@ slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff,
 1.32 V, -20 C), with worst-case passives at the slow corners and best-case at
 the fast one.
 
+Results
+-------
+
+Every figure below comes from ``signoff run signoff/lna.toml`` (and
+``signoff/core.toml`` for the core alone) in the CI run of commit fd5ac37 on a
+clean clone, 2026-12-24, where both configurations ended SIGNOFF PASS. The
+"source" column says what was simulated: "extracted" is the whole circuit with
+the core extracted from its layout (C only) and the bias, detector and test bus
+as schematics; "model" is the real-number model with parameters from block runs
+of the extracted circuit; "logic" is the sequencer's RTL or its routed netlist.
+Typical is tt, 1.2 V, 27 C. The least and greatest are over the four corners
+(and over 20 mismatch samples where stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 24
+
+   * - figure
+     - typical
+     - least
+     - greatest
+     - source
+     - limit
+   * - gain, lowest from 2.4 to 4.5 GHz (dB)
+     - 12.10
+     - 11.13
+     - 12.72
+     - extracted
+     - at least 10; stretch 14 at typical, missed
+   * - noise figure, highest over the band (dB)
+     - 3.65
+     - 3.12
+     - 4.38
+     - extracted
+     - at most 4.5
+   * - noise figure at 3.5 GHz (dB)
+     - 3.17
+     -
+     -
+     - extracted
+     - stretch: at most 3.5 at typical
+   * - S11, highest over the band (dB)
+     - -10.30
+     - -10.63
+     - -9.96
+     - extracted
+     - at most -8
+   * - stability, lowest mu from 0.1 to 20 GHz
+     - 1.20
+     - 1.17
+     - 1.21
+     - extracted
+     - at least 1
+   * - CG noise with the CS path over the CG path alone, 3.5 GHz, 20 samples a corner (%)
+     - 4.7 to 5.9
+     - 4.2
+     - 6.7
+     - extracted
+     - at most 30
+   * - IIP3, two tones at 3.50 and 3.52 GHz (dBm)
+     - +0.5
+     -
+     -
+     - extracted
+     - at least -12, typical
+   * - power, test mode on (mW)
+     - 18.8
+     -
+     -
+     - extracted
+     - at most 22, typical
+   * - gain in transient at 3.5 GHz, -30 dBm, sequencer running (dB)
+     - 13.40
+     - 12.59
+     - 13.86
+     - extracted
+     - at least 10
+   * - test-mode gain error, detector against transient (dB)
+     - 0.009
+     - 0.009
+     - 0.73
+     - extracted
+     - at most 2
+   * - test-mode gain error, detector and bus alone, 20 samples (dB)
+     - 0.008 to 0.80
+     -
+     -
+     - schematic
+     - at most 2 (own row)
+   * - start-up after a 0.1 us ramp (us)
+     - 0.17
+     - 0.11
+     - 0.36
+     - extracted
+     - at most 10 (0 after a 100 us ramp)
+   * - core current change over 1.08 to 1.32 V (%)
+     - 1.5
+     -
+     -
+     - extracted
+     - at most 3 (own row)
+   * - model gain at 3.5 GHz against the circuit's (dB)
+     - 0.005
+     - 0.005
+     - 0.10
+     - model
+     - at most 1
+   * - model's lowest gain over the band (dB)
+     - 12.18
+     - 11.20
+     - 12.79
+     - model
+     - at least 10 (own row)
+   * - model noise figure at 3.5 GHz (dB), circuit's beside it
+     - 3.11 (3.17)
+     - 2.65 (2.71)
+     - 3.75 (3.78)
+     - model
+     - none
+   * - model IIP3 at 3.5 GHz (dBm)
+     - +1.6
+     - -2.3
+     - +2.3
+     - model
+     - none (two-tone +0.5 at typical)
+   * - core gain alone, lowest over the band (dB)
+     - 12.16
+     - 11.20
+     - 12.77
+     - extracted
+     - at least 10
+   * - farthest point of an N+ area from a substrate tie (um)
+     - 12.97
+     -
+     -
+     - layout
+     - at most 20 (own row)
+   * - sequencer testbench failures, reset unknowns
+     - 0, 0
+     -
+     -
+     - logic
+     - 0
+   * - routing violations; worst slack, slow and fast, 5% derate (ns)
+     - 0; 0.36, 0.09
+     -
+     -
+     - logic
+     - 0; at least 0
+
+Curves
+------
+
+.. image:: lna_curves.png
+
+Gain, S11 and noise figure against frequency at the four corners, extracted
+core (``make plots``: ``scripts/plot_curves.py`` runs ``signoff sim
+signoff/lna.toml sparam`` and ``noise`` at each corner).
+
+.. image:: lna_detector.png
+
+Detector readout against the output amplitude, with the input power that gives
+it at the typical gain of 13.4 dB, detector and bus alone at typical without
+mismatch (``scripts/plot_detector.py`` runs ``signoff sim signoff/lna.toml
+detector --at swing_mv=...``). The readout is within 0.25 dB from -37 to
+-20 dBm and reads 1.4 dB high at -43 dBm, where the pair's offset is a larger
+part of dV. The tester applies -30 dBm.
+
 Test mode
 ---------
 
@@ -202,3 +370,24 @@ distortion that appears only at RF. The model's compression point and its
 figures outside 2.4 to 4.5 GHz have not been compared with the transistors.
 Below 2.4 GHz the noise figure rises quickly, because the shunt input coil
 (16 ohm of reactance at 1 GHz) loads the 50 ohm port.
+
+Not met
+-------
+
+Every binding row of the specification is met at every corner. These are not:
+
+- The stretch gain of 14 dB at typical reads 12.10 dB. The extraction took
+  about 1 dB of it (13.17 dB on the schematic).
+- The corner work aimed at 4.2 dB of noise figure at slow_hot on the
+  schematic, to leave margin for the extraction. Three recorded attempts
+  reached 4.41 dB (design notes), and the extracted core reads 4.38 dB against
+  the limit of 4.5 dB.
+- At the ss crossing with best-case passives (1.2 V, 27 C) the follower tail
+  current moves 3.3% over 1.08 to 1.32 V, against our own 3% at typical
+  (``make crossings``), because the followers' Vgs leaves ``vb_fol`` little
+  room at 1.08 V.
+- The model's IIP3 is 1.1 dB above the two-tone transient at typical, and its
+  compression point and out-of-band figures have not been compared with the
+  transistors.
+- The settle count for a tester load above 2 pF has not been simulated.
+

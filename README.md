@@ -28,13 +28,15 @@ gain through an analog test bus.
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` in the CI run of
-commit 7228333 on a clean clone (`.ci/run`, 2026-12-24). Every row simulates
-the whole circuit with the core (`lna_core`) extracted from its layout and the
-bias, detector and test bus as schematics with estimated wire loads. The
-sign-off's own table calls these rows "on the schematic" because three of the
-four blocks are schematics (listed in `signoff/pending`). The worst corner is
-the worst of typical, slow_hot, slow_cold and fast_cold.
+The figures below come from `signoff run` of both configurations in the CI
+run of commit fd5ac37 on a clean clone (`.ci/run`, 2026-12-24), in which both
+ended SIGNOFF PASS. Every row of `signoff/lna.toml` simulates the whole circuit
+with the core (`lna_core`) extracted from its layout and the bias, detector and
+test bus as schematics with estimated wire loads. The sign-off's own table
+calls these rows "on the schematic" because three of the four blocks are
+schematics (listed in `signoff/pending`). The worst corner is the worst of
+typical, slow_hot, slow_cold and fast_cold. The datasheet (`doc/datasheet.rst`)
+gives the least and greatest figure of every row.
 
 | figure | bench | typical | worst corner | limit (row) |
 |---|---|---|---|---|
@@ -46,23 +48,27 @@ the worst of typical, slow_hot, slow_cold and fast_cold.
 | CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.7 to 5.9% | 6.7%, slow_hot | at most 30 (`noise_cancellation`) |
 | IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +0.5 dBm | | at least -12 (`iip3`) |
 | power, whole circuit, test mode on | `function` | 18.8 mW | | at most 22 (`power`) |
-| gain in transient, -30 dBm at 3.5 GHz | `function` | 13.40 dB | 12.59 dB, slow_hot | at least 10 (`function_typical`, `function`) |
-| gain predicted by the detector against the measured gain | `function` | 0.0005 dB | 0.75 dB, fast_cold | at most 2 (`test_mode`) |
+| gain in transient, -30 dBm at 3.5 GHz, test bus stepped by the sequencer | `function` | 13.40 dB | 12.59 dB, slow_hot | at least 10 (`function_typical`, `function`) |
+| gain predicted by the detector against the measured gain | `function` | 0.009 dB | 0.73 dB, fast_cold | at most 2 (`test_mode`) |
 | the same, detector and bus alone, 20 mismatch samples | `detector` | 0.008 to 0.80 dB | | at most 2 (`detector_mismatch`, our own row) |
 | start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.36 us, slow_cold | at most 10 (`startup`) |
 | change of the core currents over 1.08 to 1.32 V | `supply` | 1.5% | | at most 3 (`supply_sensitivity`, our own row) |
 | input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
+| model gain at 3.5 GHz against the whole circuit's | `model` | 0.005 dB | 0.10 dB, slow_cold | at most 1 (`model_agreement`) |
+| model's lowest gain from 2.4 to 4.5 GHz | `model` | 12.18 dB | 11.20 dB, slow_hot | at least 10 (`model_gain`, our own row) |
+| sequencer testbench failures, reset unknowns | `sequencer` | 0 and 0 | | 0 (`sequencer_bench`, `sequencer_reset`) |
+| violations after detailed routing; worst slack slow and fast, 5% derate | `flow` | 0; 0.36 and 0.09 ns (hold) | | 0; at least 0 (`sequencer_routed`, `sequencer_slack_slow`, `sequencer_slack_fast`) |
 | core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.16 dB | 11.20 dB, slow_hot | at least 10 (`core_gain`) |
 | farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 12.97 um | | at most 20 (`tie_distance`, our own row) |
-| model gain at 3.5 GHz against the whole circuit's, extracted core | `model` | 0.005 dB | 0.10 dB, slow_cold | at most 1 (`model_agreement`) |
-| model's lowest gain from 2.4 to 4.5 GHz, extracted core | `model` | 12.18 dB | 11.20 dB, slow_hot | at least 10 (`model_gain`, our own row) |
 
 The extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
 typical on the schematic), 0.2 dB of S11 and 0.13 dB of noise figure at
 typical; the design notes give the cause. At slow_hot the extracted noise
 figure is 4.38 dB against 4.41 dB on the schematic. The supply current at
 typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower 3.56 mA, and 0.9 mA
-for bias, detector and test bus.
+for bias, detector and test bus. The model's noise figure at 3.5 GHz is within
+0.07 dB of the circuit's at every corner, and its IIP3 is 1.1 dB above the
+two-tone bench's at typical (`doc/model.rst`, `doc/records/model.txt`).
 
 Every stacked core device stays above Vdsat at every corner and in every one of
 20 mismatch samples a corner. The least margin is 0.02 V, a follower tail at
@@ -70,17 +76,14 @@ slow_hot (`make headroom`, on the schematic, recorded in
 `doc/records/headroom.txt`). The crossings of the supply and temperature ranges
 beyond the four corners are recorded in `doc/design_notes.rst`.
 
-Run times in that CI run, each run on one thread, with the machine shared by
-other work (a load of about ten on eight cores, and a run alone takes about
-half as long): extracting the core 3 s, its DRC 10 s and LVS 3 s; `sparam` 28
-to 55 s a corner, `noise` 72 to 138 s, `cancel` 36 to 149 s a sample (80
-samples, 104 minutes in all), `detector` 61 to 94 s a sample (27 minutes),
-`function` 13 to 16 minutes a corner (57 minutes), `startup` 34 minutes for its
-eight runs, `twotone` 9 minutes, and the others seconds. The whole CI run took
-33.3 minutes of wall time and 183 CPU minutes. The 30 minute aim was met with
-the machine to itself in the run before (29.8 minutes).
-A run of `model` takes about a minute a corner alone (49 to 66 s); the
-real-number model and its bench are described in `doc/model.rst`.
+Run times in that CI run, each run on one thread with eight runs sharing the
+machine: extracting the core 3 s, its DRC 12 s and LVS 3 s; `sparam` 33 to
+57 s a corner, `noise` 51 to 85 s, `cancel` 38 to 88 s a sample (80 samples,
+77 minutes in all), `detector` 50 to 71 s a sample (20 minutes), `function`
+12 to 13.5 minutes a corner (52 minutes), `startup` 11 minutes for its eight
+runs, `twotone` 8 minutes, `model` 44 to 69 s a corner, `flow` 112 s,
+`sequencer` about a second, and the others seconds. The whole CI run took 28.3
+minutes of wall time and 186 CPU minutes on 8 cores.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
@@ -97,6 +100,7 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
 | `make sequencer` | the test sequencer's testbench around the macro model and its reset test, in Icarus |
 | `make flow` | the test sequencer through the stock OpenROAD flow, and its slack at the slow and fast corners, into `build/flow/` |
+| `make plots` | the datasheet's curves: gain, S11 and NF at every corner, the detector readout, and the layout picture, into `doc/` |
 | `make model-records` | recorded run: the model with parameters from block runs at every corner, gain and NF from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone bench at typical, into `doc/records/model.txt` |
 
 The project needs `signoff`, the sign-off command installed on this machine
