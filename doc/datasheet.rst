@@ -290,7 +290,7 @@ through kT/q. The tester gives it in degrees Celsius (``--temperature``),
 from its own chuck, because the macro has no temperature sensor. The
 switch kick on ``atb`` after a select is the same in the tone-off and tone-on
 reads of one source, so it cancels in dV. A settled read of a bus precharged
-to 0 V and one precharged to vdd agree within 0.2 mV.
+to 0 V and one precharged to vdd agree within 0.1 mV at typical (``make precharge``).
 
 The settle count must let the slowest source settle the bus to well under
 1 mV. With 2 pF on ``atb`` that is the CG monitor, whose bus charge the CG
