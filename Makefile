@@ -78,13 +78,13 @@ flow:
 clean:
 	rm -rf build
 
-# Recorded run: the cancellation figure of a copy whose CS path is removed
+# Recorded run: the cancellation figure of a copy whose CS path is removed, nominal
 cancel-without-cs: netlists
 	rm -rf build/without-cs && mkdir -p build/without-cs
 	git ls-files | tar -cf - -T - | tar -xf - -C build/without-cs
 	cd build/without-cs && patch -p1 -s < ../../tests/cases/cancel_without_cs.patch && $(MAKE) -s netlists
 	# the copy misses the row by design, so its verdict is not the result here
-	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical --schematic > cancel.log 2>&1 || true
+	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical --schematic --samples 0 > cancel.log 2>&1 || true
 	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
 	  | awk -F'[=.]' '{ print "without the CS path: " $$0; exit !($$2 >= 90) }'
 

@@ -1,15 +1,9 @@
-* Noise cancellation: the CG devices' noise referred to the input through the
+* Noise cancellation: the CG channel noise referred to the input through the
 * whole differential path and through the CG path alone, in the unchanged circuit
 .include spice/lna.spice
-
-* straight to gmin stepping, which the bias loops need anyway
-.option noopiter
+.include benches/klu.inc
 
 vsupply vdd 0 {vdd}
-vsource source 0 dc 0 ac 1
-* The source resistor is kept noiseless and its noise at 290 K is added in
-* closed form, because ngspice adds a resistor's temp parameter to 27 C.
-rsource source rfin 50 noisy=0
 
 .include benches/idle_tester.inc
 
@@ -17,19 +11,28 @@ xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
 
+* Every CG finger has its drain on cg_out and its source on rfin, so their
+* channel noise is one current between those two nets, whatever its size.
+* Port 1 is the 50 ohm source. Port 2 injects that current, and ports 3 and
+* 4 only probe the differential output and cg_out. The three are 1 Mohm
+* behind 1 uF, so they neither load the nodes nor move the bias.
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+cinject xlna.xcore.cg_out inject 1u
+vport2 inject rfin dc 0 ac 0 portnum 2 z0 1meg
+cprobe_out outp probe_out 1u
+vport3 probe_out outn dc 0 ac 0 portnum 3 z0 1meg
+cprobe_cg xlna.xcore.cg_out probe_cg 1u
+vport4 probe_cg 0 dc 0 ac 0 portnum 4 z0 1meg
+
 .control
+sp lin 1 3.5e9 3.5e9
 
-* Each run's gain from the source is its output noise over its input-referred
-* noise, which saves an AC run (and its operating point) on the extracted core.
-
-* whole differential path
-noise v(outp,outn) vsource lin 1 3.5e9 3.5e9 1
-let gain_sq = (onoise_spectrum/inoise_spectrum)^2
-print all > noise_full.txt
-
-* CG path alone, the same generators seen at cg_out
-noise v(xlna.xcore.cg_out) vsource lin 1 3.5e9 3.5e9 1
-let gain_sq = (onoise_spectrum/inoise_spectrum)^2
-print all > noise_cg_path.txt
+* Input-referred, the channel noise is the injected current's transfer to
+* an output over the source's transfer to the same output. The port
+* impedances cancel in the ratio of the two.
+let through_output = mag(s_3_2/s_3_1)^2
+let through_cg_out = mag(s_4_2/s_4_1)^2
+let cg_noise_ratio_pct = 100*through_output/through_cg_out
+print cg_noise_ratio_pct
 .endc
 .end

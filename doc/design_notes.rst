@@ -292,6 +292,26 @@ cheap part of the run, and the tone is on only for the monitor steps while the
 detector settles and the four reads that need it. Relaxing ``trtol`` to 20
 moved the detector difference by 10%, so the deck keeps the default.
 
+**Cancellation runs took 40 to 90 s each.** The cancellation figure came
+from two ``.noise`` runs, and each solved the operating point of the extracted
+core by gmin stepping with the default solver (about 21 s each at typical),
+which ``.noise`` needs because it refuses KLU. The 80 runs of CI took about 70
+CPU minutes. Every CG finger has its drain on ``cg_out`` and its source on
+``rfin``, so the CG channel noise is one current between those two nets, and
+its input-referred power through either path is the transfer of that current to
+the path's output over the source's transfer to the same output. The bench now
+gets the four transfers from one four-port ``sp`` run with KLU: the source as
+port 1, a 1 Mohm port between ``cg_out`` and ``rfin`` behind 1 uF as the
+injected current, and two such ports as probes of the differential output and
+of ``cg_out``. A run takes 6 to 10 s. On one mismatch sample at typical it read
+5.040%, against 5.043% from the channel term (``idid``) of the two ``.noise``
+runs and 5.31% from every generator of the CG fingers, whose induced gate and
+gate-resistance noise are cancelled less (``signoff sim signoff/lna.toml cancel
+--corner typical``, the old and new decks on the same run folder). The row
+judges the channel noise, as its words say. Over 20 samples at typical the
+figure reads 4.40 to 5.69%, against 4.67 to 5.95% from every generator, and the
+copy without the CS path reads 100% (``make cancel-without-cs``).
+
 **Bus reads drift after the switch closes.** When a precharged 2 pF bus is
 connected, the buffer's output step couples back into its high-impedance input
 node, which recovers through R_D. Replica and detector see the same kick, so

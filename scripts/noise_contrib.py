@@ -2,12 +2,10 @@
 """Noise generators of an ngspice .noise run, grouped by block.
 
 The benches write every generator at one frequency with `print all > FILE`.
-`shares FILE` prints each block's share of the output noise power, and
-`cancel FULL CG_PATH` prints the CG devices' input-referred noise through the
-whole differential path as a percentage of its value through the CG path alone.
-The CG devices are found in the run's netlist by their terminals (drain on
-cg_out, source on rfin inside lna_core), so a flat extracted core serves as
-well as the schematic's hierarchy.
+`shares FILE` prints each block's share of the output noise power, with the CG
+devices as a block of their own. They are found in the run's netlist by their
+terminals (drain on cg_out, source on rfin inside lna_core), so a flat
+extracted core serves as well as the schematic's hierarchy.
 """
 import argparse
 import math
@@ -202,41 +200,19 @@ def shares(entries, cg=()):
     return result
 
 
-def cg_input_noise(entries, cg):
-    """CG devices' noise power over the gain squared from the source to this output."""
-    totals = generators(entries)
-    cg = [value ** 2 for name, value in totals.items()
-          if any(instance_path(name).startswith(prefix) for prefix in cg)]
-    if not cg:
-        raise NoiseFileError("no CG device among the generators")
-    gain_sq = scalar(entries, "gain_sq")
-    if gain_sq <= 0:
-        raise NoiseFileError(f"gain_sq is {gain_sq}")
-    return sum(cg) / gain_sq
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
     share_parser = commands.add_parser("shares")
     share_parser.add_argument("file")
-    cancel_parser = commands.add_parser("cancel")
-    cancel_parser.add_argument("full")
-    cancel_parser.add_argument("cg_path")
-    for command in (share_parser, cancel_parser):
-        command.add_argument("--netlist", action="append", required=True,
-                             help="the run's netlist files (repeat), searched for the CG devices")
+    share_parser.add_argument("--netlist", action="append", required=True,
+                              help="the run's netlist files (repeat), searched for the CG devices")
     arguments = parser.parse_args(argv)
     try:
         cg = cg_devices(arguments.netlist)
-        if arguments.command == "shares":
-            result = shares(read(arguments.file), cg)
-            lines = [f"share_{block}_pct = {value:.4g}" for block, value in
-                     sorted(result.items(), key=lambda item: -item[1])]
-        else:
-            full = cg_input_noise(read(arguments.full), cg)
-            alone = cg_input_noise(read(arguments.cg_path), cg)
-            lines = [f"cg_noise_ratio_pct = {100 * full / alone:.4g}"]
+        result = shares(read(arguments.file), cg)
+        lines = [f"share_{block}_pct = {value:.4g}" for block, value in
+                 sorted(result.items(), key=lambda item: -item[1])]
     except NoiseFileError as error:
         print(f"noise_contrib: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import noise_contrib  # noqa: E402
 SCRIPT = os.path.join(HERE, "..", "scripts", "noise_contrib.py")
 
 
-def write(tmp_path, name, generators, source=None, gain_sq=None, extra=""):
+def write(tmp_path, name, generators, source=None, extra=""):
     """A file like ngspice's 'print all' of a one-point noise run."""
     total = math.sqrt(sum(value ** 2 for value in generators.values()))
     lines = ["frequency = 3.5000000000e+09", f"inoise_spectrum = {total / 3:.10e}"]
@@ -24,8 +24,6 @@ def write(tmp_path, name, generators, source=None, gain_sq=None, extra=""):
     lines.append(f"onoise_spectrum = {total:.10e}")
     if source is not None:
         lines.append(f"onoise_source = {source:.10e}")
-    if gain_sq is not None:
-        lines.append(f"gain_sq = {gain_sq:.10e}")
     path = tmp_path / name
     path.write_text("\n".join(lines) + "\n" + extra)
     return str(path)
@@ -131,36 +129,6 @@ def test_sum_must_match_output(tmp_path):
     open(path, "w").write(text)
     with pytest.raises(noise_contrib.NoiseFileError):
         noise_contrib.shares(noise_contrib.read(path))
-
-
-@pytest.mark.parametrize("text, cg, other", [
-    (HIERARCHY, "n.xlna.xcore.xcg.xm1.nsg13_lv_nmos", "n.xlna.xcore.xcs.xm1.nsg13_lv_nmos"),
-    (FLAT, "n.xlna.xcore.x17.nsg13_lv_nmos", "n.xlna.xcore.x20.nsg13_lv_nmos"),
-])
-def test_cancel_ratio_and_order(tmp_path, text, cg, other):
-    cells = netlist(tmp_path, text)
-    full = write(tmp_path, "full.txt", {cg: 1e-9, other: 4e-9}, gain_sq=25.0)
-    alone = write(tmp_path, "cg.txt", {cg: 2e-9, other: 1e-10}, gain_sq=4.0)
-    output = subprocess.run([sys.executable, SCRIPT, "cancel", full, alone, "--netlist", cells],
-                            capture_output=True, text=True, check=True).stdout
-    ratio = float(output.split("=")[1])
-    assert ratio == pytest.approx(100 * (1e-18 / 25) / (4e-18 / 4), rel=1e-3)
-    swapped = subprocess.run([sys.executable, SCRIPT, "cancel", alone, full, "--netlist", cells],
-                             capture_output=True, text=True, check=True).stdout
-    assert float(swapped.split("=")[1]) == pytest.approx(100 * 100 / ratio, rel=1e-3)
-
-
-def test_cancel_without_netlist_fails(tmp_path):
-    full = write(tmp_path, "full.txt", GENERATORS, gain_sq=1.0)
-    result = subprocess.run([sys.executable, SCRIPT, "cancel", full, full, "--netlist",
-                             str(tmp_path / "none.spice")], capture_output=True, text=True)
-    assert result.returncode != 0 and "cg_noise_ratio_pct" not in result.stdout
-
-
-def test_cancel_needs_gain(tmp_path):
-    full = write(tmp_path, "full.txt", GENERATORS)
-    with pytest.raises(noise_contrib.NoiseFileError):
-        noise_contrib.cg_input_noise(noise_contrib.read(full), ["xlna.xcore.xcg.xm1."])
 
 
 @pytest.mark.parametrize("text", ["", "onoise_spectrum = abc\n", "this is not a noise file\n"])
