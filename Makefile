@@ -3,8 +3,8 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_cg lna_cs lna_buffer lna_bias lna_detector lna_testbus
 NETLISTS := $(CELLS:%=build/%.spice)
-BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
 .PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records
 
@@ -47,13 +47,18 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
-characterise: netlists
-	@mkdir -p build/characterise
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner typical > build/characterise/$$bench.log 2>&1; \
-	  status=$$?; grep -v '^Not a sign-off' build/characterise/$$bench.log; \
-	  [ $$status -eq 0 ] || echo "($$bench: signoff sim exited $$status, see build/characterise/$$bench.log)"; \
-	done
+# Every bench of signoff/lna.toml at typical, nominal only, in one signoff sim
+# call on JOBS cores. A bench that gives no value fails the target.
+BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(bench['name'] for bench in tomllib.load(open('signoff/lna.toml', 'rb'))['bench']))")
+characterise: netlists layout
+	@mkdir -p build
+	@echo "signoff sim signoff/lna.toml $(BENCHES) --corner typical --samples 0 -j $(JOBS)"
+	@signoff sim signoff/lna.toml $(BENCHES) --corner typical --samples 0 -j $(JOBS) \
+	  --out build/characterise > build/characterise.log 2>&1; status=$$?; \
+	  grep -v '^row \|^Not a sign-off' build/characterise.log; echo; \
+	  cat build/characterise/spec/table.md || status=1; \
+	  if [ $$status -ne 0 ] || grep -q 'not measured' build/characterise/spec/table.md; then \
+	    echo "characterise: a bench gave no value or a row failed, see build/characterise.log" >&2; exit 1; fi
 
 pytest:
 	$(PYTHON) -m pytest -q tests
