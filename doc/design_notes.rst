@@ -318,6 +318,32 @@ node, which recovers through R_D. Replica and detector see the same kick, so
 both are read at the same time after the switch closes and with the same
 precharge, and the kick cancels in their difference.
 
+**Stability of the common mode and of the local loops.** The two-port mu
+saw only the differential mode. The ``sparam`` bench now also runs a
+three-port (the source, and a 50 ohm port on each output behind 10 nF) and
+takes it apart into the differential mode (100 ohm) and the common mode
+(25 ohm). At typical the differential mu of the three-port, 1.196, agrees with
+the balun's two-port, whose common mode is open, to 1e-4, and the common mode
+reads 1.247 (``signoff sim signoff/lna.toml sparam --corner typical``). The
+``loopgain`` command bench breaks each local loop at one terminal, the CG
+drain servo at the core's ``vb_cg`` pin, each regulated cascode at its
+cascode's gate, and each bus buffer at the gate of its feedback device, and
+combines a voltage and a current injection there (Middlebrook's double
+injection), so the bias and the loading stay those of the whole circuit. On the
+first run at typical the margins were 74.7 degrees for the servo (unity gain at
+0.49 MHz), 66 to 83 degrees for the cascodes and 84 and 104 degrees for the
+bus buffers with the switch open and closed into 2 pF.
+
+A first cut broke the cascode loops at the regulating device's gate (``d2``)
+and read a loop gain of 42 at -180 degrees: with that gate held, the PMOS load
+of the regulator, whose gate is the mirror's, closes a second loop through the
+cascode's drain, so the opened circuit is not stable on its own and the margin
+means nothing there. Both loops pass through the cascode's gate, which is
+where they are broken now. The row fails on a regulator ten times wider with a
+load ten times wider, a slip tried once in a scratch copy (33 degrees at
+typical), while a servo OTA without degeneration (51 degrees) and a bus buffer
+without its 0.5 pF still pass.
+
 Blocks
 ------
 
