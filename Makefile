@@ -126,10 +126,12 @@ crossings: netlists
 	@cat build/crossings/crossings.txt
 
 # Recorded run: the model with parameters from block runs at every corner, its gain
-# and noise figure from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone
-# bench at typical beside it. The figures are taken from each run's own log, one
-# column a corner, and a corner that fails is recorded with its message.
+# and noise figure from 1 to 6 GHz against the circuit's, 1 dB compression and IIP3,
+# and at typical the two-tone bench and the IM3 of every stage node in the circuit
+# and the model. The figures are taken from each run's own log, one column a
+# corner, and a corner that fails is recorded with its message.
 MODEL_RUNS := build/signoff/records.sim.model_records/spec/model_records
+STAGE_RUNS := build/signoff/records.sim.model_stages/spec/model_stages
 model-records: netlists layout
 	@rm -rf build/model-records && mkdir -p build/model-records doc/records
 	@status=0; \
@@ -143,14 +145,24 @@ model-records: netlists layout
 	  fi; \
 	done; \
 	signoff sim signoff/lna.toml twotone --corner typical > build/model-records/twotone.log 2>&1 || status=1; \
-	{ echo "# Written by make model-records: signoff sim benches/records.toml model_records --corner CORNER, and signoff sim signoff/lna.toml twotone --corner typical"; \
+	signoff sim benches/records.toml model_stages --corner typical > build/model-records/stages.log 2>&1 || status=1; \
+	if grep -q "^model_stages typical: iip3_dbm" build/model-records/stages.log; then \
+	  grep ' = ' $(STAGE_RUNS)/typical/command.log > build/model-records/stages.txt; \
+	else \
+	  status=1; grep "^model_stages" build/model-records/stages.log > build/model-records/stages.txt \
+	    || echo "model_stages typical: no result" > build/model-records/stages.txt; \
+	fi; \
+	{ echo "# Written by make model-records: signoff sim benches/records.toml model_records --corner CORNER,"; \
+	  echo "# signoff sim signoff/lna.toml twotone --corner typical and signoff sim benches/records.toml model_stages --corner typical"; \
 	  awk 'FNR == 1 { column++; split(FILENAME, parts, "[/.]"); corner[column] = parts[3] } \
 	       { if (!($$1 in seen)) { seen[$$1] = 1; order[++count] = $$1 } value[$$1, column] = $$3 } \
-	       END { printf "%-16s", "figure"; for (c = 1; c <= column; c++) printf " %12s", corner[c]; print ""; \
-	             for (i = 1; i <= count; i++) { printf "%-16s", order[i]; \
+	       END { printf "%-24s", "figure"; for (c = 1; c <= column; c++) printf " %12s", corner[c]; print ""; \
+	             for (i = 1; i <= count; i++) { printf "%-24s", order[i]; \
 	               for (c = 1; c <= column; c++) printf " %12s", value[order[i], c]; print "" } }' \
 	    $$(for corner in $(CORNERS); do ls build/model-records/$$corner.txt 2>/dev/null; done); \
 	  cat build/model-records/failures.txt 2>/dev/null; \
 	  grep '^twotone' build/model-records/twotone.log || { echo "twotone typical: no result"; status=1; }; \
+	  echo "# IM3 against its tone at each stage node, circuit and model, and IIP3, at typical"; \
+	  cat build/model-records/stages.txt; \
 	} > doc/records/model.txt; \
 	cat doc/records/model.txt; exit $$status

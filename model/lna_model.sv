@@ -2,9 +2,10 @@
 
 // Real-number model of the LNA's RF path and its test bus. On each rising clk the
 // source sample passes the input network, the CG and CS stages into their RC loads
-// and the two followers into their output poles, one clock of latency a stage. The
-// noise figure at noise_hz is worked out from the two-port noise terms of the same
-// parameters. Every parameter is read from the file named by +lna_params=FILE.
+// (the CS current through its cascode's pole) and the two followers into their
+// output nodes, one clock of latency a stage. The noise figure at noise_hz is worked
+// out from the noise terms of the same parameters. Every RF parameter is read from
+// the file named by +lna_params=FILE.
 module lna_model (
   input  logic       clk,
   input  real        source,
@@ -30,24 +31,33 @@ module lna_model (
   // atb while ten is low, no source is selected or two are
   localparam real SENTINEL = -1.0;
 
+  // Without a parameter file the detector follows the readout's own constants
+  // at typical (slope factor, coupling, bus buffer gain) and settles with the
+  // time constant of the model bench's detector run at typical.
+  localparam real READOUT_SLOPE = 1.43;
+  localparam real READOUT_COUPLING = 0.692;
+  localparam real READOUT_GAIN = 0.943;
+  localparam real DET_TAU = 72e-9;
+
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam real CHARGE = 1.602176634e-19;
   localparam real T0_K = 290.0;
   localparam real PI = 3.14159265358979;
 
   // parameters, NaN until read
-  real source_ohm, temp_c, vdd_v;
+  real source_ohm, temp_c;
   real coil_h, coil_series_ohm, coil_parallel_ohm;
-  real input_cap_f, input_gm_s;
+  real input_cap_f, input_gm_s, input_branch_f, input_branch_ohm;
   real cg_gm_s, cg_gm2, cg_gm3, cg_load_ohm, cg_load_f;
-  real cs_coupling, cs_gm_s, cs_gm2, cs_gm3, cs_load_ohm, cs_load_f;
-  real fol_p_gain, fol_p_square, fol_p_cubic, out_p_s, out_p_f;
-  real fol_n_gain, fol_n_square, fol_n_cubic, out_n_s, out_n_f;
+  real cs_coupling, cs_gm_s, cs_gm2, cs_gm3, cs_cascode_s, cs_load_ohm, cs_load_f;
+  real fol_p_gain, fol_p_square, fol_p_cubic, fol_p_lead_s, out_p_s, out_p_f;
+  real fol_n_gain, fol_n_square, fol_n_cubic, fol_n_lead_s, out_n_s, out_n_f;
   real cg_noise, cg_load_noise, cs_noise, cs_load_noise;
   real out_p_noise, out_n_noise, other_noise;
 
   // test bus and detector, with defaults
   real atb_replica_v, atb_detector_v, atb_cg_v, atb_cs_v, atb_buffer_v, atb_bias_v;
-  real det_slope, det_coupling, det_buffer_gain, det_tau_s;
+  real det_gain_per_v2, det_tau_s;
 
   logic ready;
   real step_s, last_edge_s;
@@ -71,19 +81,24 @@ module lna_model (
     real value;
     integer fd, count, fields;
 
-    source_ohm = nan(); temp_c = nan(); vdd_v = nan();
+    source_ohm = nan(); temp_c = nan();
     coil_h = nan(); coil_series_ohm = nan(); coil_parallel_ohm = nan();
-    input_cap_f = nan(); input_gm_s = nan();
+    input_cap_f = nan(); input_gm_s = nan(); input_branch_f = nan(); input_branch_ohm = nan();
     cg_gm_s = nan(); cg_gm2 = nan(); cg_gm3 = nan(); cg_load_ohm = nan(); cg_load_f = nan();
-    cs_coupling = nan(); cs_gm_s = nan(); cs_gm2 = nan(); cs_gm3 = nan(); cs_load_ohm = nan(); cs_load_f = nan();
-    fol_p_gain = nan(); fol_p_square = nan(); fol_p_cubic = nan(); out_p_s = nan(); out_p_f = nan();
-    fol_n_gain = nan(); fol_n_square = nan(); fol_n_cubic = nan(); out_n_s = nan(); out_n_f = nan();
+    cs_coupling = nan(); cs_gm_s = nan(); cs_gm2 = nan(); cs_gm3 = nan(); cs_cascode_s = nan();
+    cs_load_ohm = nan(); cs_load_f = nan();
+    fol_p_gain = nan(); fol_p_square = nan(); fol_p_cubic = nan(); fol_p_lead_s = nan();
+    out_p_s = nan(); out_p_f = nan();
+    fol_n_gain = nan(); fol_n_square = nan(); fol_n_cubic = nan(); fol_n_lead_s = nan();
+    out_n_s = nan(); out_n_f = nan();
     cg_noise = nan(); cg_load_noise = nan(); cs_noise = nan(); cs_load_noise = nan();
     out_p_noise = nan(); out_n_noise = nan(); other_noise = nan();
 
     atb_replica_v = ATB_REPLICA; atb_detector_v = ATB_DETECTOR; atb_cg_v = ATB_CG;
     atb_cs_v = ATB_CS; atb_buffer_v = ATB_BUFFER; atb_bias_v = ATB_BIAS;
-    det_slope = 1.43; det_coupling = 0.692; det_buffer_gain = 0.943; det_tau_s = 20e-9;
+    det_gain_per_v2 = READOUT_GAIN * (1.2 - ATB_REPLICA)
+                      * (READOUT_COUPLING / (4.0 * READOUT_SLOPE * BOLTZMANN * 300.15 / CHARGE)) ** 2;
+    det_tau_s = DET_TAU;
     ready = 1'b0;
 
     // Without a file only the test bus runs, at its typical levels.
@@ -98,12 +113,13 @@ module lna_model (
         // Icarus can't switch a case on a string
         if (name == "source_ohm") source_ohm = value;
         else if (name == "temp_c") temp_c = value;
-        else if (name == "vdd_v") vdd_v = value;
         else if (name == "coil_h") coil_h = value;
         else if (name == "coil_series_ohm") coil_series_ohm = value;
         else if (name == "coil_parallel_ohm") coil_parallel_ohm = value;
         else if (name == "input_cap_f") input_cap_f = value;
         else if (name == "input_gm_s") input_gm_s = value;
+        else if (name == "input_branch_f") input_branch_f = value;
+        else if (name == "input_branch_ohm") input_branch_ohm = value;
         else if (name == "cg_gm_s") cg_gm_s = value;
         else if (name == "cg_gm2") cg_gm2 = value;
         else if (name == "cg_gm3") cg_gm3 = value;
@@ -113,16 +129,19 @@ module lna_model (
         else if (name == "cs_gm_s") cs_gm_s = value;
         else if (name == "cs_gm2") cs_gm2 = value;
         else if (name == "cs_gm3") cs_gm3 = value;
+        else if (name == "cs_cascode_s") cs_cascode_s = value;
         else if (name == "cs_load_ohm") cs_load_ohm = value;
         else if (name == "cs_load_f") cs_load_f = value;
         else if (name == "fol_p_gain") fol_p_gain = value;
         else if (name == "fol_p_square") fol_p_square = value;
         else if (name == "fol_p_cubic") fol_p_cubic = value;
+        else if (name == "fol_p_lead_s") fol_p_lead_s = value;
         else if (name == "out_p_s") out_p_s = value;
         else if (name == "out_p_f") out_p_f = value;
         else if (name == "fol_n_gain") fol_n_gain = value;
         else if (name == "fol_n_square") fol_n_square = value;
         else if (name == "fol_n_cubic") fol_n_cubic = value;
+        else if (name == "fol_n_lead_s") fol_n_lead_s = value;
         else if (name == "out_n_s") out_n_s = value;
         else if (name == "out_n_f") out_n_f = value;
         else if (name == "cg_noise") cg_noise = value;
@@ -138,23 +157,23 @@ module lna_model (
         else if (name == "atb_cs_v") atb_cs_v = value;
         else if (name == "atb_buffer_v") atb_buffer_v = value;
         else if (name == "atb_bias_v") atb_bias_v = value;
-        else if (name == "det_slope") det_slope = value;
-        else if (name == "det_coupling") det_coupling = value;
-        else if (name == "det_buffer_gain") det_buffer_gain = value;
+        else if (name == "det_gain_per_v2") det_gain_per_v2 = value;
         else if (name == "det_tau_s") det_tau_s = value;
         else $fatal(1, "lna_model: %s: unknown parameter %s", path, name);
         count = count + 1;
       end
       $fclose(fd);
 
-      if (missing(source_ohm) || missing(temp_c) || missing(vdd_v)
+      if (missing(source_ohm) || missing(temp_c)
           || missing(coil_h) || missing(coil_series_ohm) || missing(coil_parallel_ohm)
-          || missing(input_cap_f) || missing(input_gm_s)
+          || missing(input_cap_f) || missing(input_gm_s) || missing(input_branch_f) || missing(input_branch_ohm)
           || missing(cg_gm_s) || missing(cg_gm2) || missing(cg_gm3) || missing(cg_load_ohm) || missing(cg_load_f)
-          || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm2) || missing(cs_gm3)
+          || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm2) || missing(cs_gm3) || missing(cs_cascode_s)
           || missing(cs_load_ohm) || missing(cs_load_f)
-          || missing(fol_p_gain) || missing(fol_p_square) || missing(fol_p_cubic) || missing(out_p_s) || missing(out_p_f)
-          || missing(fol_n_gain) || missing(fol_n_square) || missing(fol_n_cubic) || missing(out_n_s) || missing(out_n_f)
+          || missing(fol_p_gain) || missing(fol_p_square) || missing(fol_p_cubic) || missing(fol_p_lead_s)
+          || missing(out_p_s) || missing(out_p_f)
+          || missing(fol_n_gain) || missing(fol_n_square) || missing(fol_n_cubic) || missing(fol_n_lead_s)
+          || missing(out_n_s) || missing(out_n_f)
           || missing(cg_noise) || missing(cg_load_noise) || missing(cs_noise)
           || missing(cs_load_noise) || missing(out_p_noise) || missing(out_n_noise)
           || missing(other_noise))
@@ -187,25 +206,27 @@ module lna_model (
   lna_model_input input_network (
     .clk(rf_clk), .step_s(step_s), .source(source), .source_ohm(source_ohm),
     .coil_h(coil_h), .coil_series_ohm(coil_series_ohm), .coil_parallel_ohm(coil_parallel_ohm),
-    .input_cap_f(input_cap_f), .input_gm_s(input_gm_s), .rfin(rfin));
+    .input_cap_f(input_cap_f), .input_gm_s(input_gm_s), .branch_f(input_branch_f),
+    .branch_ohm(input_branch_ohm), .rfin(rfin));
 
+  // the CG has no cascode, so its current has no pole of its own
   lna_model_stage cg_stage (
     .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(1.0),
-    .gm_s(cg_gm_s), .gm2(cg_gm2), .gm3(cg_gm3), .load_ohm(cg_load_ohm), .load_f(cg_load_f),
+    .gm(cg_gm_s), .gm2(cg_gm2), .gm3(cg_gm3), .gm_tau_s(0.0), .load_ohm(cg_load_ohm), .load_f(cg_load_f),
     .polarity(1.0), .v_out(v_cg));
 
   lna_model_stage cs_stage (
     .clk(rf_clk), .step_s(step_s), .v_in(rfin), .coupling(cs_coupling),
-    .gm_s(cs_gm_s), .gm2(cs_gm2), .gm3(cs_gm3), .load_ohm(cs_load_ohm), .load_f(cs_load_f),
-    .polarity(-1.0), .v_out(v_cs));
+    .gm(cs_gm_s), .gm2(cs_gm2), .gm3(cs_gm3), .gm_tau_s(cs_cascode_s), .load_ohm(cs_load_ohm),
+    .load_f(cs_load_f), .polarity(-1.0), .v_out(v_cs));
 
   lna_model_follower follower_p (
     .clk(rf_clk), .step_s(step_s), .v_in(v_cg), .gain(fol_p_gain), .square(fol_p_square), .cubic(fol_p_cubic),
-    .out_s(out_p_s), .out_f(out_p_f), .v_out(outp));
+    .lead_s(fol_p_lead_s), .out_s(out_p_s), .out_f(out_p_f), .v_out(outp));
 
   lna_model_follower follower_n (
     .clk(rf_clk), .step_s(step_s), .v_in(v_cs), .gain(fol_n_gain), .square(fol_n_square), .cubic(fol_n_cubic),
-    .out_s(out_n_s), .out_f(out_n_f), .v_out(outn));
+    .lead_s(fol_n_lead_s), .out_s(out_n_s), .out_f(out_n_f), .v_out(outn));
 
   // complex arithmetic for the noise terms
   function automatic real cmul_re(input real a_re, a_im, b_re, b_im);
@@ -233,26 +254,27 @@ module lna_model (
   function automatic real noise_factor(input real freq);
     real w, kt;
     real coil_re, coil_im, ycoil_re, ycoil_im;
-    real yx_re, yx_im, yt_re, yt_im;
+    real branch_re, branch_im, yt_re, yt_im;
     real zcg_re, zcg_im, zcs_re, zcs_im;
     real zop_re, zop_im, zon_re, zon_im;
     real bp_re, bp_im, bn_re, bn_im;
     real pcg_re, pcg_im, pcs_re, pcs_im;
+    real cascode_re, cascode_im, lead_re, lead_im;
     real g_re, g_im, h_re, h_im;
     real src, coil, cg_residual, cg_load, cs_channel, cs_load, buffer, t_re, t_im;
 
     w = 2.0 * PI * freq;
     kt = BOLTZMANN * (temp_c + 273.15);
 
-    // coil, rfin node without the CG's input conductance, and with it
+    // coil, and everything at rfin with the source
     coil_re = coil_series_ohm;
     coil_im = w * coil_h;
     ycoil_re = cdiv_re(1.0, 0.0, coil_re, coil_im) + 1.0 / coil_parallel_ohm;
     ycoil_im = cdiv_im(1.0, 0.0, coil_re, coil_im);
-    yx_re = 1.0 / source_ohm + ycoil_re;
-    yx_im = ycoil_im + w * input_cap_f;
-    yt_re = yx_re + input_gm_s;
-    yt_im = yx_im;
+    branch_re = cdiv_re(0.0, w * input_branch_f, 1.0, w * input_branch_ohm * input_branch_f);
+    branch_im = cdiv_im(0.0, w * input_branch_f, 1.0, w * input_branch_ohm * input_branch_f);
+    yt_re = 1.0 / source_ohm + ycoil_re + input_gm_s + branch_re;
+    yt_im = ycoil_im + w * input_cap_f + branch_im;
 
     // stage loads and output nodes
     zcg_re = cdiv_re(cg_load_ohm, 0.0, 1.0, w * cg_load_ohm * cg_load_f);
@@ -264,19 +286,25 @@ module lna_model (
     zon_re = cdiv_re(1.0, 0.0, out_n_s, w * out_n_f);
     zon_im = cdiv_im(1.0, 0.0, out_n_s, w * out_n_f);
 
-    // followers from stage output to outp - outn, each with its output pole
-    bp_re = fol_p_gain * out_p_s * zop_re;
-    bp_im = fol_p_gain * out_p_s * zop_im;
-    bn_re = -fol_n_gain * out_n_s * zon_re;
-    bn_im = -fol_n_gain * out_n_s * zon_im;
+    // followers from stage output to outp - outn, each with its lead and output pole
+    lead_re = fol_p_gain * out_p_s;
+    lead_im = fol_p_gain * out_p_s * w * fol_p_lead_s;
+    bp_re = cmul_re(lead_re, lead_im, zop_re, zop_im);
+    bp_im = cmul_im(lead_re, lead_im, zop_re, zop_im);
+    lead_re = -fol_n_gain * out_n_s;
+    lead_im = -fol_n_gain * out_n_s * w * fol_n_lead_s;
+    bn_re = cmul_re(lead_re, lead_im, zon_re, zon_im);
+    bn_im = cmul_im(lead_re, lead_im, zon_re, zon_im);
 
-    // gain from rfin: G = gm_cg Zcg Bp - k gm_cs Zcs Bn
+    // gain from rfin: G = gm_cg Zcg Bp - k gm_cs / (1 + s tau_cascode) Zcs Bn
     pcg_re = cmul_re(bp_re, bp_im, zcg_re, zcg_im);
     pcg_im = cmul_im(bp_re, bp_im, zcg_re, zcg_im);
     pcs_re = cmul_re(bn_re, bn_im, zcs_re, zcs_im);
     pcs_im = cmul_im(bn_re, bn_im, zcs_re, zcs_im);
-    g_re = cg_gm_s * pcg_re - cs_coupling * cs_gm_s * pcs_re;
-    g_im = cg_gm_s * pcg_im - cs_coupling * cs_gm_s * pcs_im;
+    cascode_re = cdiv_re(cs_coupling * cs_gm_s, 0.0, 1.0, w * cs_cascode_s);
+    cascode_im = cdiv_im(cs_coupling * cs_gm_s, 0.0, 1.0, w * cs_cascode_s);
+    g_re = cg_gm_s * pcg_re - cmul_re(cascode_re, cascode_im, pcs_re, pcs_im);
+    g_im = cg_gm_s * pcg_im - cmul_im(cascode_re, cascode_im, pcs_re, pcs_im);
 
     // a current into rfin reaches the output as G / Yt; the source's is vs / Rs
     h_re = cdiv_re(g_re, g_im, yt_re, yt_im);
@@ -308,9 +336,7 @@ module lna_model (
   // test bus
   lna_model_detector detector (
     .clk(rf_clk), .step_s(step_s), .outp(outp), .outn(outn), .tau_s(det_tau_s),
-    .vdd_v(ready ? vdd_v : 1.2), .temp_c(ready ? temp_c : 27.0),
-    .replica_v(atb_replica_v), .idle_v(atb_detector_v), .slope(det_slope),
-    .coupling_ratio(det_coupling), .buffer_gain(det_buffer_gain), .detector_v(detector_v));
+    .idle_v(atb_detector_v), .gain_per_v2(det_gain_per_v2), .detector_v(detector_v));
 
   always @* begin
     bus_short = 1'b0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench of the LNA model: parameters from block runs, the model in Icarus, its gain against the circuit's."""
+"""Command bench of the LNA model: parameters from block runs, the model in Icarus, its gain against the whole circuit's."""
 import argparse
 import math
 import os
@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import iip3  # noqa: E402
 import noise_contrib  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,23 +23,48 @@ SOURCE_OHM = 50.0
 BOLTZMANN = 1.380649e-23
 T0_K = 290.0
 MOS_MODELS = noise_contrib.MOS_MODELS
-BIAS_NETS = ["vb_cg", "vb_cs", "vb_cas", "vb_tail", "vb_fol"]
+SUPPLIES = ("vdd", "vss")
 
 # -30 dBm available from 50 ohm is a 20 mV open-circuit peak
 TONE_EMF_V = 0.020
 TONE_DBM = -30.0
 TWO_TONE_HZ = (3.50e9, 3.52e9)
 
-# the band, 2.4 to 4.5 GHz in 0.1 GHz steps, and the recorded sweep, 1 to 6 GHz in 0.25 GHz steps
+# Frequencies in 0.1 GHz steps: the band, where the blocks are fitted and the
+# model is compared, and the recorded sweep, 1 to 6 GHz, recorded every 0.25 GHz
 BAND_TENTHS = (24, 45)
-SWEEP_HUNDREDTHS = (100, 600, 25)
+SWEEP_TENTHS = (10, 60)
+SWEEP_STEP_HUNDREDTHS = 25
+COMPARED_TENTHS = (24, 35, 45)
+
+# The model's tone windows are multiples of 10 ns holding whole periods.
+WINDOW_STEP_NS = 10
 
 # DC sweeps about the operating point, V
-SWEEP_HALF = {"cg": 0.06, "cs": 0.06, "fol": 0.10}
+SWEEP_HALF = {"cg": 0.06, "cs": 0.06, "fol": 0.10, "det": 0.04}
 SWEEP_POINTS = 25
 FIT_ORDER = 5
 
+# branch time constants tried in the fit of the input admittance, 0.1 ps to 1 ns
+INPUT_GRID = 401
+
+# Detector nets: the pair's gates and its common drain, and the select that puts
+# the detector on the bus
+DETECTOR_GATES = ("det_gp", "det_gn")
+DETECTOR_DRAIN = "det_pd"
+DETECTOR_SELECT = "tsel1"
+DETECTOR_SETTLE_HZ = 1e5
+
+# test-bus levels of the model and the nets they read
+BUS_LEVELS = {"atb_replica_v": "rep_out", "atb_detector_v": "det_out", "atb_cg_v": "mon_cg",
+              "atb_cs_v": "mon_cs", "atb_buffer_v": "mon_buf", "atb_bias_v": "mon_bias"}
+
+# nodes of the stage distortion run: the circuit's net and the model's probe
+STAGE_NODES = [("rfin", "rfin", "in"), ("cg_out", "xlna.xcore.cg_out", "cg"),
+               ("cs_out", "xlna.xcore.cs_out", "cs"), ("outp", "outp", "p"), ("outn", "outn", "n")]
+
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+COMPLEX = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+?),(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -93,6 +119,23 @@ def figures(text, source):
     return values
 
 
+def complex_figure(text, name, source):
+    """The last 'name = re,im' line."""
+    value = None
+    for line in text.splitlines():
+        match = COMPLEX.match(line)
+        if match and match.group(1).lower() == name:
+            try:
+                value = complex(float(match.group(2)), float(match.group(3)))
+            except ValueError:
+                raise BenchError(f"{source}: {name} is not a complex number: {line.strip()}")
+    if value is None:
+        raise BenchError(f"{source}: no value of {name}")
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise BenchError(f"{source}: {name} is {value}")
+    return value
+
+
 def need(values, name, source):
     if name not in values:
         raise BenchError(f"{source}: no value of {name}")
@@ -102,17 +145,142 @@ def need(values, name, source):
     return value
 
 
+def read_table(path, names):
+    """A wrdata file written with wr_singlescale and wr_vecnames: the scale, and
+    each vector, complex where it takes two columns."""
+    rows = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise BenchError(f"{path}: no data")
+    header = [name.lower() for name in rows[0]]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a line below the header is not numbers")
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path}: {len(header)} names over rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    columns = {}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    for name in names:
+        if name not in columns:
+            raise BenchError(f"{path}: no column {name}")
+    return data[:, 0], columns
+
+
+def frequency_index(frequencies, frequency, source):
+    matches = np.flatnonzero(np.abs(frequencies - frequency) < 1.0)
+    if len(matches) != 1:
+        raise BenchError(f"{source}: no point at {frequency / 1e9:.2f} GHz")
+    return int(matches[0])
+
+
+def tenths_hz(tenths):
+    return tenths * 1e8
+
+
+def label(tenths):
+    return f"{tenths // 10}g{tenths % 10}0"
+
+
 # Netlist
 
-def lna_subcircuits():
-    """The lna and input_coil levels, without their includes of the cells."""
+def level_text(*names):
+    """Hand-written levels from spice/, without their includes of the cells."""
     text = []
-    for path in ("spice/input_coil.spice", "spice/lna.spice"):
-        for line in read_text(os.path.join(ROOT, path)).splitlines():
+    for name in names:
+        for line in read_text(os.path.join(ROOT, "spice", name)).splitlines():
             if line.lower().startswith(".include"):
                 continue
             text.append(line)
     return "\n".join(text)
+
+
+def lna_level():
+    """Ports, instances (name, cell, nets) and two-terminal passives (words) of the lna level."""
+    path = os.path.join(ROOT, "spice", "lna.spice")
+    try:
+        lines = noise_contrib.netlist_lines([path])
+    except noise_contrib.NoiseFileError as error:
+        raise BenchError(str(error))
+    ports, instances, passives = None, [], []
+    for line in lines:
+        words = line.split()
+        if ports is None:
+            if words[:2] == [".subckt", "lna"]:
+                ports = words[2:]
+            continue
+        if words[0] == ".ends":
+            break
+        if words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            instances.append((words[0], plain[-1], plain[:-1]))
+        elif words[0][0] in "cr" and len(words) == 4:
+            passives.append(words)
+        else:
+            raise BenchError(f"{path}: a block run can't place '{line}'")
+    if ports is None:
+        raise BenchError(f"{path}: no subcircuit lna")
+    return ports, instances, passives
+
+
+def instance_of(level, cell):
+    found = [instance for instance in level[1] if instance[1] == cell]
+    if len(found) != 1:
+        raise BenchError(f"spice/lna.spice: {len(found)} instances of {cell}")
+    return found[0]
+
+
+def level_nets(level):
+    """Every net of the lna level, with the name it has at the top of a whole-circuit deck."""
+    ports, instances, _ = level
+    nets = {}
+    for _, _, names in instances:
+        for net in names:
+            if net not in SUPPLIES:
+                nets[net] = net if net in ports else f"xlna.{net}"
+    return nets
+
+
+def part_of_level(level, cells, held, ground="vss"):
+    """Instances of the named cells and the level's passives among their nets, with
+    each held net tied to its operating point by a DC source."""
+    _, _, passives = level
+    kept = [instance_of(level, cell) for cell in cells]
+    nets = {net for _, _, names in kept for net in names}
+
+    def net_name(net):
+        return ground if net == "vss" else net
+
+    lines = [" ".join([name] + [net_name(net) for net in names] + [cell]) for name, cell, names in kept]
+    for net, value in held.items():
+        lines.append(f"vhold_{net} {net} {ground} dc {value:.9g}")
+    for words in passives:
+        if set(words[1:3]) <= nets | {"vss"}:
+            lines.append(" ".join([words[0]] + [net_name(net) for net in words[1:3]] + [words[3]]))
+    return lines, nets
+
+
+def blocks_subcircuit(level, op):
+    """The lna level with the bias cell replaced by its operating point and the test
+    bus, whose switches are off, left out."""
+    cells = ["lna_core", "input_coil", "lna_detector"]
+    _, nets = part_of_level(level, cells, {})
+    bias = instance_of(level, "lna_bias")
+    held = {net: op[net] for net in bias[2] if net in nets and net not in SUPPLIES}
+    lines, nets = part_of_level(level, cells, held)
+    for port in ("rfin", "outp", "outn", "vdd", "vss"):
+        if port not in nets:
+            raise BenchError(f"spice/lna.spice: the blocks have no net {port}")
+    return "\n".join([".subckt lna_blocks rfin outp outn vdd vss", *lines, ".ends lna_blocks"])
 
 
 def core_ports(cells):
@@ -250,8 +418,8 @@ def deck_head(env, title, klu=True):
     return lines
 
 
-def whole_circuit(env, source_lines):
-    return [lna_subcircuits(),
+def whole_circuit(source_lines):
+    return [level_text("input_coil.spice", "lna.spice"),
             "vsupply vdd 0 {vdd}",
             *source_lines,
             f".include {os.path.join(ROOT, 'benches/idle_tester.inc')}",
@@ -260,100 +428,102 @@ def whole_circuit(env, source_lines):
             "cmixer_n outn 0 150f"]
 
 
-# Ports of the S-parameter run. The probe ports are DC-blocked, so the operating
-# point is the whole circuit's, and the Z-matrix leaves their z0 out anyway.
-PORTS = ["rfin", "cg", "cs", "gate", "outp", "outn", "coil"]
-PROBE_OHM = 1e4
-PROBE_BLOCK_F = 1e-6
-
-# Each block run is one current vector into the ports, rfin loaded by the 50 ohm
-# source: the signal (1 V behind 50 ohm), 1 A into cg_out, into cs_out, from cg_out
-# to rfin (the CG drain current), into outp and into outn.
-RUNS = {
-    "s": {"rfin": 1.0 / SOURCE_OHM},
-    "p": {"cg": 1.0},
-    "n": {"cs": 1.0},
-    "d": {"cg": -1.0, "rfin": 1.0},
-    "op": {"outp": 1.0},
-    "on": {"outn": 1.0},
-}
-
-
-def sp_deck(env, cells):
-    nodes = {"rfin": "rfin", "cg": "xlna.xcore.cg_out", "cs": "xlna.xcore.cs_out",
-             "gate": "xlna.xcore." + inner_net(cells, "xcs", "gate"),
-             "outp": "outp", "outn": "outn", "coil": "coil_port"}
-    lines = deck_head(env, "model bench: operating point and block runs at 3.5 GHz")
-    lines += whole_circuit(env, ["vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50"])
-    for number, port in enumerate(PORTS[1:-1], 2):
-        lines.append(f"cport{number} {nodes[port]} port{number} {PROBE_BLOCK_F:g}")
-        lines.append(f"vport{number} port{number} 0 dc 0 ac 0 portnum {number} z0 {PROBE_OHM:g}")
+def circuit_deck(env, level, tenths, points):
+    """The whole circuit: its operating point, and its gain and input port over a sweep."""
+    lines = deck_head(env, "model bench: the whole circuit, operating point and gain")
+    lines += whole_circuit(["vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50"])
     lines += [
-        f"vport{len(PORTS)} coil_port 0 dc 0 ac 0 portnum {len(PORTS)} z0 50",
-        "xcoil_port coil_port 0 input_coil",
-        "* the coil on its own again, 1 mV DC for its resistance",
-        "vcoil coil_dc 0 dc 1m",
-        "xcoil_dc coil_dc 0 input_coil",
+        "* keepopinfo keeps the operating point of the AC run, so the run solves it once",
+        ".option keepopinfo",
         ".control",
         "set num_threads=1",
-        "op",
+        f"ac lin {points} {tenths_hz(tenths[0]):g} {tenths_hz(tenths[1]):g}",
+        "let gain = (v(outp) - v(outn))/v(rfin)",
+        "let port = v(rfin)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata circuit_ac.txt gain port",
+        "setplot op1",
     ]
-    for net in BIAS_NETS:
-        lines.append(f"let op_{net} = v(xlna.{net})")
-    lines.append("let op_coil_a = -i(vcoil)")
-    lines.append("print " + " ".join(f"op_{net}" for net in BIAS_NETS) + " op_coil_a")
-    lines.append(f"sp lin 1 {F0:g} {F0:g}")
-    count = len(PORTS)
-    lines.append("print " + " ".join(f"z_{row}_{column}" for row in range(1, count + 1)
-                                     for column in range(1, count + 1)))
+    nets = level_nets(level)
+    for net, node in sorted(nets.items()):
+        lines.append(f"let op_{net} = v({node})")
+    lines.append("print " + " ".join(f"op_{net}" for net in sorted(nets)))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-COMPLEX = re.compile(r"^\s*z_(\d+)_(\d+)\s*=\s*(\S+?),(\S+)\s*$")
+# Ports of the block runs. The probe ports are DC-blocked, so the operating point
+# is the circuit's, and the Z-matrix leaves their z0 out.
+PORTS = ["rfin", "cg", "cs", "gate", "outp", "outn", "coil"]
+RFIN, CG, CS, GATE, OUTP, OUTN = range(6)
+PROBE_OHM = 1e4
+PROBE_BLOCK_F = 1e-6
 
 
-def impedances(text, source):
-    """The Z-matrix of the S-parameter run, ports in PORTS order."""
+def blocks_deck(env, cells, level, op):
+    """The core with its bias held, the coil at rfin and the detector and mixer at the
+    outputs, probe ports on every block boundary, and a copy of the coil alone."""
+    nodes = {"rfin": "rfin", "cg": "xlna.xcore.cg_out", "cs": "xlna.xcore.cs_out",
+             "gate": "xlna.xcore." + inner_net(cells, "xcs", "gate"),
+             "outp": "outp", "outn": "outn", "coil": "coil_port"}
+    lines = deck_head(env, "model bench: block runs over the band, the bias held at its operating point")
+    lines += [level_text("input_coil.spice"),
+              blocks_subcircuit(level, op),
+              "vsupply vdd 0 {vdd}",
+              "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+              "xlna rfin outp outn vdd 0 lna_blocks",
+              "cmixer_p outp 0 150f",
+              "cmixer_n outn 0 150f"]
+    for number, port in enumerate(PORTS[1:-1], 2):
+        lines.append(f"cport{number} {nodes[port]} port{number} {PROBE_BLOCK_F:g}")
+        lines.append(f"vport{number} port{number} 0 dc 0 ac 0 portnum {number} z0 {PROBE_OHM:g}")
     count = len(PORTS)
-    matrix = np.full((count, count), np.nan, dtype=complex)
-    for line in text.splitlines():
-        match = COMPLEX.match(line)
-        if match:
-            row, column = int(match.group(1)) - 1, int(match.group(2)) - 1
-            if row < count and column < count:
-                matrix[row, column] = complex(float(match.group(3)), float(match.group(4)))
-    if not np.all(np.isfinite(matrix)):
-        raise BenchError(f"{source}: the Z-matrix is incomplete or not finite")
-    return matrix
+    names = [f"z_{row}_{column}" for row in range(1, count) for column in range(1, count)]
+    names.append(f"z_{count}_{count}")
+    lines += [
+        f"vport{count} coil_port 0 dc 0 ac 0 portnum {count} z0 50",
+        "xcoil_port coil_port 0 input_coil",
+        "* the coil on its own again, 1 mV DC for its resistance",
+        "vcoil coil_dc 0 dc 1m",
+        "xcoil_dc coil_dc 0 input_coil",
+        ".option keepopinfo",
+        ".control",
+        "set num_threads=1",
+        f"sp lin {BAND_TENTHS[1] - BAND_TENTHS[0] + 1} {tenths_hz(BAND_TENTHS[0]):g} {tenths_hz(BAND_TENTHS[1]):g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata block_z.txt " + " ".join(names),
+        "setplot op1",
+        "let op_coil_a = -i(vcoil)",
+        "print op_coil_a",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def block_runs(matrix):
-    """Port voltages of each block run, the input port loaded by the source."""
-    circuit = len(PORTS) - 1
-    admittance = np.linalg.inv(matrix[:circuit, :circuit])
-    admittance[0, 0] += 1.0 / SOURCE_OHM
-    loaded = np.linalg.inv(admittance)
-    runs = {}
-    for run, currents in RUNS.items():
-        vector = np.zeros(circuit, dtype=complex)
-        for port, current in currents.items():
-            vector[PORTS.index(port)] = current
-        voltages = loaded @ vector
-        runs[run] = {port: complex(voltages[index]) for index, port in enumerate(PORTS[:-1])}
-    return runs
+def impedance_sweep(path):
+    """Frequencies, the Z-matrix of the circuit's ports at each, and the coil's impedance."""
+    count = len(PORTS)
+    names = [f"z_{row}_{column}" for row in range(1, count) for column in range(1, count)]
+    frequencies, columns = read_table(path, names + [f"z_{count}_{count}"])
+    matrix = np.zeros((len(frequencies), count - 1, count - 1), dtype=complex)
+    for row in range(1, count):
+        for column in range(1, count):
+            matrix[:, row - 1, column - 1] = columns[f"z_{row}_{column}"]
+    return frequencies, matrix, np.asarray(columns[f"z_{count}_{count}"], dtype=complex)
 
 
-def dc_deck(env, cells, bias):
+def dc_deck(env, cells, op):
     """The core alone with its bias held at the whole circuit's operating point."""
     ports = core_ports(cells)
     nets = {port: port for port in ports}
     nets["vss"] = "0"
+    bias = [net for net in ports if net.startswith("vb_")]
     lines = deck_head(env, "model bench: DC transfer of the stages with the bias held")
     lines += [
         "vsupply vdd 0 {vdd}",
         "vrf rfin 0 dc 0",
-        *(f"v{net.replace('_', '')} {net} 0 dc {bias[net]:.9g}" for net in BIAS_NETS),
+        *(f"v{net.replace('_', '')} {net} 0 dc {op[net]:.9g}" for net in bias),
         "xcore " + " ".join(nets[port] for port in ports) + " lna_core",
         "cmixer_p outp 0 150f",
         "cmixer_n outn 0 150f",
@@ -361,8 +531,8 @@ def dc_deck(env, cells, bias):
         "set num_threads=1",
     ]
     sweeps = [("cg", "vrf", 0.0, ["v(xcore.cg_out)"]),
-              ("cs", "vvbcs", bias["vb_cs"], ["v(xcore.cs_out)"]),
-              ("fol", "vvbfol", bias["vb_fol"], ["v(outp)", "v(outn)"])]
+              ("cs", "vvbcs", op["vb_cs"], ["v(xcore.cs_out)"]),
+              ("fol", "vvbfol", op["vb_fol"], ["v(outp)", "v(outn)"])]
     for name, source, centre, vectors in sweeps:
         half = SWEEP_HALF[name]
         step = 2 * half / (SWEEP_POINTS - 1)
@@ -372,15 +542,92 @@ def dc_deck(env, cells, bias):
     return "\n".join(lines)
 
 
-def noise_deck(env):
-    lines = deck_head(env, "model bench: noise generators at 3.5 GHz", klu=False)
-    lines += whole_circuit(env, ["vsource source 0 dc 0 ac 1",
-                                 "rsource source rfin 50 noisy=0"])
+def detector_deck(env, level, op, follower_ohm):
+    """The detector alone with the test bus as its load, its outputs driven through
+    the followers' output resistance, the bus selecting it."""
+    detector = instance_of(level, "lna_detector")[0]
+    held_by = {net for cell in ("lna_bias", "lna_core") for net in instance_of(level, cell)[2]}
+    _, nets = part_of_level(level, ["lna_detector", "lna_testbus"], {})
+    held = {net: op[net] for net in sorted(nets & held_by) if net not in SUPPLIES + ("outp", "outn")}
+    lines, nets = part_of_level(level, ["lna_detector", "lna_testbus"], held, ground="0")
+    selects = sorted(net for net in nets if net == "ten" or net.startswith("tsel"))
+    if DETECTOR_SELECT not in selects or "ten" not in selects:
+        raise BenchError(f"the test bus has no {DETECTOR_SELECT} and ten")
+    gate_p, gate_n = (f"{detector}.{net}" for net in DETECTOR_GATES)
+    half = SWEEP_HALF["det"]
+    step = 2 * half / (SWEEP_POINTS - 1)
+    head = deck_head(env, "model bench: the detector alone, the test bus as its load")
+    head += [
+        "vsupply vdd 0 {vdd}",
+        "* the followers' outputs at their DC level, driven in antiphase",
+        f"vdrive_p drive_p 0 dc {op['outp']:.9g} ac 0.5",
+        f"vdrive_n drive_n 0 dc {op['outn']:.9g} ac 0.5 180",
+        f"rfollower_p drive_p outp {follower_ohm[0]:.6g}",
+        f"rfollower_n drive_n outn {follower_ohm[1]:.6g}",
+        "cmixer_p outp 0 150f",
+        "cmixer_n outn 0 150f",
+        *lines,
+        "* tester: the bus enabled with the detector selected",
+        "vtester_high tester_high 0 {vdd}",
+        "vtester_low tester_low 0 0",
+        *(f"r{net} {'tester_high' if net in ('ten', DETECTOR_SELECT) else 'tester_low'} {net} 1k" for net in selects),
+        "catb atb 0 2p",
+        "* a DC difference across the pair's gates, left open by 1 Tohm for the AC runs",
+        f"vsquare {gate_p} square_n dc 0",
+        f"rsquare square_n {gate_n} 1e12",
+        "* a current into the pair's drain stands in for its rectified current",
+        f"iinject 0 {detector}.{DETECTOR_DRAIN} dc 0 ac 0",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {F0:g} {F0:g}",
+        f"let coupling = (v({gate_p}) - v({gate_n}))/(v(outp) - v(outn))",
+        "print coupling",
+        "alter @vdrive_p[acmag] = 0",
+        "alter @vdrive_n[acmag] = 0",
+        "alter @iinject[acmag] = 1n",
+        f"ac lin 1 {DETECTOR_SETTLE_HZ:g} {DETECTOR_SETTLE_HZ:g}",
+        "let settle = v(atb)",
+        "print settle",
+        "alter rsquare = 1m",
+        f"dc vsquare {-half:.9g} {half + step / 2:.9g} {step:.9g}",
+        "wrdata det_square.txt v(atb)",
+        ".endc", ".end", ""]
+    return "\n".join(head)
+
+
+def noise_deck(env, frequency, generators):
+    """The whole circuit fed from a noiseless 50 ohm source, every generator or only
+    the input-referred noise: the bias's noise reaches the output only with the bias in place."""
+    lines = deck_head(env, f"model bench: noise of the whole circuit at {frequency / 1e9:.2f} GHz", klu=False)
+    lines += whole_circuit(["vsource source 0 dc 0 ac 1",
+                            "rsource source rfin 50 noisy=0"])
     lines += [
         ".control",
         "set num_threads=1",
-        f"noise v(outp,outn) vsource lin 1 {F0:g} {F0:g} 1",
-        "print all > noise_generators.txt",
+        f"noise v(outp,outn) vsource lin 1 {frequency:g} {frequency:g} 1",
+        "print all > noise_generators.txt" if generators else "print inoise_spectrum",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_figure_db(inoise):
+    return 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0_K * SOURCE_OHM))
+
+
+def stage_deck(env):
+    """The two-tone bench's stimulus on the whole circuit, every stage node saved."""
+    lines = deck_head(env, "model bench: two tones through the whole circuit, every stage node")
+    lines += whole_circuit([f"vtone_low tone_mid 0 dc 0 sin(0 {TONE_EMF_V:g} {TWO_TONE_HZ[0]:g})",
+                            f"vtone_high source tone_mid dc 0 sin(0 {TONE_EMF_V:g} {TWO_TONE_HZ[1]:g})",
+                            f"rsource source rfin {SOURCE_OHM:g}"])
+    nodes = " ".join(node for _, node, _ in STAGE_NODES)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save {nodes}",
+        "tran 5p 60n 0 5p",
+        f"linearize {nodes}",
+        f"wrdata stages.txt {nodes}",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -388,7 +635,7 @@ def noise_deck(env):
 # Block figures to model parameters
 
 def coil_parameters(dc_conductance, admittance, omega):
-    """L, series and parallel R of the coil from its DC conductance and Y at f0."""
+    """L, series and parallel R of the coil from its DC conductance and Y at one frequency."""
     parallel_g = 0.0
     for _ in range(30):
         series = 1.0 / (dc_conductance - parallel_g)
@@ -396,7 +643,7 @@ def coil_parameters(dc_conductance, admittance, omega):
         # Im(1/(R + jwL)) = -wL / (R^2 + w^2 L^2), solved for L
         b = -series_y.imag
         if b <= 0:
-            raise BenchError("the coil's admittance at 3.5 GHz is not inductive")
+            raise BenchError("the coil's admittance is not inductive")
         root = 1.0 - 4.0 * b * b * series * series
         if root < 0:
             raise BenchError("the coil's admittance fits no series R and L")
@@ -407,15 +654,195 @@ def coil_parameters(dc_conductance, admittance, omega):
     return inductance, series, 1.0 / parallel_g
 
 
-def shunt_rc(impedance, omega, what):
-    admittance = 1.0 / impedance
-    if admittance.real <= 0 or admittance.imag <= 0:
-        raise BenchError(f"{what}: admittance {admittance:.4g} S is not a resistor and a capacitor")
-    return 1.0 / admittance.real, admittance.imag / omega
+def held_port(matrix, port):
+    """The Z-matrix with one port's voltage held at zero."""
+    return matrix - np.outer(matrix[:, port], matrix[port, :]) / matrix[port, port]
+
+
+def fit_shunt(omegas, admittances, what):
+    """R and C of G + jwC fitted to an admittance over the sweep, least squares."""
+    conductance = float(np.mean(admittances.real))
+    capacitance = float(np.sum(omegas * admittances.imag) / np.sum(omegas ** 2))
+    if conductance <= 0 or capacitance <= 0:
+        raise BenchError(f"{what}: {conductance:.4g} S and {capacitance:.4g} F are not a resistor and a capacitor")
+    return 1.0 / conductance, capacitance
+
+
+def fit_scale(transfer, shape, what):
+    """The real a for which a * shape is nearest the transfer over the sweep."""
+    scale = float(np.real(np.vdot(shape, transfer)) / np.real(np.vdot(shape, shape)))
+    if scale <= 0:
+        raise BenchError(f"{what} fits a gain of {scale:.4g}, which is not positive")
+    return scale
+
+
+def fit_lag(omegas, transfer, what):
+    """gm and tau of gm / (1 + jw tau) fitted to a transconductance over the sweep."""
+    inverse = 1 / transfer
+    gm = 1 / float(np.mean(inverse.real))
+    tau = gm * float(np.sum(omegas * inverse.imag) / np.sum(omegas ** 2))
+    if gm <= 0 or tau < 0:
+        raise BenchError(f"{what}: gm {gm:.4g} S and a lag of {tau:.4g} s")
+    return gm, tau
+
+
+def fit_input(omegas, admittance):
+    """G, C, and the branch Cb behind Rb of G + jwC + jwCb / (1 + jw Rb Cb) fitted to
+    the admittance at rfin: least squares for each branch time constant on a grid."""
+    best = None
+    for tau in np.logspace(-13, -9, INPUT_GRID):
+        branch = 1j * omegas / (1 + 1j * omegas * tau)
+        columns = np.vstack([np.column_stack([np.ones_like(omegas), 0 * omegas, branch.real]),
+                             np.column_stack([0 * omegas, omegas, branch.imag])])
+        target = np.concatenate([admittance.real, admittance.imag])
+        weights = np.concatenate([1 / np.abs(admittance)] * 2)
+        scale = np.max(np.abs(columns), axis=0)
+        solution = np.linalg.lstsq(columns * weights[:, None] / scale, target * weights, rcond=None)[0] / scale
+        residual = float(np.sum((weights * (columns @ solution - target)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    _, tau, (conductance, capacitance, branch_f) = best
+    if conductance <= 0 or capacitance <= 0 or branch_f <= 0:
+        raise BenchError(f"admittance at rfin beside the coil fits {conductance:.4g} S, {capacitance:.4g} F "
+                         f"and a branch of {branch_f:.4g} F, which is not a passive network")
+    return float(conductance), float(capacitance), float(branch_f), float(tau / branch_f)
+
+
+def worst_misfit(transfer, fitted):
+    """Largest error of a fit over the sweep, in percent of the transfer."""
+    return float(100 * np.max(np.abs(fitted - transfer) / np.abs(transfer)))
+
+
+def block_parameters(frequencies, matrix, coil_impedance, coil_dc_conductance):
+    """Model parameters of each block, fitted over the sweep, and each fit's worst error."""
+    omegas = 2 * np.pi * frequencies
+    misfits = {}
+
+    coils = np.array([coil_parameters(coil_dc_conductance, 1 / impedance, omega)
+                      for impedance, omega in zip(coil_impedance, omegas)])
+    coil_h, coil_series, coil_parallel = (float(value) for value in np.mean(coils, axis=0))
+    coil_y = 1 / (coil_series + 1j * omegas * coil_h) + 1 / coil_parallel
+    misfits["coil"] = worst_misfit(1 / coil_impedance, coil_y)
+
+    # input network: rfin with the core as its load, less the coil
+    input_y = 1 / matrix[:, RFIN, RFIN] - coil_y
+    input_gm, input_f, branch_f, branch_ohm = fit_input(omegas, input_y)
+    misfits["input"] = worst_misfit(input_y, input_gm + 1j * omegas * input_f
+                                    + 1j * omegas * branch_f / (1 + 1j * omegas * branch_ohm * branch_f))
+
+    # stages: rfin driven, each stage output loaded by its follower
+    held = np.array([held_port(each, RFIN) for each in matrix])
+
+    def load(output, what):
+        load_ohm, load_f = fit_shunt(omegas, 1 / held[:, output, output], what)
+        return load_ohm, load_f, load_ohm / (1 + 1j * omegas * load_ohm * load_f)
+
+    cg_load_ohm, cg_load_f, cg_z = load(CG, "cg_out")
+    cg_transfer = matrix[:, CG, RFIN] / matrix[:, RFIN, RFIN]
+    cg_gm = fit_scale(cg_transfer, cg_z, "cg_out")
+    misfits["cg_out"] = worst_misfit(cg_transfer, cg_gm * cg_z)
+
+    coupling = matrix[:, GATE, RFIN] / matrix[:, RFIN, RFIN]
+    cs_coupling = fit_scale(coupling, np.ones(len(omegas)), "coupling of rfin to the CS gate")
+    misfits["cs_gate"] = worst_misfit(coupling, cs_coupling)
+
+    # the cascode passes the CS current through the pole of its source node
+    cs_load_ohm, cs_load_f, cs_z = load(CS, "cs_out")
+    cs_transfer = -matrix[:, CS, RFIN] / matrix[:, GATE, RFIN]
+    cs_gm, cs_cascode = fit_lag(omegas, cs_transfer / cs_z, "cs_out")
+    misfits["cs_out"] = worst_misfit(cs_transfer, cs_gm / (1 + 1j * omegas * cs_cascode) * cs_z)
+
+    # followers: the output admittance with the follower's input and rfin held,
+    # and (gm + jw Cgs) over it from the stage output to the follower's
+    def follower(stage_port, output, what):
+        both = np.array([held_port(each, stage_port) for each in held])
+        out_ohm, out_f = fit_shunt(omegas, 1 / both[:, output, output], what)
+        out_y = 1 / out_ohm + 1j * omegas * out_f
+        transfer = held[:, output, stage_port] / held[:, stage_port, stage_port]
+        forward = transfer * out_y
+        gm = float(np.mean(forward.real))
+        if gm <= 0:
+            raise BenchError(f"{what}: the follower's gm is {gm:.4g} S")
+        lead = float(np.sum(omegas * forward.imag) / np.sum(omegas ** 2)) / gm
+        misfits[what] = worst_misfit(transfer, gm * (1 + 1j * omegas * lead) / out_y)
+        return gm * out_ohm, lead, 1 / out_ohm, out_f
+
+    fol_p_gain, fol_p_lead, out_p_s, out_p_f = follower(CG, OUTP, "outp")
+    fol_n_gain, fol_n_lead, out_n_s, out_n_f = follower(CS, OUTN, "outn")
+
+    values = {
+        "coil_h": coil_h,
+        "coil_series_ohm": coil_series,
+        "coil_parallel_ohm": coil_parallel,
+        "input_cap_f": input_f,
+        "input_gm_s": input_gm,
+        "input_branch_f": branch_f,
+        "input_branch_ohm": branch_ohm,
+        "cg_gm_s": cg_gm,
+        "cg_load_ohm": cg_load_ohm,
+        "cg_load_f": cg_load_f,
+        "cs_coupling": cs_coupling,
+        "cs_gm_s": cs_gm,
+        "cs_cascode_s": cs_cascode,
+        "cs_load_ohm": cs_load_ohm,
+        "cs_load_f": cs_load_f,
+        "fol_p_gain": fol_p_gain,
+        "fol_p_lead_s": fol_p_lead,
+        "out_p_s": out_p_s,
+        "out_p_f": out_p_f,
+        "fol_n_gain": fol_n_gain,
+        "fol_n_lead_s": fol_n_lead,
+        "out_n_s": out_n_s,
+        "out_n_f": out_n_f,
+    }
+    return values, misfits
+
+
+def model_transfers(values, frequency):
+    """The model's small-signal transfers to outp - outn at one frequency, as
+    lna_model.sv works them out: the gain from rfin, and per ampere of each noise term."""
+    omega = 2 * math.pi * frequency
+    coil = 1 / (values["coil_series_ohm"] + 1j * omega * values["coil_h"]) + 1 / values["coil_parallel_ohm"]
+    branch = 1j * omega * values["input_branch_f"] / (1 + 1j * omega * values["input_branch_ohm"]
+                                                      * values["input_branch_f"])
+    total = 1 / values["source_ohm"] + coil + values["input_gm_s"] + 1j * omega * values["input_cap_f"] + branch
+    cg_z = values["cg_load_ohm"] / (1 + 1j * omega * values["cg_load_ohm"] * values["cg_load_f"])
+    cs_z = values["cs_load_ohm"] / (1 + 1j * omega * values["cs_load_ohm"] * values["cs_load_f"])
+    out_p = 1 / (values["out_p_s"] + 1j * omega * values["out_p_f"])
+    out_n = 1 / (values["out_n_s"] + 1j * omega * values["out_n_f"])
+    follower_p = values["fol_p_gain"] * values["out_p_s"] * (1 + 1j * omega * values["fol_p_lead_s"]) * out_p
+    follower_n = -values["fol_n_gain"] * values["out_n_s"] * (1 + 1j * omega * values["fol_n_lead_s"]) * out_n
+    cg_path = cg_z * follower_p
+    cs_path = cs_z * follower_n
+    gain = values["cg_gm_s"] * cg_path - (values["cs_coupling"] * values["cs_gm_s"]
+                                          / (1 + 1j * omega * values["cs_cascode_s"]) * cs_path)
+    rfin = gain / total
+    return {"gain": gain, "rfin": rfin, "coil": rfin, "cg": rfin - cg_path, "cg_load": cg_path,
+            "cs": cs_path, "cs_load": cs_path, "out_p": out_p, "out_n": out_n}
+
+
+def noise_parameters(values, noise):
+    """Each generator group as a current density where it acts, referred through the
+    model's own transfer at 3.5 GHz."""
+    transfers = model_transfers(values, F0)
+    densities = {}
+    for term in ("cg", "cg_load", "cs", "cs_load", "out_p", "out_n"):
+        if transfers[term] == 0:
+            raise BenchError(f"the model's {term} term reaches no output")
+        densities[f"{term}_noise"] = noise[term] / abs(transfers[term]) ** 2
+    densities["other_noise"] = noise["other"]
+    return densities
 
 
 def curvature(path, column=1):
     """c2/c1 and c3/c1 of a polynomial fit of a DC transfer about the middle of its sweep."""
+    coefficients = polynomial(path, column)
+    if coefficients[1] == 0:
+        raise BenchError(f"{path}: no slope at the operating point")
+    return coefficients[2] / coefficients[1], coefficients[3] / coefficients[1]
+
+
+def polynomial(path, column=1):
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -425,97 +852,26 @@ def curvature(path, column=1):
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: a value is not finite")
     x = table[:, 0] - table[SWEEP_POINTS // 2, 0]
-    coefficients = np.polynomial.polynomial.polyfit(x, table[:, column], FIT_ORDER)
-    if coefficients[1] == 0:
-        raise BenchError(f"{path}: no slope at the operating point")
-    return coefficients[2] / coefficients[1], coefficients[3] / coefficients[1]
+    return np.polynomial.polynomial.polyfit(x, table[:, column], FIT_ORDER)
 
 
-def parameters(env, op, matrix, dc_files, noise):
-    omega = 2 * math.pi * F0
-    runs = block_runs(matrix)
+def detector_parameters(text, square_path):
+    """Drop of the detector's reading per V^2 of output amplitude, and its settling time.
 
-    signal = runs["s"]
-    if abs(signal["rfin"]) == 0:
-        raise BenchError("v(rfin) is zero in the signal run")
-    circuit_gain = (signal["outp"] - signal["outn"]) / signal["rfin"]
-    input_admittance = (1.0 - signal["rfin"]) / (SOURCE_OHM * signal["rfin"])
-
-    coil_h, coil_series, coil_parallel = coil_parameters(
-        need(op, "op_coil_a", "operating point") / 1e-3, 1.0 / matrix[-1, -1], omega)
-    coil_y = 1.0 / (coil_series + 1j * omega * coil_h) + 1.0 / coil_parallel
-    rest = input_admittance - coil_y
-    if rest.real <= 0:
-        raise BenchError(f"input conductance beside the coil is {rest.real:.4g} S")
-
-    cg_load_ohm, cg_load_f = shunt_rc(runs["p"]["cg"], omega, "cg_out")
-    cs_load_ohm, cs_load_f = shunt_rc(runs["n"]["cs"], omega, "cs_out")
-    out_p_ohm, out_p_f = shunt_rc(runs["op"]["outp"], omega, "outp")
-    out_n_ohm, out_n_f = shunt_rc(runs["on"]["outn"], omega, "outn")
-
-    cg_gain = signal["cg"] / signal["rfin"]
-    coupling = signal["gate"] / signal["rfin"]
-    cs_gain = signal["cs"] / signal["gate"]
-    fol_p = (runs["p"]["outp"] - runs["p"]["outn"]) / runs["p"]["cg"]
-    fol_n = -(runs["n"]["outp"] - runs["n"]["outn"]) / runs["n"]["cs"]
-
-    cg_square, cg_cubic = curvature(dc_files["cg"])
-    cs_square, cs_cubic = curvature(dc_files["cs"])
-    fol_p_square, fol_p_cubic = curvature(dc_files["fol"], 1)
-    fol_n_square, fol_n_cubic = curvature(dc_files["fol"], 3)
-
-    cg_gm = abs(cg_gain) / abs(runs["p"]["cg"])
-    cs_gm = abs(cs_gain) / abs(runs["n"]["cs"])
-
-    def transfer(run):
-        value = abs(runs[run]["outp"] - runs[run]["outn"])
-        if value == 0:
-            raise BenchError(f"injection run {run} reaches no output")
-        return value ** 2
-
-    values = {
-        "source_ohm": SOURCE_OHM,
-        "temp_c": env["temp"],
-        "vdd_v": env["vdd"],
-        "coil_h": coil_h,
-        "coil_series_ohm": coil_series,
-        "coil_parallel_ohm": coil_parallel,
-        "input_cap_f": rest.imag / omega,
-        "input_gm_s": rest.real,
-        "cg_gm_s": cg_gm,
-        "cg_gm2": cg_gm * cg_square,
-        "cg_gm3": cg_gm * cg_cubic,
-        "cg_load_ohm": cg_load_ohm,
-        "cg_load_f": cg_load_f,
-        "cs_coupling": abs(coupling),
-        "cs_gm_s": cs_gm,
-        "cs_gm2": cs_gm * cs_square,
-        "cs_gm3": cs_gm * cs_cubic,
-        "cs_load_ohm": cs_load_ohm,
-        "cs_load_f": cs_load_f,
-        "fol_p_gain": abs(fol_p) * abs(1 + 1j * omega * out_p_f * out_p_ohm),
-        "fol_p_square": fol_p_square,
-        "fol_p_cubic": fol_p_cubic,
-        "out_p_s": 1.0 / out_p_ohm,
-        "out_p_f": out_p_f,
-        "fol_n_gain": abs(fol_n) * abs(1 + 1j * omega * out_n_f * out_n_ohm),
-        "fol_n_square": fol_n_square,
-        "fol_n_cubic": fol_n_cubic,
-        "out_n_s": 1.0 / out_n_ohm,
-        "out_n_f": out_n_f,
-        # each generator group as a current density where it acts
-        "cg_noise": noise["cg"] / transfer("d"),
-        "cg_load_noise": noise["cg_load"] / transfer("p"),
-        "cs_noise": noise["cs"] / transfer("n"),
-        "cs_load_noise": noise["cs_load"] / transfer("n"),
-        "out_p_noise": noise["out_p"] / transfer("op"),
-        "out_n_noise": noise["out_n"] / transfer("on"),
-        "other_noise": noise["other"],
-    }
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise BenchError(f"parameter {name} is {value}")
-    return values, 20 * math.log10(abs(circuit_gain))
+    A DC difference v across the pair's gates lowers the reading by c v^2; a tone of
+    peak Vp at the outputs puts k Vp cos(wt) across them, so the mean drop is c k^2 Vp^2 / 2.
+    """
+    coupling = complex_figure(text, "coupling", "model_detector.sp")
+    settle = complex_figure(text, "settle", "model_detector.sp")
+    square = polynomial(square_path)[2]
+    if square >= 0:
+        raise BenchError(f"{square_path}: the reading does not fall with the gate difference (c2 = {square:.4g})")
+    if settle.real == 0:
+        raise BenchError("the detector's reading does not follow its pair's current")
+    tau = -settle.imag / (2 * math.pi * DETECTOR_SETTLE_HZ * settle.real)
+    if tau <= 0:
+        raise BenchError(f"the detector settles with a time constant of {tau:.4g} s")
+    return {"det_gain_per_v2": -square * abs(coupling) ** 2 / 2, "det_tau_s": tau}
 
 
 def write_parameters(path, values, corner):
@@ -551,10 +907,19 @@ def run_model(image, parameter_file, arguments, log_name):
     return figures(result.stdout, log_name)
 
 
+def window_ns(frequency):
+    """The shortest multiple of 10 ns that holds whole periods of the frequency."""
+    for count in range(1, 11):
+        periods = count * WINDOW_STEP_NS * 1e-9 * frequency
+        if abs(periods - round(periods)) < 1e-6:
+            return count * WINDOW_STEP_NS
+    raise BenchError(f"no window up to 100 ns holds whole periods of {frequency / 1e9:.4g} GHz")
+
+
 def model_gain_db(image, parameter_file, frequency, emf, log_name):
     values = run_model(image, parameter_file,
                        [f"tone0_hz={frequency:.6e}", f"tone_emf_v={emf:.6e}", f"probe0_hz={frequency:.6e}",
-                        "settle_ns=10", "window_ns=20"], log_name)
+                        "settle_ns=10", f"window_ns={window_ns(frequency)}"], log_name)
     port = need(values, "probe0_in_v", log_name)
     output = need(values, "probe0_out_v", log_name)
     if port <= 0 or output <= 0:
@@ -562,18 +927,28 @@ def model_gain_db(image, parameter_file, frequency, emf, log_name):
     return 20 * math.log10(output / port), port, output
 
 
-def model_iip3_dbm(image, parameter_file, log_name):
+def two_tone_probes(image, parameter_file, log_name, stages=False):
     low, high = TWO_TONE_HZ
     probes = [low, high, 2 * low - high, 2 * high - low]
     values = run_model(image, parameter_file,
                        [f"tone0_hz={low:.6e}", f"tone1_hz={high:.6e}", f"tone_emf_v={TONE_EMF_V:.6e}",
                         "settle_ns=10", "window_ns=50"]
+                       + (["stages"] if stages else [])
                        + [f"probe{k}_hz={frequency:.6e}" for k, frequency in enumerate(probes)], log_name)
-    tones = [need(values, f"probe{k}_out_v", log_name) for k in range(4)]
+    return values
+
+
+def iip3_of(tones, source):
+    """IIP3 in dBm from the two tones and the two IM3 lines at the output."""
     if min(tones) <= 0:
-        raise BenchError(f"{log_name}: a tone or IM3 line is zero")
+        raise BenchError(f"{source}: a tone or IM3 line is zero")
     return min(TONE_DBM + 10 * math.log10(tones[0] / tones[2]),
                TONE_DBM + 10 * math.log10(tones[1] / tones[3]))
+
+
+def model_iip3_dbm(image, parameter_file, log_name):
+    values = two_tone_probes(image, parameter_file, log_name)
+    return iip3_of([need(values, f"probe{k}_out_v", log_name) for k in range(4)], log_name)
 
 
 def model_nf_db(image, parameter_file, frequency, log_name):
@@ -600,79 +975,202 @@ def compression_dbm(image, parameter_file, log_name):
     raise BenchError("no 1 dB compression up to +10 dBm")
 
 
+def lines_dbc(tones):
+    """IM3 against its tone, the worse side, dBc."""
+    return max(20 * math.log10(abs(tones[2]) / abs(tones[0])), 20 * math.log10(abs(tones[3]) / abs(tones[1])))
+
+
+def stage_distortion(path, values, log_name):
+    """IM3 of each stage node in the circuit's two-tone run and in the model's, and the
+    circuit's IM3 at each stage less what rfin's own IM3 brings through the stage's gain."""
+    time, columns = iip3.read_wrdata(path)
+    if columns.shape[1] != len(STAGE_NODES):
+        raise BenchError(f"{path}: {columns.shape[1]} nodes, expected {len(STAGE_NODES)}")
+    low, high = TWO_TONE_HZ
+    frequencies = [low, high, 2 * low - high, 2 * high - low]
+
+    def circuit_lines(signal):
+        window = iip3.last_window(time, signal)
+        spectrum = 2 * np.fft.rfft(window) / len(window)
+        return [complex(spectrum[int(round(frequency / iip3.BIN_HZ))]) for frequency in frequencies]
+
+    lines = [circuit_lines(columns[:, index]) for index in range(len(STAGE_NODES))]
+    rfin = lines[0]
+    results = []
+    for (name, _, probe), circuit in zip(STAGE_NODES, lines):
+        model = [need(values, f"probe{k}_{probe}_v", log_name) for k in range(4)]
+        if min(abs(line) for line in circuit[:2]) <= 0 or min(model[:2]) <= 0:
+            raise BenchError(f"{name}: a tone is zero")
+        results.append((f"circuit_im3_{name}_dbc", lines_dbc(circuit)))
+        results.append((f"model_im3_{name}_dbc", lines_dbc(model) if min(model[2:]) > 0 else -300.0))
+        if name != "rfin":
+            # the stage's gain at each tone carries rfin's IM3 on the side next to it
+            own = [circuit[0], circuit[1], circuit[2] - circuit[0] / rfin[0] * rfin[2],
+                   circuit[3] - circuit[1] / rfin[1] * rfin[3]]
+            results.append((f"circuit_own_im3_{name}_dbc", lines_dbc(own)))
+    differential = [abs(p - n) for p, n in zip(lines[3], lines[4])]
+    results.append(("circuit_iip3_dbm", iip3_of(differential, path)))
+    return results
+
+
 # Bench
 
-def characterise(env):
+def characterise(env, records):
     os.chdir(env["SIGNOFF_DIR"])
+    folder = env["SIGNOFF_DIR"]
     cells = noise_contrib.subcircuits(noise_contrib.netlist_lines([env["SIGNOFF_NETLIST"]]))
+    level = lna_level()
 
-    text = run_ngspice("model_sp.sp", sp_deck(env, cells))
-    op = figures(text, "model_sp.sp")
-    matrix = impedances(text, "model_sp.sp")
-    bias = {net: need(op, f"op_{net}", "model_sp.sp") for net in BIAS_NETS}
-    run_ngspice("model_dc.sp", dc_deck(env, cells, bias), ["dc_cg.txt", "dc_cs.txt", "dc_fol.txt"])
-    run_ngspice("model_noise.sp", noise_deck(env), ["noise_generators.txt"])
+    # the whole circuit: operating point and gain
+    sweep = SWEEP_TENTHS if records else BAND_TENTHS
+    text = run_ngspice("model_circuit.sp", circuit_deck(env, level, sweep, sweep[1] - sweep[0] + 1),
+                       ["circuit_ac.txt"])
+    op_figures = figures(text, "model_circuit.sp")
+    op = {net: need(op_figures, f"op_{net}", "model_circuit.sp") for net in level_nets(level)}
+    frequencies, circuit = read_table(os.path.join(folder, "circuit_ac.txt"), ["gain", "port"])
+
+    # block runs
+    text = run_ngspice("model_blocks.sp", blocks_deck(env, cells, level, op), ["block_z.txt"])
+    coil_dc = need(figures(text, "model_blocks.sp"), "op_coil_a", "model_blocks.sp") / 1e-3
+    band, matrix, coil_impedance = impedance_sweep(os.path.join(folder, "block_z.txt"))
+    values, misfits = block_parameters(band, matrix, coil_impedance, coil_dc)
+
+    run_ngspice("model_dc.sp", dc_deck(env, cells, op), ["dc_cg.txt", "dc_cs.txt", "dc_fol.txt"])
+    for stage in ("cg", "cs"):
+        square, cubic = curvature(os.path.join(folder, f"dc_{stage}.txt"))
+        values[f"{stage}_gm2"] = values[f"{stage}_gm_s"] * square
+        values[f"{stage}_gm3"] = values[f"{stage}_gm_s"] * cubic
+    for side, column in (("p", 1), ("n", 3)):
+        square, cubic = curvature(os.path.join(folder, "dc_fol.txt"), column)
+        values[f"fol_{side}_square"] = square
+        values[f"fol_{side}_cubic"] = cubic
+
+    follower_ohm = (1 / values["out_p_s"], 1 / values["out_n_s"])
+    text = run_ngspice("model_detector.sp", detector_deck(env, level, op, follower_ohm), ["det_square.txt"])
+    values.update(detector_parameters(text, os.path.join(folder, "det_square.txt")))
+    for name, net in BUS_LEVELS.items():
+        values[name] = op[net]
+
+    run_ngspice("model_noise.sp", noise_deck(env, F0, True), ["noise_generators.txt"])
     entries = noise_contrib.read("noise_generators.txt")
-    noise = noise_terms(entries, cells)
+    values.update({"source_ohm": SOURCE_OHM, "temp_c": env["temp"]})
+    values.update(noise_parameters(values, noise_terms(entries, cells)))
+    circuit_nf = noise_figure_db(noise_contrib.scalar(entries, "inoise_spectrum"))
 
-    inoise = noise_contrib.scalar(entries, "inoise_spectrum")
-    circuit_nf = 10 * math.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0_K * SOURCE_OHM))
-
-    dc_files = {name: os.path.join(env["SIGNOFF_DIR"], f"dc_{name}.txt") for name in ("cg", "cs", "fol")}
-    values, circuit_gain = parameters(env, op, matrix, dc_files, noise)
-    parameter_file = os.path.join(env["SIGNOFF_DIR"], "lna_params.txt")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"parameter {name} is {value}")
+    parameter_file = os.path.join(folder, "lna_params.txt")
     write_parameters(parameter_file, values, env["SIGNOFF_CORNER"])
-    return parameter_file, values, circuit_gain, circuit_nf
+    return parameter_file, values, misfits, frequencies, circuit, circuit_nf
+
+
+def compare(image, parameter_file, frequencies, circuit):
+    """Model and circuit over the band: gain of each, and the error of the model's
+    gain and of its rfin amplitude."""
+    rows = []
+    for tenths in range(BAND_TENTHS[0], BAND_TENTHS[1] + 1):
+        index = frequency_index(frequencies, tenths_hz(tenths), "circuit_ac.txt")
+        gain, port, _ = model_gain_db(image, parameter_file, tenths_hz(tenths), TONE_EMF_V,
+                                      f"model_band_{tenths}.log")
+        circuit_gain = 20 * math.log10(abs(circuit["gain"][index]))
+        port_error = abs(20 * math.log10(port / TONE_EMF_V) - 20 * math.log10(abs(circuit["port"][index])))
+        rows.append((tenths, gain, circuit_gain, port_error))
+    return rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--records", action="store_true",
-                        help="also sweep gain and noise figure over 1 to 6 GHz and find 1 dB compression")
+                        help="also the whole circuit's noise figure, both gains over 1 to 6 GHz and 1 dB compression")
+    parser.add_argument("--stages", action="store_true",
+                        help="only the IM3 of every stage node in a two-tone run of the whole circuit and of the model")
     arguments = parser.parse_args(argv)
     try:
         env = environment()
-        parameter_file, values, circuit_gain, circuit_nf = characterise(env)
+        parameter_file, values, misfits, frequencies, circuit, circuit_nf = characterise(env, arguments.records)
         image = compile_model()
-        gain, _, _ = model_gain_db(image, parameter_file, F0, TONE_EMF_V, "model_tone.log")
-        nf = model_nf_db(image, parameter_file, F0, "model_nf.log")
-        iip3 = model_iip3_dbm(image, parameter_file, "model_twotone.log")
-        band = [model_gain_db(image, parameter_file, tenths * 1e8, TONE_EMF_V, f"model_band_{tenths}.log")[0]
-                for tenths in range(BAND_TENTHS[0], BAND_TENTHS[1] + 1)]
-        results = [
-            ("gain_error_db", abs(gain - circuit_gain)),
-            ("gain_db", gain),
-            ("gain_min_db", min(band)),
-            ("circuit_gain_db", circuit_gain),
-            ("nf_db", nf),
-            ("circuit_nf_db", circuit_nf),
-            ("iip3_dbm", iip3),
-            ("cg_gm_ms", 1e3 * values["cg_gm_s"]),
-            ("cs_gm_ms", 1e3 * values["cs_gm_s"]),
-            ("cg_pole_ghz", 1e-9 / (2 * math.pi * values["cg_load_ohm"] * values["cg_load_f"])),
-            ("cs_pole_ghz", 1e-9 / (2 * math.pi * values["cs_load_ohm"] * values["cs_load_f"])),
-            ("outp_pole_ghz", 1e-9 * values["out_p_s"] / (2 * math.pi * values["out_p_f"])),
-            ("outn_pole_ghz", 1e-9 * values["out_n_s"] / (2 * math.pi * values["out_n_f"])),
-        ]
-        if arguments.records:
-            low, high, step = SWEEP_HUNDREDTHS
-            for hundredths in range(low, high + 1, step):
-                frequency = hundredths * 1e7
-                label = f"{hundredths // 100}g{hundredths % 100:02d}"
-                results.append((f"gain_{label}_db", model_gain_db(
-                    image, parameter_file, frequency, TONE_EMF_V, f"model_sweep_{hundredths}.log")[0]))
-                results.append((f"nf_{label}_db", model_nf_db(
-                    image, parameter_file, frequency, f"model_nf_{hundredths}.log")))
-            results.append(("p1db_dbm", compression_dbm(image, parameter_file, "model_p1db")))
+        if arguments.stages:
+            log_name = "model_twotone_stages.log"
+            probes = two_tone_probes(image, parameter_file, log_name, stages=True)
+            run_ngspice("model_stages.sp", stage_deck(env), ["stages.txt"])
+            results = [("iip3_dbm", iip3_of([need(probes, f"probe{k}_out_v", log_name) for k in range(4)],
+                                            log_name))]
+            results += stage_distortion(os.path.join(env["SIGNOFF_DIR"], "stages.txt"), probes, log_name)
+        else:
+            results = bench_results(image, parameter_file, values, misfits, frequencies, circuit, circuit_nf,
+                                    env if arguments.records else None)
         for name, value in results:
             if not math.isfinite(value):
                 raise BenchError(f"{name} is {value}")
-    except (BenchError, noise_contrib.NoiseFileError) as error:
+    except (BenchError, noise_contrib.NoiseFileError, iip3.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     for name, value in results:
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def bench_results(image, parameter_file, values, misfits, frequencies, circuit, circuit_nf, records):
+    """The bench's figures; records, the environment, adds the recorded sweeps."""
+    band = compare(image, parameter_file, frequencies, circuit)
+    errors = {tenths: abs(gain - circuit_gain) for tenths, gain, circuit_gain, _ in band}
+    at = {tenths: (gain, circuit_gain) for tenths, gain, circuit_gain, _ in band}
+    low, middle, high = COMPARED_TENTHS
+    results = [
+        ("gain_error_db", errors[middle]),
+        ("gain_error_band_db", max(errors.values())),
+        (f"gain_error_{label(low)}_db", errors[low]),
+        (f"gain_error_{label(high)}_db", errors[high]),
+        ("input_error_db", max(port_error for _, _, _, port_error in band)),
+        ("gain_db", at[middle][0]),
+        ("gain_min_db", min(gain for _, gain, _, _ in band)),
+        ("circuit_gain_db", at[middle][1]),
+        (f"circuit_gain_{label(low)}_db", at[low][1]),
+        (f"circuit_gain_{label(high)}_db", at[high][1]),
+        ("nf_db", model_nf_db(image, parameter_file, F0, "model_nf.log")),
+        ("circuit_nf_db", circuit_nf),
+        ("iip3_dbm", model_iip3_dbm(image, parameter_file, "model_twotone.log")),
+        ("cg_gm_ms", 1e3 * values["cg_gm_s"]),
+        ("cs_gm_ms", 1e3 * values["cs_gm_s"]),
+        ("cg_pole_ghz", 1e-9 / (2 * math.pi * values["cg_load_ohm"] * values["cg_load_f"])),
+        ("cs_pole_ghz", 1e-9 / (2 * math.pi * values["cs_load_ohm"] * values["cs_load_f"])),
+        ("outp_pole_ghz", 1e-9 * values["out_p_s"] / (2 * math.pi * values["out_p_f"])),
+        ("outn_pole_ghz", 1e-9 * values["out_n_s"] / (2 * math.pi * values["out_n_f"])),
+        ("det_gain_per_v2", values["det_gain_per_v2"]),
+        ("det_tau_ns", 1e9 * values["det_tau_s"]),
+    ]
+    results += [(f"misfit_{name}_pct", value) for name, value in misfits.items()]
+    if not records:
+        return results
+    for tenths in (low, high):
+        deck = f"model_noise_{tenths}.sp"
+        text = run_ngspice(deck, noise_deck(records, tenths_hz(tenths), False))
+        results.append((f"nf_{label(tenths)}_db", model_nf_db(image, parameter_file, tenths_hz(tenths),
+                                                               f"model_nf_{tenths}.log")))
+        results.append((f"circuit_nf_{label(tenths)}_db",
+                        noise_figure_db(need(figures(text, deck), "inoise_spectrum", deck))))
+    for hundredths in range(SWEEP_TENTHS[0] * 10, SWEEP_TENTHS[1] * 10 + 1, SWEEP_STEP_HUNDREDTHS):
+        frequency = hundredths * 1e7
+        name = f"{hundredths // 100}g{hundredths % 100:02d}"
+        index = frequency_index(frequencies, frequency, "circuit_ac.txt")
+        results.append((f"gain_{name}_db", model_gain_db(
+            image, parameter_file, frequency, TONE_EMF_V, f"model_sweep_{hundredths}.log")[0]))
+        results.append((f"circuit_gain_{name}_db", 20 * math.log10(abs(circuit["gain"][index]))))
+        results.append((f"nf_{name}_db", model_nf_db(image, parameter_file, frequency,
+                                                     f"model_nf_{hundredths}.log")))
+    results.append(("p1db_dbm", compression_dbm(image, parameter_file, "model_p1db")))
+    return once(results)
+
+
+def once(results):
+    """Each figure once, in the order first printed; a name printed twice must agree."""
+    seen = {}
+    for name, value in results:
+        if name in seen and abs(seen[name] - value) > 1e-9 * max(1.0, abs(value)):
+            raise BenchError(f"{name} is {seen[name]:.6g} and {value:.6g}")
+        seen.setdefault(name, value)
+    return list(seen.items())
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ module lna_model_bus_tb;
   real source, rfin, outp, outn, nf_db, atb, tone_emf_v, amplitude_cos, amplitude_sin, t;
   logic [5:0] tsel;
   logic ten, bus_short;
-  integer n, k;
+  integer n, k, samples;
 
   lna_model dut (
     .clk(clk), .source(source), .rfin(rfin), .outp(outp), .outn(outn),
@@ -25,6 +25,7 @@ module lna_model_bus_tb;
 
   initial begin
     if (!$value$plusargs("tone_emf_v=%g", tone_emf_v)) tone_emf_v = 0.0;
+    if (!$value$plusargs("tone_samples=%d", samples)) samples = 60000;
     clk = 1'b0;
     source = 0.0;
     ten = 1'b0;
@@ -44,15 +45,16 @@ module lna_model_bus_tb;
     tsel = 6'bx00001;
     read("unknown");
 
-    // 300 ns of a 3.5 GHz tone, the last 20 ns for its amplitude
+    // a 3.5 GHz tone, 600 ns by default (eight of the detector's default time
+    // constants), the last 20 ns for its amplitude
     amplitude_cos = 0.0;
     amplitude_sin = 0.0;
-    for (n = 0; n < 30000; n++) begin
+    for (n = 0; n < samples; n++) begin
       #5 clk = 1'b1;
       #5 clk = 1'b0;
       t = (n + 1) * 10e-12;
       source = tone_emf_v * $sin(2.0 * PI * 3.5e9 * t);
-      if (n >= 28000) begin
+      if (n >= samples - 2000) begin
         amplitude_cos += (outp - outn) * $cos(2.0 * PI * 3.5e9 * t);
         amplitude_sin += (outp - outn) * $sin(2.0 * PI * 3.5e9 * t);
       end
