@@ -798,6 +798,17 @@ def block_parameters(frequencies, matrix, coil_impedance, coil_dc_conductance):
     return values, misfits
 
 
+def composed_gain(matrix):
+    """Gain from rfin to outp - outn of the block runs' own transfers put together,
+    each follower after its stage as the model takes them."""
+    held = np.array([held_port(each, RFIN) for each in matrix])
+    cg = matrix[:, CG, RFIN] / matrix[:, RFIN, RFIN]
+    cs = matrix[:, CS, RFIN] / matrix[:, RFIN, RFIN]
+    follower_p = held[:, OUTP, CG] / held[:, CG, CG]
+    follower_n = held[:, OUTN, CS] / held[:, CS, CS]
+    return cg * follower_p - cs * follower_n
+
+
 def model_transfers(values, frequency):
     """The model's small-signal transfers to outp - outn at one frequency, as
     lna_model.sv works them out: the gain from rfin, and per ampere of each noise term."""
@@ -1034,6 +1045,11 @@ def characterise(env, records):
     coil_dc = need(figures(text, "model_blocks.sp"), "op_coil_a", "model_blocks.sp") / 1e-3
     band, matrix, coil_impedance = impedance_sweep(os.path.join(folder, "block_z.txt"))
     values, misfits = block_parameters(band, matrix, coil_impedance, coil_dc)
+    composed = composed_gain(matrix)
+    blocks_error = max(abs(20 * math.log10(abs(composed[index]))
+                           - 20 * math.log10(abs(circuit["gain"][frequency_index(frequencies, frequency,
+                                                                                  "circuit_ac.txt")])))
+                       for index, frequency in enumerate(band))
 
     run_ngspice("model_dc.sp", dc_deck(env, cells, op), ["dc_cg.txt", "dc_cs.txt", "dc_fol.txt"])
     for stage in ("cg", "cs"):
@@ -1062,7 +1078,7 @@ def characterise(env, records):
             raise BenchError(f"parameter {name} is {value}")
     parameter_file = os.path.join(folder, "lna_params.txt")
     write_parameters(parameter_file, values, env["SIGNOFF_CORNER"])
-    return parameter_file, values, misfits, frequencies, circuit, circuit_nf
+    return parameter_file, values, misfits, blocks_error, frequencies, circuit, circuit_nf
 
 
 def compare(image, parameter_file, frequencies, circuit):
@@ -1088,7 +1104,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         env = environment()
-        parameter_file, values, misfits, frequencies, circuit, circuit_nf = characterise(env, arguments.records)
+        parameter_file, values, misfits, blocks_error, frequencies, circuit, circuit_nf = characterise(
+            env, arguments.records)
         image = compile_model()
         if arguments.stages:
             log_name = "model_twotone_stages.log"
@@ -1098,8 +1115,8 @@ def main(argv=None):
                                             log_name))]
             results += stage_distortion(os.path.join(env["SIGNOFF_DIR"], "stages.txt"), probes, log_name)
         else:
-            results = bench_results(image, parameter_file, values, misfits, frequencies, circuit, circuit_nf,
-                                    env if arguments.records else None)
+            results = bench_results(image, parameter_file, values, misfits, blocks_error, frequencies, circuit,
+                                    circuit_nf, env if arguments.records else None)
         for name, value in results:
             if not math.isfinite(value):
                 raise BenchError(f"{name} is {value}")
@@ -1111,7 +1128,7 @@ def main(argv=None):
     return 0
 
 
-def bench_results(image, parameter_file, values, misfits, frequencies, circuit, circuit_nf, records):
+def bench_results(image, parameter_file, values, misfits, blocks_error, frequencies, circuit, circuit_nf, records):
     """The bench's figures; records, the environment, adds the recorded sweeps."""
     band = compare(image, parameter_file, frequencies, circuit)
     errors = {tenths: abs(gain - circuit_gain) for tenths, gain, circuit_gain, _ in band}
@@ -1123,6 +1140,7 @@ def bench_results(image, parameter_file, values, misfits, frequencies, circuit, 
         (f"gain_error_{label(low)}_db", errors[low]),
         (f"gain_error_{label(high)}_db", errors[high]),
         ("input_error_db", max(port_error for _, _, _, port_error in band)),
+        ("blocks_error_db", blocks_error),
         ("gain_db", at[middle][0]),
         ("gain_min_db", min(gain for _, gain, _, _ in band)),
         ("circuit_gain_db", at[middle][1]),

@@ -300,6 +300,15 @@ def test_block_parameters_of_a_known_circuit(values):
     assert max(misfits.values()) < 0.1
 
 
+def test_composed_gain_of_one_way_blocks():
+    # one-way blocks put together are the circuit itself
+    matrix, _, _ = synthetic_blocks(swapped_sides(BAND))
+    whole = (matrix[:, 4, 0] - matrix[:, 5, 0]) / matrix[:, 0, 0]
+    assert np.allclose(model_bench.composed_gain(matrix), whole, rtol=1e-9)
+    gains = [abs(model_bench.model_transfers(swapped_sides(BAND), frequency)["gain"]) for frequency in BAND_HZ]
+    assert np.allclose(np.abs(whole), gains, rtol=1e-9)
+
+
 def test_block_parameters_refuse_a_negative_stage():
     values = dict(BAND, cg_gm_s=-0.0197)
     matrix, coil, dc = synthetic_blocks(values)
