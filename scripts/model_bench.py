@@ -30,12 +30,13 @@ TONE_EMF_V = 0.020
 TONE_DBM = -30.0
 TWO_TONE_HZ = (3.50e9, 3.52e9)
 
-# Frequencies in 0.1 GHz steps: the band, where the blocks are fitted and the
-# model is compared, and the recorded sweep, 1 to 6 GHz, recorded every 0.25 GHz
-BAND_TENTHS = (24, 45)
-SWEEP_TENTHS = (10, 60)
-SWEEP_STEP_HUNDREDTHS = 25
-COMPARED_TENTHS = (24, 35, 45)
+# Frequencies in hundredths of a GHz: the band in 0.1 GHz steps, where the
+# blocks are fitted and the model is compared, and the recorded sweep, 1 to
+# 6 GHz every 0.25 GHz, whose circuit run takes 0.05 GHz steps to hold both
+BAND = (240, 450, 10)
+SWEEP = (100, 600, 25)
+SWEEP_AC_STEP = 5
+COMPARED = (240, 350, 450)
 
 # The model's tone windows are multiples of 10 ns holding whole periods.
 WINDOW_STEP_NS = 10
@@ -183,12 +184,17 @@ def frequency_index(frequencies, frequency, source):
     return int(matches[0])
 
 
-def tenths_hz(tenths):
-    return tenths * 1e8
+def hundredths_hz(hundredths):
+    return hundredths * 1e7
 
 
-def label(tenths):
-    return f"{tenths // 10}g{tenths % 10}0"
+def label(hundredths):
+    return f"{hundredths // 100}g{hundredths % 100:02d}"
+
+
+def grid(start, stop, step):
+    """Frequencies from start to stop in hundredths of a GHz, both ends included."""
+    return list(range(start, stop + 1, step))
 
 
 # Netlist
@@ -428,8 +434,9 @@ def whole_circuit(source_lines):
             "cmixer_n outn 0 150f"]
 
 
-def circuit_deck(env, level, tenths, points):
-    """The whole circuit: its operating point, and its gain and input port over a sweep."""
+def circuit_deck(env, level, sweep):
+    """The whole circuit: its operating point, and its gain and input port over a
+    sweep (start, stop, step in hundredths of a GHz)."""
     lines = deck_head(env, "model bench: the whole circuit, operating point and gain")
     lines += whole_circuit(["vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50"])
     lines += [
@@ -437,7 +444,7 @@ def circuit_deck(env, level, tenths, points):
         ".option keepopinfo",
         ".control",
         "set num_threads=1",
-        f"ac lin {points} {tenths_hz(tenths[0]):g} {tenths_hz(tenths[1]):g}",
+        f"ac lin {len(grid(*sweep))} {hundredths_hz(sweep[0]):g} {hundredths_hz(sweep[1]):g}",
         "let gain = (v(outp) - v(outn))/v(rfin)",
         "let port = v(rfin)",
         "set wr_singlescale",
@@ -490,7 +497,7 @@ def blocks_deck(env, cells, level, op):
         ".option keepopinfo",
         ".control",
         "set num_threads=1",
-        f"sp lin {BAND_TENTHS[1] - BAND_TENTHS[0] + 1} {tenths_hz(BAND_TENTHS[0]):g} {tenths_hz(BAND_TENTHS[1]):g}",
+        f"sp lin {len(grid(*BAND))} {hundredths_hz(BAND[0]):g} {hundredths_hz(BAND[1]):g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata block_z.txt " + " ".join(names),
@@ -1033,9 +1040,8 @@ def characterise(env, records):
     level = lna_level()
 
     # the whole circuit: operating point and gain
-    sweep = SWEEP_TENTHS if records else BAND_TENTHS
-    text = run_ngspice("model_circuit.sp", circuit_deck(env, level, sweep, sweep[1] - sweep[0] + 1),
-                       ["circuit_ac.txt"])
+    sweep = (SWEEP[0], SWEEP[1], SWEEP_AC_STEP) if records else BAND
+    text = run_ngspice("model_circuit.sp", circuit_deck(env, level, sweep), ["circuit_ac.txt"])
     op_figures = figures(text, "model_circuit.sp")
     op = {net: need(op_figures, f"op_{net}", "model_circuit.sp") for net in level_nets(level)}
     frequencies, circuit = read_table(os.path.join(folder, "circuit_ac.txt"), ["gain", "port"])
@@ -1085,13 +1091,13 @@ def compare(image, parameter_file, frequencies, circuit):
     """Model and circuit over the band: gain of each, and the error of the model's
     gain and of its rfin amplitude."""
     rows = []
-    for tenths in range(BAND_TENTHS[0], BAND_TENTHS[1] + 1):
-        index = frequency_index(frequencies, tenths_hz(tenths), "circuit_ac.txt")
-        gain, port, _ = model_gain_db(image, parameter_file, tenths_hz(tenths), TONE_EMF_V,
-                                      f"model_band_{tenths}.log")
+    for hundredths in grid(*BAND):
+        index = frequency_index(frequencies, hundredths_hz(hundredths), "circuit_ac.txt")
+        gain, port, _ = model_gain_db(image, parameter_file, hundredths_hz(hundredths), TONE_EMF_V,
+                                      f"model_band_{hundredths}.log")
         circuit_gain = 20 * math.log10(abs(circuit["gain"][index]))
         port_error = abs(20 * math.log10(port / TONE_EMF_V) - 20 * math.log10(abs(circuit["port"][index])))
-        rows.append((tenths, gain, circuit_gain, port_error))
+        rows.append((hundredths, gain, circuit_gain, port_error))
     return rows
 
 
@@ -1131,9 +1137,9 @@ def main(argv=None):
 def bench_results(image, parameter_file, values, misfits, blocks_error, frequencies, circuit, circuit_nf, records):
     """The bench's figures; records, the environment, adds the recorded sweeps."""
     band = compare(image, parameter_file, frequencies, circuit)
-    errors = {tenths: abs(gain - circuit_gain) for tenths, gain, circuit_gain, _ in band}
-    at = {tenths: (gain, circuit_gain) for tenths, gain, circuit_gain, _ in band}
-    low, middle, high = COMPARED_TENTHS
+    errors = {point: abs(gain - circuit_gain) for point, gain, circuit_gain, _ in band}
+    at = {point: (gain, circuit_gain) for point, gain, circuit_gain, _ in band}
+    low, middle, high = COMPARED
     results = [
         ("gain_error_db", errors[middle]),
         ("gain_error_band_db", max(errors.values())),
@@ -1161,16 +1167,16 @@ def bench_results(image, parameter_file, values, misfits, blocks_error, frequenc
     results += [(f"misfit_{name}_pct", value) for name, value in misfits.items()]
     if not records:
         return results
-    for tenths in (low, high):
-        deck = f"model_noise_{tenths}.sp"
-        text = run_ngspice(deck, noise_deck(records, tenths_hz(tenths), False))
-        results.append((f"nf_{label(tenths)}_db", model_nf_db(image, parameter_file, tenths_hz(tenths),
-                                                               f"model_nf_{tenths}.log")))
-        results.append((f"circuit_nf_{label(tenths)}_db",
+    for point in (low, high):
+        deck = f"model_noise_{point}.sp"
+        text = run_ngspice(deck, noise_deck(records, hundredths_hz(point), False))
+        results.append((f"nf_{label(point)}_db", model_nf_db(image, parameter_file, hundredths_hz(point),
+                                                              f"model_nf_{point}.log")))
+        results.append((f"circuit_nf_{label(point)}_db",
                         noise_figure_db(need(figures(text, deck), "inoise_spectrum", deck))))
-    for hundredths in range(SWEEP_TENTHS[0] * 10, SWEEP_TENTHS[1] * 10 + 1, SWEEP_STEP_HUNDREDTHS):
-        frequency = hundredths * 1e7
-        name = f"{hundredths // 100}g{hundredths % 100:02d}"
+    for hundredths in grid(*SWEEP):
+        frequency = hundredths_hz(hundredths)
+        name = label(hundredths)
         index = frequency_index(frequencies, frequency, "circuit_ac.txt")
         results.append((f"gain_{name}_db", model_gain_db(
             image, parameter_file, frequency, TONE_EMF_V, f"model_sweep_{hundredths}.log")[0]))

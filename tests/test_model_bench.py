@@ -156,6 +156,24 @@ def test_impedance_sweep_orders_the_matrix(tmp_path):
     assert coil[0] == complex(77, 2.4)
 
 
+def test_every_compared_frequency_is_on_the_circuit_sweep():
+    records = set(model_bench.grid(model_bench.SWEEP[0], model_bench.SWEEP[1], model_bench.SWEEP_AC_STEP))
+    band = model_bench.grid(*model_bench.BAND)
+    assert len(band) == 22 and band[0] == 240 and band[-1] == 450
+    assert set(model_bench.COMPARED) <= set(band)
+    assert set(band) <= records and set(model_bench.grid(*model_bench.SWEEP)) <= records
+    assert model_bench.label(240) == "2g40" and model_bench.label(125) == "1g25"
+
+
+def test_circuit_deck_sweeps_the_band(folder):
+    level = model_bench.lna_level()
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    lines = model_bench.circuit_deck(env, level, model_bench.BAND).splitlines()
+    assert "ac lin 22 2.4e+09 4.5e+09" in lines
+    assert "let op_vb_cg = v(xlna.vb_cg)" in lines
+    assert "let op_outp = v(outp)" in lines
+
+
 def test_window_holds_whole_periods():
     assert [model_bench.window_ns(frequency) for frequency in (2.4e9, 3.5e9, 1.25e9, 5.75e9)] == [10, 10, 20, 20]
     with pytest.raises(model_bench.BenchError, match="whole periods"):
