@@ -48,7 +48,7 @@ module lna_model (
   real source_ohm, temp_c;
   real coil_h, coil_series_ohm, coil_parallel_ohm;
   real input_cap_f, input_gm_s, input_branch_f, input_branch_ohm;
-  real cg_gm_s, cg_gm2, cg_gm3, cg_load_ohm, cg_load_f;
+  real cg_gm_s, cg_gm2, cg_gm3, cg_load_ohm, cg_load_f, cg_back_s, cg_back_f;
   real cs_coupling, cs_gm_s, cs_gm2, cs_gm3, cs_cascode_s, cs_load_ohm, cs_load_f;
   real fol_p_gain, fol_p_square, fol_p_cubic, fol_p_lead_s, out_p_s, out_p_f;
   real fol_n_gain, fol_n_square, fol_n_cubic, fol_n_lead_s, out_n_s, out_n_f;
@@ -85,6 +85,7 @@ module lna_model (
     coil_h = nan(); coil_series_ohm = nan(); coil_parallel_ohm = nan();
     input_cap_f = nan(); input_gm_s = nan(); input_branch_f = nan(); input_branch_ohm = nan();
     cg_gm_s = nan(); cg_gm2 = nan(); cg_gm3 = nan(); cg_load_ohm = nan(); cg_load_f = nan();
+    cg_back_s = nan(); cg_back_f = nan();
     cs_coupling = nan(); cs_gm_s = nan(); cs_gm2 = nan(); cs_gm3 = nan(); cs_cascode_s = nan();
     cs_load_ohm = nan(); cs_load_f = nan();
     fol_p_gain = nan(); fol_p_square = nan(); fol_p_cubic = nan(); fol_p_lead_s = nan();
@@ -125,6 +126,8 @@ module lna_model (
         else if (name == "cg_gm3") cg_gm3 = value;
         else if (name == "cg_load_ohm") cg_load_ohm = value;
         else if (name == "cg_load_f") cg_load_f = value;
+        else if (name == "cg_back_s") cg_back_s = value;
+        else if (name == "cg_back_f") cg_back_f = value;
         else if (name == "cs_coupling") cs_coupling = value;
         else if (name == "cs_gm_s") cs_gm_s = value;
         else if (name == "cs_gm2") cs_gm2 = value;
@@ -168,6 +171,7 @@ module lna_model (
           || missing(coil_h) || missing(coil_series_ohm) || missing(coil_parallel_ohm)
           || missing(input_cap_f) || missing(input_gm_s) || missing(input_branch_f) || missing(input_branch_ohm)
           || missing(cg_gm_s) || missing(cg_gm2) || missing(cg_gm3) || missing(cg_load_ohm) || missing(cg_load_f)
+          || missing(cg_back_s) || missing(cg_back_f)
           || missing(cs_coupling) || missing(cs_gm_s) || missing(cs_gm2) || missing(cs_gm3) || missing(cs_cascode_s)
           || missing(cs_load_ohm) || missing(cs_load_f)
           || missing(fol_p_gain) || missing(fol_p_square) || missing(fol_p_cubic) || missing(fol_p_lead_s)
@@ -258,7 +262,7 @@ module lna_model (
     real zcg_re, zcg_im, zcs_re, zcs_im;
     real zop_re, zop_im, zon_re, zon_im;
     real bp_re, bp_im, bn_re, bn_im;
-    real pcg_re, pcg_im, pcs_re, pcs_im;
+    real pcg_re, pcg_im, pcs_re, pcs_im, back_re, back_im, ncg_re, ncg_im;
     real cascode_re, cascode_im, lead_re, lead_im;
     real g_re, g_im, h_re, h_im;
     real src, coil, cg_residual, cg_load, cs_channel, cs_load, buffer, t_re, t_im;
@@ -313,12 +317,20 @@ module lna_model (
 
     coil = 4.0 * kt * ycoil_re * mag2(h_re, h_im);
 
-    // CG drain noise: G / Yt through rfin less Zcg Bp at cg_out, which cancel
-    t_re = h_re - pcg_re;
-    t_im = h_im - pcg_im;
+    // A current into cg_out also moves rfin through the CG's back conductance:
+    // Zcg (Bp + g_back G / Yt). The signal path needs no such term, because the
+    // fitted input admittance already holds it.
+    back_re = bp_re + cmul_re(cg_back_s, w * cg_back_f, h_re, h_im);
+    back_im = bp_im + cmul_im(cg_back_s, w * cg_back_f, h_re, h_im);
+    ncg_re = cmul_re(zcg_re, zcg_im, back_re, back_im);
+    ncg_im = cmul_im(zcg_re, zcg_im, back_re, back_im);
+
+    // CG drain noise: G / Yt through rfin less the same current at cg_out, which cancel
+    t_re = h_re - ncg_re;
+    t_im = h_im - ncg_im;
     cg_residual = cg_noise * mag2(t_re, t_im);
 
-    cg_load = cg_load_noise * mag2(pcg_re, pcg_im);
+    cg_load = cg_load_noise * mag2(ncg_re, ncg_im);
     cs_channel = cs_noise * mag2(pcs_re, pcs_im);
     cs_load = cs_load_noise * mag2(pcs_re, pcs_im);
     buffer = out_p_noise * mag2(zop_re, zop_im) + out_n_noise * mag2(zon_re, zon_im);

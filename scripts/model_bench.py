@@ -777,6 +777,18 @@ def block_parameters(frequencies, matrix, coil_impedance, coil_dc_conductance):
     fol_p_gain, fol_p_lead, out_p_s, out_p_f = follower(CG, OUTP, "outp")
     fol_n_gain, fol_n_lead, out_n_s, out_n_f = follower(CS, OUTN, "outn")
 
+    # The CG's drain acts back on rfin (its output conductance and the drawn
+    # coupling): a current into cg_out with rfin left to the coil and core moves
+    # rfin by g_b Z_cg / Y, so g_b = rho Y / (1 - rho gm Z_cg), rho = v_rfin / v_cg.
+    # Only the noise terms use it; the fitted input admittance holds it for the signal.
+    rho = matrix[:, RFIN, CG] / matrix[:, CG, CG]
+    rest = (input_gm + 1j * omegas * input_f + 1j * omegas * branch_f / (1 + 1j * omegas * branch_ohm * branch_f)
+            + coil_y)
+    back = rho * rest / (1 - rho * cg_gm * cg_z)
+    cg_back_s = float(np.mean(back.real))
+    cg_back_f = float(np.sum(omegas * back.imag) / np.sum(omegas ** 2))
+    misfits["cg_back"] = worst_misfit(back, cg_back_s + 1j * omegas * cg_back_f)
+
     values = {
         "coil_h": coil_h,
         "coil_series_ohm": coil_series,
@@ -788,6 +800,8 @@ def block_parameters(frequencies, matrix, coil_impedance, coil_dc_conductance):
         "cg_gm_s": cg_gm,
         "cg_load_ohm": cg_load_ohm,
         "cg_load_f": cg_load_f,
+        "cg_back_s": cg_back_s,
+        "cg_back_f": cg_back_f,
         "cs_coupling": cs_coupling,
         "cs_gm_s": cs_gm,
         "cs_cascode_s": cs_cascode,
@@ -835,7 +849,10 @@ def model_transfers(values, frequency):
     gain = values["cg_gm_s"] * cg_path - (values["cs_coupling"] * values["cs_gm_s"]
                                           / (1 + 1j * omega * values["cs_cascode_s"]) * cs_path)
     rfin = gain / total
-    return {"gain": gain, "rfin": rfin, "coil": rfin, "cg": rfin - cg_path, "cg_load": cg_path,
+    # a current into cg_out also moves rfin through the CG's back conductance
+    back = values["cg_back_s"] + 1j * omega * values["cg_back_f"]
+    cg_out = cg_z * (follower_p + back * rfin)
+    return {"gain": gain, "rfin": rfin, "coil": rfin, "cg": rfin - cg_out, "cg_load": cg_out,
             "cs": cs_path, "cs_load": cs_path, "out_p": out_p, "out_n": out_n}
 
 

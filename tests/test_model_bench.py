@@ -20,6 +20,7 @@ LINEAR = {
     "coil_h": 1e-3, "coil_series_ohm": 1e-6, "coil_parallel_ohm": 1e12,
     "input_cap_f": 1e-21, "input_gm_s": 0.02, "input_branch_f": 1e-21, "input_branch_ohm": 1.0,
     "cg_gm_s": 0.02, "cg_gm2": 0.0, "cg_gm3": 0.0, "cg_load_ohm": 300.0, "cg_load_f": 1e-21,
+    "cg_back_s": 0.0, "cg_back_f": 0.0,
     "cs_coupling": 0.8, "cs_gm_s": 0.06, "cs_gm2": 0.0, "cs_gm3": 0.0, "cs_cascode_s": 0.0,
     "cs_load_ohm": 70.0, "cs_load_f": 1e-21,
     "fol_p_gain": 0.8, "fol_p_square": 0.0, "fol_p_cubic": 0.0, "fol_p_lead_s": 0.0,
@@ -36,7 +37,7 @@ LINEAR_GAIN = 4.8 + 2.52
 BAND = dict(LINEAR, **{
     "coil_h": 2.5e-9, "coil_series_ohm": 2.75, "coil_parallel_ohm": 1100.0,
     "input_cap_f": 700e-15, "input_gm_s": 0.0135, "input_branch_f": 460e-15, "input_branch_ohm": 64.0,
-    "cg_gm_s": 0.0197, "cg_load_ohm": 278.0, "cg_load_f": 208e-15,
+    "cg_gm_s": 0.0197, "cg_load_ohm": 278.0, "cg_load_f": 208e-15, "cg_back_s": 1.27e-3, "cg_back_f": 33e-15,
     "cs_coupling": 0.83, "cs_gm_s": 0.064, "cs_cascode_s": 17e-12, "cs_load_ohm": 73.0, "cs_load_f": 374e-15,
     "fol_p_gain": 0.78, "fol_p_lead_s": 2.4e-12, "out_p_s": 0.033, "out_p_f": 560e-15,
     "fol_n_gain": 0.72, "fol_n_lead_s": 3.1e-12, "out_n_s": 0.036, "out_n_f": 520e-15,
@@ -281,6 +282,10 @@ def synthetic_blocks(values, gate_f=1e-12):
         y[r, k] = y[k, r] = -s * cs_in_f
         y[g, r] = -values["cg_gm_s"]
         y[g, g] = 1 / values["cg_load_ohm"] + s * values["cg_load_f"]
+        # the CG drain back on rfin, with what it adds at rfin for the signal taken out
+        back = values["cg_back_s"] + s * values["cg_back_f"]
+        y[r, g] = -back
+        y[r, r] += back * values["cg_gm_s"] / y[g, g]
         y[c, k] = values["cs_gm_s"] / (1 + s * values["cs_cascode_s"])
         y[c, c] = 1 / values["cs_load_ohm"] + s * values["cs_load_f"]
         for side, output, stage in (("p", p, g), ("n", n, c)):
@@ -294,7 +299,7 @@ def synthetic_blocks(values, gate_f=1e-12):
 
 
 FITTED = ["coil_h", "coil_series_ohm", "coil_parallel_ohm", "input_cap_f", "input_gm_s", "input_branch_f",
-          "input_branch_ohm", "cg_gm_s", "cg_load_ohm", "cg_load_f", "cs_coupling", "cs_gm_s", "cs_cascode_s",
+          "input_branch_ohm", "cg_gm_s", "cg_load_ohm", "cg_load_f", "cg_back_s", "cg_back_f", "cs_coupling", "cs_gm_s", "cs_cascode_s",
           "cs_load_ohm", "cs_load_f", "fol_p_gain", "fol_p_lead_s", "out_p_s", "out_p_f", "fol_n_gain",
           "fol_n_lead_s", "out_n_s", "out_n_f"]
 
@@ -613,6 +618,7 @@ def test_model_stage_probes(folder):
 @pytest.mark.parametrize("change, message", [
     ({"cg_gm3": None}, "lacks an RF parameter"),
     ({"cs_cascode_s": None}, "lacks an RF parameter"),
+    ({"cg_back_f": None}, "lacks an RF parameter"),
     ({"cg_gain": 1.0}, "unknown parameter cg_gain"),
 ])
 def test_model_refuses_a_bad_parameter_file(folder, change, message):
