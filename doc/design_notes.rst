@@ -343,22 +343,86 @@ transfers match separate AC runs within 1e-7.
 **The CG servo cancels a DC sweep of the input.** The gm3 sweeps hold the bias
 nets at the whole circuit's operating point, so the servo can't follow.
 
-**Model IIP3 1.1 dB above the two-tone bench.** The model reads +1.6 dBm at
-typical against +0.5 dBm from the two-tone transient. Its curvatures come from
-DC sweeps, so distortion that only appears at RF is missed. The followers are
-the likely part, since their output current at 3.5 GHz is mostly the charge
-of the load capacitance. Adding the CG's nonlinear current at ``rfin`` moved
-the model to +4.2 dBm, further away, so that term is left out. Not mended.
+**The model agreed with the circuit by construction.** Every parameter and the
+reference gain came from one decomposition of the whole circuit at 3.5 GHz,
+where the model was then compared (0.005 dB at typical). The parameters now
+come from a separate S-parameter run of the core with its bias held, each
+block isolated by holding the port ahead of it and driving its input, and are
+fitted over 2.4 to 4.5 GHz. The whole circuit has its own AC run, and the
+model is compared with it at every 0.1 GHz step of the band.
 
-**Icarus 13.** A ``case`` on a string fails at run time, and
-``$value$plusargs`` does not write into an array element, so the model uses
-if/else and scalars.
+**Block fits left the model 0.40 dB low.** With RC loads, real transconductances
+and G + jwC at ``rfin``, the first fitted model read 0.40 dB under the circuit
+at 3.5 GHz and 0.40 dB at worst over the band at typical (``signoff sim
+signoff/lna.toml model --corner typical``). The fits showed why: the CS current
+lags its gate by 14 degrees at 2.4 GHz and 25 degrees at 4.5 GHz (a 44%
+misfit), because it passes the pole of the cascode's source node near 9.4 GHz.
+The followers' transfer carried a lead of 2 to 4 degrees from their
+gate-source capacitance (7% misfit), and the input conductance rose from 16 to
+20 mS across the band (10% misfit). The CS stage now has the cascode pole, the
+followers a lead, and the input a lossy branch, and the error fell to
+0.001 dB at 3.5 GHz and 0.19 dB at 2.4 GHz. A first try at the input took the
+CG drain acting back on ``rfin`` (its output conductance and the 29 fF strip
+coupling) as the rising conductance. Its fit needed both terms negative and
+left a 3% misfit, against 0.07% for the lossy branch, so it was dropped.
+
+**Model NF 0.27 dB low, then 1.1 dB high at 4.5 GHz.** Referred to their
+places through the block runs' transfers, the noise densities gave 2.89 dB at
+3.5 GHz against the circuit's 3.17 dB at typical. Moving the noise run from
+the blocks with their bias held to the whole circuit, so that the bias's noise
+was in, left 2.89 dB. The model's one-way stages were the cause: a current
+into ``cg_out`` reached the output through 127 ohm against 153 ohm in the
+circuit. Referring the densities through the model's own transfers at 3.5 GHz
+calibrated the NF there (3.15 against 3.17 dB), but the records then read
+3.78 against 3.51 dB at 2.4 GHz and 4.72 against 3.65 dB at 4.5 GHz. The
+model's CG noise cancelled far more deeply at 3.5 GHz than the circuit's (a
+transfer of 12.6 against 31.5 ohm at fast_cold), so its density had been
+scaled up six times and grew at the band edges. The noise terms now carry the
+CG's back conductance from ``cg_out`` to ``rfin`` (1.33 mS and 32 fF at
+typical), fitted to the block run, which brings the CG transfers within 3% of
+the block runs' at 3.5 GHz at fast_cold. The model's NF is 3.38 against
+3.51 dB at 2.4 GHz and 3.81 against 3.65 dB at 4.5 GHz at typical, and 3.97
+against 4.11 dB and 4.55 against 4.38 dB at slow_hot (``make
+model-records``).
+
+**The detector's run had no settled bias.** With the bias cell feeding the
+detector and no core, the CG servo ran to its rail and ngspice reported a
+singular matrix in the DC sweep of the pair. The detector run now holds
+``ib_det`` at the whole circuit's operating point.
+
+**``ac lin 2`` ran one point.** ``ac lin 2 100k 3.5G`` in ngspice 45 gave one
+frequency, so the detector run makes two one-point AC runs and switches the
+drive between them with ``alter``.
+
+**Model IIP3 1.3 dB above the two-tone bench.** The model reads +1.80 dBm at
+typical against +0.50 dBm from the two-tone transient. Its curvatures come
+from DC sweeps. The stage run of the records (``make model-records``) puts the
+two-tone stimulus on the whole circuit and compares the IM3 at every stage
+node. The circuit's ``rfin`` carries IM3 at -75.9 dBc, which the model's
+linear input network leaves out. Less what that brings through each stage, the
+CG stage's IM3 agrees with the model within 1.2 dB, while the CS stage's is
+8 dB above the model's, and the model's ``outn`` ends 6.3 dB cleaner than the
+circuit's. An earlier try added the CG's nonlinear current at ``rfin`` and
+moved the model to +4.2 dBm, further away, so that term stays out. Not
+mended.
+
+**Icarus 13.** A ``case`` on a string fails at run time, ``$value$plusargs``
+does not write into an array element, and an unpacked array can't be a
+parameter, so the model uses if/else, scalars and a function for the bilinear
+expansion.
 
 **A tail mirror slip does not reach 10 dB at 3.5 GHz.** Even a 1:1 tail
 replica leaves 10.9 dB at slow_hot, because the degenerated tails keep part of
 their current. The row on the model's own gain therefore reads its lowest gain
-over the band, as the ``gain`` row does. With the planted 1:3 ratio both read
-9.6 dB at slow_hot.
+over the band, as the ``gain`` row does. With the planted 1:3 ratio the model
+reads 9.56 dB and the circuit 9.59 dB at 4.5 GHz at slow_hot (``signoff sim
+signoff/lna.toml model --corner slow_hot`` on a patched copy).
+
+**Model bench at 44 to 65 s a corner.** The whole circuit's noise run takes
+half of it (31 s without KLU at fast_cold), its AC run 15 s, the block runs
+6 s, the DC sweeps 4 s, the detector's run 0.4 s and the model in Icarus about
+6 s. The model's 22 band runs took 0.46 s each with a 20 ns window; they now
+use the shortest window of whole periods, 10 ns (0.23 s).
 
 Test sequencer and flow
 -----------------------

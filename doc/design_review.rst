@@ -364,28 +364,32 @@ found while the model, the sequencer and its flow were built.
        with the circuit's partly by construction, and the comparison mainly
        checks the phases, the input network and the sampling.
      - medium
-     - The model's own row reads its lowest gain over the band, where the
-       stage poles must be right, and the model's noise figure is printed
-       beside the circuit's at every corner.
-     - ``model`` bench (``model_agreement``, ``model_gain``), and
-       ``doc/records/model.txt`` (NF within 0.07 dB of the circuit's at
-       3.5 GHz at every corner).
+     - Taken up by R25: the block parameters are fitted over the band on runs
+       apart from the whole circuit, and the model is compared at every
+       0.1 GHz step from 2.4 to 4.5 GHz.
+     - ``model`` bench at every corner (``model_agreement``,
+       ``model_band_agreement``, ``model_gain``).
    * - S4
      - The model's IIP3 comes from DC curvatures and misses distortion that
-       appears only at RF: +1.6 dBm at typical against +0.5 dBm from the
-       two-tone transient.
+       appears only at RF: +1.80 dBm at typical against +0.50 dBm from the
+       two-tone transient, both at typical only.
      - low
-     - None yet. The model's IIP3 and compression point are recorded as the
-       model's own, with the two-tone figure beside them.
-     - ``make model-records`` (``doc/records/model.txt``).
+     - None yet. The records compare the IM3 at every stage node with the
+       two-tone stimulus on the whole circuit. The CS stage's own IM3 is 8 dB
+       above the model's and the circuit's ``rfin`` carries IM3 that the
+       model's input leaves out (Real-number model of the LNA, Intercept
+       and compression).
+     - ``make model-records`` (``doc/records/model.txt``, typical only).
    * - S5
      - A follower tail mirror of the wrong ratio lowers the gain below 10 dB
        only at slow_hot, and not at 3.5 GHz at any corner.
      - low
      - The planted model fault uses a 1:3 ratio, and both rows it fails read
        the lowest gain over the band.
-     - ``faults`` check of ``signoff/lna.toml`` (``gain`` and ``model_gain``,
-       9.6 dB at slow_hot on a copy).
+     - ``faults`` check of ``signoff/lna.toml`` (``gain`` and ``model_gain``).
+       On a patched copy at slow_hot the model reads 9.56 dB and the circuit
+       9.59 dB at 4.5 GHz (``signoff sim signoff/lna.toml model --corner
+       slow_hot``).
    * - S6
      - The hold slack of the sequencer's ``valid`` output at the fast corner
        is 0.09 ns against a tester hold of 0, the smallest margin of the
@@ -406,3 +410,39 @@ found while the model, the sequencer and its flow were built.
        before the replica's read and read the detector 75 ns after its
        select, 195 ns after the tone starts.
      - ``function`` bench (``test_mode`` at every corner).
+
+Review of the release as built
+------------------------------
+
+The release was read as a design review reads a circuit, once both
+configurations ended SIGNOFF PASS on a clean clone. The findings below are
+the ones on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The model agreement is nearly an identity: every parameter and the
+       reference gain come from one decomposition of the whole circuit at
+       3.5 GHz, where the model is then compared (0.005 dB at typical).
+     - high
+     - Each block's parameters are fitted over 2.4 to 4.5 GHz to an
+       S-parameter run of the extracted core with its bias held, the block's
+       input driven, the port ahead of it held and its output loaded by the
+       next stage. The detector has a run of its own with the test bus as
+       its load. The whole circuit has a separate AC run, and the model is
+       compared with it at every 0.1 GHz step of the band. The CS stage got
+       its cascode pole, the followers a lead and the input a lossy branch,
+       which the fits over the band showed were missing, and the noise terms
+       the CG's back conductance on ``rfin``.
+     - ``model`` bench at every corner: ``model_band_agreement`` (our own
+       row, at most 1 dB) reads 0.17 to 0.20 dB, and ``model_agreement``
+       (3.5 GHz) reads 0.001 to 0.014 dB. The planted slip of a halved load
+       time constant in the model's stages fails both rows on a copy (2.39
+       and 1.91 dB at typical).
