@@ -24,6 +24,9 @@ proc buffer_place {cell name x y {orient 0}} {
     identify $name
 }
 
+# Degeneration resistor length (um); its head bars sit 0.28 um beyond the body
+set buffer_degeneration_l 0.7
+
 # Kit devices besides the shared units, generated once into holder cells
 proc buffer_device {kind} {
     global buffer_devices
@@ -34,10 +37,11 @@ proc buffer_device {kind} {
     select clear
     load buffer_device_$kind
     box 0 0 0 0
+    global buffer_degeneration_l
     switch $kind {
         coupling { magic::gencell sg13g2::cap_cmim coupling_cap w 30 l 30 guard 0 }
         bias { magic::gencell sg13g2::rppd bias_res w 0.5 l 38 bar 0 }
-        degeneration { magic::gencell sg13g2::rppd degeneration_res w 15 l 1.7 bar 0 }
+        degeneration { magic::gencell sg13g2::rppd degeneration_res w 15 l $buffer_degeneration_l bar 0 }
     }
     select clear
     load $here
@@ -308,10 +312,12 @@ proc draw_buffer_stage {} {
     }
 
     # tail_p over the left dummy column to R3
+    global buffer_degeneration_l
+    set head [expr {$buffer_degeneration_l / 2.0 + 0.28}]
     set feed_left [expr {$tail_x0 - 3.0}]
     set feed_right [expr {$tail_x0 + 3.0}]
-    set bar_top [expr {$res_y + 1.13}]
-    buffer_rect m3 $feed_left [expr {$res_y + 0.8}] $feed_right [expr {$s0 - 0.5}]
+    set bar_top [expr {$res_y + $head}]
+    buffer_rect m3 $feed_left [expr {$bar_top - 0.18}] $feed_right [expr {$s0 - 0.5}]
     buffer_rect via2 [expr {$feed_left + 0.6}] [expr {$bar_top - 0.1}] [expr {$feed_right - 0.1}] [expr {$bar_top + 0.1}]
 
     # tail_n on metal4 to R4
@@ -319,13 +325,13 @@ proc draw_buffer_stage {} {
     set n_right [expr {$tail_x6 + 1.3}]
     buffer_rect m4 $n_left [expr {$res_y + 0.8}] $n_right [expr {$s23 + 1.6}]
     buffer_rect via3 [expr {$n_left + 0.1}] [expr {$s23 - 1.5}] [expr {$n_right - 0.1}] [expr {$s23 + 1.5}]
-    buffer_rect m3 [expr {$r4_x - 6.5}] [expr {$res_y + 0.8}] $n_right [expr {$res_y + 2.2}]
+    buffer_rect m3 [expr {$r4_x - 6.5}] [expr {$bar_top - 0.18}] $n_right [expr {$res_y + 2.2}]
     buffer_rect via3 [expr {$n_left + 0.1}] [expr {$res_y + 1.9}] [expr {$n_right - 0.1}] [expr {$res_y + 2.1}]
     buffer_rect via3 [expr {$n_left + 0.1}] [expr {$res_y + 1.45}] [expr {$n_right - 0.1}] [expr {$res_y + 1.65}]
     buffer_rect via2 [expr {$r4_x - 6.4}] [expr {$bar_top - 0.1}] [expr {$n_right - 0.1}] [expr {$bar_top + 0.1}]
 
     # R3 and R4 to the vss rail
-    set bar_bottom [expr {$res_y - 1.13}]
+    set bar_bottom [expr {$res_y - $head}]
     foreach x [list $r3_x $r4_x] {
         buffer_rect m3 [expr {$x - 7.43}] $rail [expr {$x + 7.43}] [expr {$bar_bottom + 0.3}]
         buffer_rect via2 [expr {$x - 7.3}] [expr {$bar_bottom - 0.1}] [expr {$x + 7.3}] [expr {$bar_bottom + 0.1}]
@@ -355,7 +361,7 @@ proc draw_buffer_stage {} {
     buffer_tie [expr {$tail_right - 0.5}] $tail_ring_bottom $tail_right [expr {$tail_ring_top + 0.5}]
     buffer_rect m1 [expr {$rf_right - 0.4}] [expr {$tail_ring_top + 0.35}] [expr {$rf_right - 0.1}] [expr {$ring_bottom + 0.35}]
     foreach x [list [expr {$r3_x - 6.0}] [expr {$r3_x + 6.0}] [expr {$r4_x - 7.0}] [expr {$r4_x + 6.0}]] {
-        buffer_rect m1 [expr {$x - 0.3}] [expr {$res_y + 1.8}] [expr {$x + 0.3}] [expr {$tail_ring_bottom + 0.35}]
+        buffer_rect m1 [expr {$x - 0.3}] [expr {$res_y + $head + 0.67}] [expr {$x + 0.3}] [expr {$tail_ring_bottom + 0.35}]
     }
     foreach x [list $bias_x $bias_x $monitor_x] y [list [expr {$channel + 1.6}] [expr {$channel - 1.6}] $res_y] {
         buffer_rect m1 [expr {$x + 19.95}] [expr {$y - 0.2}] [expr {$left + 0.4}] [expr {$y + 0.2}]

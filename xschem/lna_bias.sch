@@ -170,8 +170,9 @@ C {devices/lab_pin.sym} 2420 520 0 0 {name=l81 lab=xd}
 C {devices/lab_pin.sym} 2380 550 0 0 {name=l82 lab=xg}
 C {devices/lab_pin.sym} 2420 580 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 2420 550 0 0 {name=l84 lab=vss}
-T {R_x 16.2 kohm, about 40 x R_CG, 1 um wide: 0.63 V at I_x, 1.59 mA in the CG} 3160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3100 0 0 0 {name=RX w=1e-6 l=62.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_x 18.6 kohm, about 46 x R_CG, 1 um wide: 0.72 V at I_x, 1.8 mA in the CG.
+15% above the match's own need, for the noise figure at slow_hot.} 3160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3100 0 0 0 {name=RX w=1e-6 l=72.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3100 -30 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 3100 30 0 0 {name=l86 lab=y}
 T {MNXC: cascode of the sink, Y swings 0.4 to 0.7 V} 3160 130 0 0 0.2 0.2 {}
@@ -303,10 +304,35 @@ C {devices/lab_pin.sym} 5120 520 0 0 {name=l165 lab=cdc}
 C {devices/lab_pin.sym} 5080 550 0 0 {name=l166 lab=vb_casr}
 C {devices/lab_pin.sym} 5120 580 0 0 {name=l167 lab=sm}
 C {devices/lab_pin.sym} 5120 550 0 0 {name=l168 lab=vss}
-T {R_M about 4.7 kohm: the CS drain (mid) at 0.28 V} 5160 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5100 700 0 0 {name=RM w=0.5e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_U and R_M about 9.5 and 12 kohm, and MNS sinking 3 x I_x: mid = 0.56 vdd - 0.36 V (typical), so the
+CS and cascode share what the load leaves. At 1.08 V a larger CS drop (bcs, ff, hot) moves mid down with it.} 5160 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5100 850 0 0 {name=RU w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5100 820 0 0 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} 5100 880 0 0 {name=l264 lab=sm}
+C {sg13g2_pr/rppd.sym} 5100 700 0 0 {name=RM w=0.5e-6 l=22.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5100 670 0 0 {name=l169 lab=sm}
 C {devices/lab_pin.sym} 5100 730 0 0 {name=l170 lab=vss}
+T {MNS: 126 um x 4 um off a diode of 38.75 uA, low Vdsat and 0.3 mV of Vt spread} 5160 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1000 0 0 {name=MNS l=4u w=126u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 970 0 0 {name=l265 lab=sm}
+C {devices/lab_pin.sym} 5080 1000 0 0 {name=l266 lab=nd}
+C {devices/lab_pin.sym} 5120 1030 0 0 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 5120 1000 0 0 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1000 0 0 {name=MPND l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 970 0 0 {name=l269 lab=vdd}
+C {devices/lab_pin.sym} 5680 1000 0 0 {name=l270 lab=p1}
+C {devices/lab_pin.sym} 5720 1030 0 0 {name=l271 lab=pnd}
+C {devices/lab_pin.sym} 5720 1000 0 0 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1150 0 0 {name=MPNDC l=1u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 1120 0 0 {name=l273 lab=pnd}
+C {devices/lab_pin.sym} 5680 1150 0 0 {name=l274 lab=vcp}
+C {devices/lab_pin.sym} 5720 1180 0 0 {name=l275 lab=nd}
+C {devices/lab_pin.sym} 5720 1150 0 0 {name=l276 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1300 0 0 {name=MND l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 1270 0 0 {name=l277 lab=nd}
+C {devices/lab_pin.sym} 5680 1300 0 0 {name=l278 lab=nd}
+C {devices/lab_pin.sym} 5720 1330 0 0 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 5720 1300 0 0 {name=l280 lab=vss}
 T {MSC: level shift up from cd to the gate, so that no current source
 has to work 0.1 V below vdd at 1.08 V} 5760 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 400 0 0 {name=MSC l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -328,31 +354,44 @@ C {sg13g2_pr/cap_cmim.sym} 5700 850 0 0 {name=CCAS model=cap_cmim w=36.51e-6 l=3
 C {devices/lab_pin.sym} 5700 820 0 0 {name=l181 lab=vb_cas}
 C {devices/lab_pin.sym} 5700 880 0 0 {name=l182 lab=vss}
 T {tail replica} 6400 -180 0 0 0.3 0.3 {}
-T {MPT: 16 fingers of 5.2 um, 129 uA for 3.5 mA tails. The replica sits at Vds = Vgs
-and the tails near 0.26 V, so it takes more than the 117 uA of a 1:30 ratio.} 6460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=MPT l=1u w=83.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {A 1:50 slice of one output: MTC is a follower finger at the followers' density with its gate
+at vfg, so dt sits at the output level and MRT runs at the tails' own Vds.} 6400 -120 0 0 0.2 0.2 {}
+T {MPT: nine fingers, 70 uA, a fiftieth of 3.5 mA} 6460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=MPT l=1u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -30 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l184 lab=p1}
 C {devices/lab_pin.sym} 6420 30 0 0 {name=l185 lab=pt}
 C {devices/lab_pin.sym} 6420 0 0 0 {name=l186 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 150 0 0 {name=MPTC l=1u w=83.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 150 0 0 {name=MPTC l=1u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6420 120 0 0 {name=l187 lab=pt}
 C {devices/lab_pin.sym} 6380 150 0 0 {name=l188 lab=vcp}
-C {devices/lab_pin.sym} 6420 180 0 0 {name=l189 lab=dt}
+C {devices/lab_pin.sym} 6420 180 0 0 {name=l189 lab=dtg}
 C {devices/lab_pin.sym} 6420 150 0 0 {name=l190 lab=vdd}
-T {tail replica, four 2 um fingers: 1:30 of the 240 um tails} 6460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 400 0 0 {name=MRT l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTC: 2.6 um, 30% wider than MRF, because its drain sits near 0.7 V and not at vdd
+like the followers' (DIBL); dt then tracks outp within 15 mV over the corners} 6460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6400 250 0 0 {name=MTC l=0.13u w=2.6u ng=1 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {devices/lab_pin.sym} 6420 220 0 0 {name=l257 lab=dtg}
+C {devices/lab_pin.sym} 6380 250 0 0 {name=l258 lab=vfg}
+C {devices/lab_pin.sym} 6420 280 0 0 {name=l259 lab=dt}
+C {devices/lab_pin.sym} 6420 250 0 0 {name=l260 lab=vss}
+T {MRT: three 1.6 um x 0.26 um fingers, a fiftieth of the 240 um tails, as three
+instances so that each draws its own length spread} 6460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 400 0 0 {name=MRT[2:0] l=0.26u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6420 370 0 0 {name=l191 lab=dt}
-C {devices/lab_pin.sym} 6380 400 0 0 {name=l192 lab=dt}
+C {devices/lab_pin.sym} 6380 400 0 0 {name=l192 lab=dtg}
 C {devices/lab_pin.sym} 6420 430 0 0 {name=l193 lab=nt}
 C {devices/lab_pin.sym} 6420 400 0 0 {name=l194 lab=vss}
-T {1 kohm, 30 x the tails' 33 ohm} 6460 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6400 550 0 0 {name=RT w=1e-6 l=3.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RT1, RT2: 0.6 um x 0.7 um each, the tails' 15 um x 0.7 um resistor cut in 25,
+so body and heads scale alike and the 1:50 holds at every corner} 6460 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6400 550 0 0 {name=RT1 w=0.6e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6400 520 0 0 {name=l195 lab=nt}
-C {devices/lab_pin.sym} 6400 580 0 0 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 6400 580 0 0 {name=l196 lab=nt2}
+C {sg13g2_pr/rppd.sym} 6600 550 0 0 {name=RT2 w=0.6e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 6600 520 0 0 {name=l261 lab=nt2}
+C {devices/lab_pin.sym} 6600 580 0 0 {name=l262 lab=vss}
 T {vb_tail filter} 6460 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6400 700 0 0 {name=RTF w=0.5e-6 l=38.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 6400 670 0 0 {name=l197 lab=dt}
+C {devices/lab_pin.sym} 6400 670 0 0 {name=l197 lab=dtg}
 C {devices/lab_pin.sym} 6400 730 0 0 {name=l198 lab=vb_tail}
 C {sg13g2_pr/cap_cmim.sym} 6400 850 0 0 {name=CTF model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6400 820 0 0 {name=l199 lab=vb_tail}
@@ -381,8 +420,9 @@ C {devices/lab_pin.sym} 7120 520 0 0 {name=l213 lab=fdc}
 C {devices/lab_pin.sym} 7080 550 0 0 {name=l214 lab=vfg}
 C {devices/lab_pin.sym} 7120 580 0 0 {name=l215 lab=sf}
 C {devices/lab_pin.sym} 7120 550 0 0 {name=l216 lab=vss}
-T {R_F about 4.9 kohm: outp at 0.38 V at typical} 7160 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7100 700 0 0 {name=RF w=0.5e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_F about 3.0 kohm: outp at 0.25 V, which leaves vb_fol 0.1 V below vdd at ss, 1.08 V,
+85 C with bcs resistors and the tails about 20 mV above Vdsat} 7160 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7100 700 0 0 {name=RF w=0.5e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7100 670 0 0 {name=l217 lab=sf}
 C {devices/lab_pin.sym} 7100 730 0 0 {name=l218 lab=vss}
 T {MSF: level shift up to the gate, as MSC} 7760 380 0 0 0.2 0.2 {}

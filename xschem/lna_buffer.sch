@@ -42,22 +42,33 @@ C {devices/lab_pin.sym} -220 120 0 0 {name=p21 lab=gate_n}
 C {devices/lab_pin.sym} -180 90 0 0 {name=p22 lab=vdd}
 C {devices/lab_pin.sym} -180 150 0 0 {name=p23 lab=outn}
 C {devices/lab_pin.sym} -180 120 0 0 {name=p24 lab=vss}
-T {tails: 120 um x 0.26 um at 3.5 mA, mirrored 1:30 from the bias replica} 80 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.26u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tails: twelve 20 um x 0.26 um units a side at 3.5 mA, as drawn, a 1:50 slice of each in
+the bias replica. M5 and M6 are unit 1 of 12, kept apart so that benches can probe them.} 80 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5 l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 260 0 0 {name=p25 lab=vb_tail}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p26 lab=outp}
 C {devices/lab_pin.sym} 20 290 0 0 {name=p27 lab=tail_p}
 C {devices/lab_pin.sym} 20 260 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=M6 l=0.26u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=M6 l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 260 0 0 {name=p29 lab=vb_tail}
 C {devices/lab_pin.sym} -180 230 0 0 {name=p30 lab=outn}
 C {devices/lab_pin.sym} -180 290 0 0 {name=p31 lab=tail_n}
 C {devices/lab_pin.sym} -180 260 0 0 {name=p32 lab=vss}
-T {degeneration about 33 ohm (1 kohm replica over 30): 0.12 V at 3.5 mA, lowers the tail's noise current and mismatch} 80 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R3 w=15e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=M7[10:0] l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 260 0 0 {name=p48 lab=vb_tail}
+C {devices/lab_pin.sym} 1020 230 0 0 {name=p49 lab=outp}
+C {devices/lab_pin.sym} 1020 290 0 0 {name=p50 lab=tail_p}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=p51 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=M8[10:0] l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=p52 lab=vb_tail}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=p53 lab=outn}
+C {devices/lab_pin.sym} 1320 290 0 0 {name=p54 lab=tail_n}
+C {devices/lab_pin.sym} 1320 260 0 0 {name=p55 lab=vss}
+T {degeneration about 17 ohm: 60 mV at 3.5 mA, lowers the tail's noise current and mismatch} 80 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R3 w=15e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=p33 lab=tail_p}
 C {devices/lab_pin.sym} 0 410 0 0 {name=p34 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 380 0 0 {name=R4 w=15e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 380 0 0 {name=R4 w=15e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 350 0 0 {name=p35 lab=tail_n}
 C {devices/lab_pin.sym} -200 410 0 0 {name=p36 lab=vss}
 T {monitor isolation 20 kohm on one output} 480 80 0 0 0.2 0.2 {}
