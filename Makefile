@@ -88,15 +88,21 @@ cancel-without-cs: netlists
 	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
 	  | awk -F'[=.]' '{ print "without the CS path: " $$0; exit !($$2 >= 90) }'
 
-# Recorded run: Vds - Vdsat of every stacked core device at every corner, 20
-# mismatch samples each, on the schematic (the extracted core can't be probed)
+# Recorded run: Vds - Vdsat of every stacked core device at every corner and at
+# the two hot low-supply crossings, nominal and 20 mismatch samples each, on the
+# schematic (the extracted core can't be probed)
 CORNERS := typical slow_hot slow_cold fast_cold
+HOT_LOW_CROSSINGS := slow_hot_fast_passives fast_hot_low
 headroom: netlists
 	@mkdir -p doc/records
-	@{ echo "# Written by make headroom: signoff sim benches/headroom.toml headroom --schematic, nominal and 20 samples a corner"; \
+	@{ echo "# Written by make headroom: signoff sim benches/headroom.toml headroom --schematic -j 2 at each corner, and signoff sim benches/crossings.toml headroom --schematic -j 2 at each hot low-supply crossing, nominal and --samples 20"; \
 	  for corner in $(CORNERS); do \
-	    signoff sim benches/headroom.toml headroom --schematic --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
-	    signoff sim benches/headroom.toml headroom --schematic --corner $$corner --samples 20 2>&1 | grep '^headroom' || exit 1; \
+	    signoff sim benches/headroom.toml headroom --schematic -j 2 --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
+	    signoff sim benches/headroom.toml headroom --schematic -j 2 --corner $$corner --samples 20 2>&1 | grep '^headroom' || exit 1; \
+	  done; \
+	  for corner in $(HOT_LOW_CROSSINGS); do \
+	    signoff sim benches/crossings.toml headroom --schematic -j 2 --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
+	    signoff sim benches/crossings.toml headroom --schematic -j 2 --corner $$corner --samples 20 2>&1 | grep '^headroom' || exit 1; \
 	  done; } > doc/records/headroom.txt
 	@cat doc/records/headroom.txt
 
@@ -111,7 +117,7 @@ precharge: netlists layout
 
 # Recorded run: the crossings beyond the sign-off corners, each block's
 # shortest bench and the function bench, once (figures in doc/design_notes.rst)
-CROSSINGS := slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+CROSSINGS := slow_cold_high fast_hot_low slow_hot_fast_passives slow_fast_passives fast_slow_passives
 crossings: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

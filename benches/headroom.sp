@@ -31,5 +31,10 @@ let hr[5] = hr_tail_p
 let hr[6] = hr_tail_n
 let hr_min = vecmin(hr)
 print hr_cg hr_cs hr_cascode hr_follower_p hr_follower_n hr_tail_p hr_tail_n hr_min
+
+* follower loop range, and the tail replica's Vds against the tails'
+let fol_loop_range = v(vdd) - v(xlna.vb_fol)
+let tail_replica_vds_error = v(xlna.xbias.dt) - v(xlna.xbias.nt) - v(outp) + v(xlna.xcore.xbuf.tail_p)
+print fol_loop_range tail_replica_vds_error
 .endc
 .end
