@@ -12,15 +12,20 @@ xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
 
-* 20 us past the end of the ramp, from zero volts everywhere. Steps of up to
-* 0.05% of a slow ramp read the same start-up at typical as 10 ns steps, in half
-* the time.
-.tran 10n {ramp_us*1u + 20u} 0 {max(10n, ramp_us*0.5n)} uic
+* 10 us past the end of the ramp, from zero volts everywhere, which leaves more
+* than 5 us of settled record at every corner. Steps of up to 0.1% of a slow
+* ramp read the same start-up at slow_hot as steps of 0.05%, within 1 ns.
+.tran 10n {ramp_us*1u + 10u} 0 {max(10n, ramp_us*1n)} uic
 
+* The extracted core names the tail nets xbuf_tail_p and xbuf_tail_n, the
+* schematic xbuf.tail_p and xbuf.tail_n. Both spellings are saved, ngspice
+* drops the one that does not exist, and the post step takes whichever is there.
 .control
-save vdd vsupply#branch
+save vdd vsupply#branch xlna.xcore.cg_out xlna.xcore.cs_out
+save xlna.xcore.xbuf_tail_p xlna.xcore.xbuf_tail_n xlna.xcore.xbuf.tail_p xlna.xcore.xbuf.tail_n
+save xlna.vb_cg xlna.vb_cs xlna.vb_cas xlna.vb_tail xlna.vb_fol
 run
-let isupply = -i(vsupply)
-wrdata startup.txt vdd isupply
+set filetype=ascii
+write startup.raw
 .endc
 .end

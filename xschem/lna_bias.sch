@@ -233,6 +233,43 @@ C {devices/lab_pin.sym} 3120 1170 0 0 {name=l123 lab=oa}
 C {devices/lab_pin.sym} 3080 1200 0 0 {name=l124 lab=od}
 C {devices/lab_pin.sym} 3120 1230 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 3120 1200 0 0 {name=l126 lab=vss}
+T {CG servo wake-up} 2400 1330 0 0 0.3 0.3 {}
+T {While the OTA slews vb_cg up (supply ramp or bias release), MPI1 carries almost nothing and od
+falls. MNWS, twice MNL1, then sinks less than MPWR's 0.8 uA, ws rises, MNWG pulls wg low and
+MPWI adds one mirror finger, 7.75 uA, to the OTA's 2 uA into oa: vb_cg reaches its level in 1 us
+instead of 4 us. Four fingers overshot by 0.3 V, which the OTA then took 1.5 us to slew back.
+Off whenever MPI1 carries more than 0.4 uA, which covers normal operation.} 2400 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1550 0 0 {name=MPWR l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1520 0 0 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 2380 1550 0 0 {name=l282 lab=p1}
+C {devices/lab_pin.sym} 2420 1580 0 0 {name=l283 lab=ws}
+C {devices/lab_pin.sym} 2420 1550 0 0 {name=l284 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1700 0 0 {name=MNWS l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1670 0 0 {name=l285 lab=ws}
+C {devices/lab_pin.sym} 2380 1700 0 0 {name=l286 lab=od}
+C {devices/lab_pin.sym} 2420 1730 0 0 {name=l287 lab=vss}
+C {devices/lab_pin.sym} 2420 1700 0 0 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1550 0 0 {name=MPWU l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1520 0 0 {name=l289 lab=vdd}
+C {devices/lab_pin.sym} 3080 1550 0 0 {name=l290 lab=p1}
+C {devices/lab_pin.sym} 3120 1580 0 0 {name=l291 lab=wg}
+C {devices/lab_pin.sym} 3120 1550 0 0 {name=l292 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1700 0 0 {name=MNWG l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1670 0 0 {name=l293 lab=wg}
+C {devices/lab_pin.sym} 3080 1700 0 0 {name=l294 lab=ws}
+C {devices/lab_pin.sym} 3120 1730 0 0 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 3120 1700 0 0 {name=l296 lab=vss}
+T {MPWB: one mirror finger behind the switch MPWI} 3760 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1550 0 0 {name=MPWB l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3720 1520 0 0 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 3680 1550 0 0 {name=l298 lab=p1}
+C {devices/lab_pin.sym} 3720 1580 0 0 {name=l299 lab=wb}
+C {devices/lab_pin.sym} 3720 1550 0 0 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 1700 0 0 {name=MPWI l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3720 1670 0 0 {name=l301 lab=wb}
+C {devices/lab_pin.sym} 3680 1700 0 0 {name=l302 lab=wg}
+C {devices/lab_pin.sym} 3720 1730 0 0 {name=l303 lab=oa}
+C {devices/lab_pin.sym} 3720 1700 0 0 {name=l304 lab=vdd}
 T {C_C 10 pF: dominant pole of the loop. Unity gain at 0.36 to 0.66 MHz,
 phase margin 73 to 77 degrees over the corners, below the 4 MHz of the 20 kohm
 and 2 pF filter and the 13 MHz of the CG's gate filter.} 3760 1180 0 0 0.2 0.2 {}
