@@ -32,9 +32,12 @@ let hr[6] = hr_tail_n
 let hr_min = vecmin(hr)
 print hr_cg hr_cs hr_cascode hr_follower_p hr_follower_n hr_tail_p hr_tail_n hr_min
 
-* follower loop range, and the tail replica's Vds against the tails'
+* follower loop range, the tail replica's Vds against the tails', and the
+* cascode's Vds and Vdsat beside the margins bench's net figure
 let fol_loop_range = v(vdd) - v(xlna.vb_fol)
 let tail_replica_vds_error = v(xlna.xbias.dt) - v(xlna.xbias.nt) - v(outp) + v(xlna.xcore.xbuf.tail_p)
-print fol_loop_range tail_replica_vds_error
+let cascode_vds = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vds]
+let cascode_vdsat = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vdss]
+print fol_loop_range tail_replica_vds_error cascode_vds cascode_vdsat
 .endc
 .end
