@@ -399,3 +399,225 @@ edge.
 
 **Model stage modules not found.** The macro model keeps each stage in its own
 file, so the testbench's compile line adds ``-y model -Y .sv``.
+
+Margins and start-up
+--------------------
+
+The follower loop, the cascode and the start-up were reworked after the plan's
+second review. Figures below are on the schematic from ``make headroom``
+(``doc/records/headroom.txt``) unless a bench is named; NF and gain are on the
+extracted core.
+
+**The follower loop had no range left.** ``vb_fol`` is the follower replica's
+output level plus a follower Vgs, and the replica's pull-up (MPFU) needs about
+0.1 V under vdd to stay a current source. At slow_hot ``vb_fol`` sat at 1.077 V
+on a 1.08 V supply, so the loop was pinned and ``outp`` was simply vdd - Vgs.
+With the loop in range the budget at 1.08 V is
+vdd - 0.1 V >= Vgs(follower) + I R(degeneration) + Vdsat(tail) + margin. At ss,
+85 C with bcs resistors the terms were 0.74, 0.13 and 0.23 V, 0.12 V more than
+the supply allows, and every change that frees room adds tail or follower noise
+or output capacitance. Measured on the extracted core at slow_hot (``signoff sim
+signoff/lna.toml noise --corner slow_hot -j 2``, and the same netlists in a
+scratch deck for the variants), against 4.38 dB before:
+
+1. Twelve follower units a side, tails of 288 um x 0.13 um (twelve fingers a
+   unit) and 17 ohm degeneration: the room was there (0.11 V of loop range with
+   the tails 10 mV above Vdsat at ss, 85 C, bcs), but NF read 4.61 dB and the
+   lowest gain 10.69 dB. On the schematic the same change cost about 0.08 dB,
+   because the extracted outputs already carry 135 fF of wiring and each lever
+   adds more.
+2. The levers apart, each with the new bias and 17 ohm: 0.13 um tails with
+   ten followers 4.56 dB, twelve followers with 0.26 um tails 4.52 dB, ten
+   followers with 0.26 um tails 4.46 to 4.48 dB. With 21 ohm the last read
+   4.42 dB, but the tails sat 4 mV into triode at slow_hot. Each lever frees
+   room at about 2 mdB of NF per mV.
+3. Noise bought back in the bias: the CG current 15% above what the match
+   needs (R_x 16.3 to 18.8 kohm, 1.83 mA) gives 0.045 dB at slow_hot and moves
+   S11 at fast_cold from -9.96 to -9.80 dB. A CS current 8% higher would give
+   0.076 dB but takes 38 mV from the CS and cascode, which have none to spare
+   at ff, 1.08 V, 85 C. A follower current 15% lower frees 30 mV for 0.05 dB
+   on the schematic.
+
+Taken: the drawn followers and tails as they were, degeneration cut from 33 to
+16.8 ohm (15 um x 0.7 um), R_F from 4.9 to 3.4 kohm so that ``outp`` sits near
+0.28 V, and the CG current up 15%. NF at slow_hot is 4.47 dB and the lowest
+gain 11.17 dB there (``signoff sim signoff/lna.toml sparam --corner slow_hot
+-j 2``). The loop range is 0.10 V at slow_hot and 0.12 V at slow_cold, with
+the tails 8 and 23 mV above Vdsat. The aim of 0.1 V at every crossing is missed
+at ss, 1.08 V, 85 C with bcs resistors: 0.053 V of range with the tails 1 mV
+below Vdsat, the best of the three attempts that keeps NF under 4.5 dB. In 20
+mismatch samples the tails reach 7.6 mV below Vdsat at slow_hot and 16 mV at
+that crossing, and the loop range falls to 0.075 V at slow_hot, so the margins
+here are nominal ones.
+
+**Tail replica at the tails' own Vds.** The replica was a diode, at Vds = Vgs
+(0.52 V) while the tails sat near 0.25 V, and its feed was raised to 129 uA to
+make up the difference at typical only. It is now a 1:50 slice of one output:
+a follower finger (MTC, gate at the follower gate ``vfg``) over three 1.6 um
+tail fingers (MRT) and two 0.6 um x 0.7 um resistors that are the
+degeneration cut in 25, so body and heads scale alike and the ratio holds at
+every corner. MTC is 30% wider than the replica follower because its drain sits
+near 0.7 V and not at vdd, and DIBL then lowers its Vgs by the right amount.
+The replica's Vds stays within 13 mV of the tails' at every corner and crossing
+(``tail_replica_vds_error``). The tail current moves 0.8% over the supply range
+at typical (``supply`` bench), and 1.4% at ss, 1.2 V, 27 C with bcs resistors
+(``signoff sim benches/crossings.toml supply --corner slow_fast_passives``),
+where it moved 3.3% before.
+
+**Tails at 0.13 um drew one length spread.** In the first attempt the
+schematic's tail was one 288 um instance, which draws the kit's 2 nm length
+mismatch once, a large step at 0.13 um, and the tail margin's sigma was 12 mV.
+The schematic now has the tails as the twelve drawn units and the replica as
+three instances, as in the layout (sigma 8 mV with 0.13 um tails, 7 mV now).
+
+**The cascode had 4 mV at ff, 1.08 V, 85 C with bcs resistors.** There the
+bcs reference raises the CS drop to 0.53 V, while the CS source node ``mid``
+was a fixed I R_M near 0.30 V. Lowering ``mid`` for every corner would have cost
+0.046 dB of NF at slow_hot on the schematic, where the CS device needs its
+0.1 V. ``mid`` now
+tracks the supply through a divider: R_U from vdd and R_M to ground at the
+cascode replica's source, with MNS sinking 122 uA, so
+mid = 0.55 vdd - 0.32 V at typical. At 1.08 V a larger drop (bcs, ff, hot)
+takes ``mid`` down with it, and the CS and the cascode share what is left. The
+cascode keeps 59 mV at ff, 1.08 V, 85 C (bcs) and 76 mV at ss, 1.08 V, 85 C
+(bcs), and in 20 mismatch samples at least 35 and 52 mV. The CS device keeps
+42 and 60 mV there, and 88 mV at slow_hot. MNS first mirrored the servo's
+10 um x 4 um sink at 0.35 V of Vdsat and ran in triode. It now mirrors a diode
+of its own (MND, 40 um x 4 um at 38.75 uA).
+
+**Net figures for CI.** The extracted devices can't be probed, so the
+``margins`` bench reads net voltages at the operating point. The loop range
+``fol_loop_range_v`` is vdd - ``vb_fol`` itself. The cascode figure
+``cascode_vds_v`` is ``cs_out`` less ``xcs_mid``, and its row asks for 0.24 V,
+the greatest Vdsat of the cascode over the corners and crossings, so
+cascode_vds_v - 0.24 V never exceeds the device's Vds - Vdsat:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner or crossing
+     - Vds, V
+     - Vdsat, V
+     - Vds - Vdsat, V
+     - cascode_vds_v - 0.24, V
+   * - typical
+     - 0.377
+     - 0.204
+     - 0.173
+     - 0.137
+   * - slow_hot
+     - 0.317
+     - 0.210
+     - 0.107
+     - 0.077
+   * - slow_cold
+     - 0.346
+     - 0.177
+     - 0.169
+     - 0.106
+   * - fast_cold
+     - 0.441
+     - 0.199
+     - 0.241
+     - 0.201
+   * - ss, 1.32 V, -20 C, wcs
+     - 0.460
+     - 0.174
+     - 0.286
+     - 0.220
+   * - ff, 1.08 V, 85 C, bcs
+     - 0.295
+     - 0.236
+     - 0.059
+     - 0.055
+   * - ss, 1.08 V, 85 C, bcs
+     - 0.302
+     - 0.226
+     - 0.076
+     - 0.062
+   * - ss, 1.2 V, 27 C, bcs
+     - 0.373
+     - 0.204
+     - 0.169
+     - 0.133
+   * - ff, 1.2 V, 27 C, wcs
+     - 0.386
+     - 0.198
+     - 0.187
+     - 0.146
+
+Vds and Vdsat come from ``make headroom`` and, for the three other crossings,
+from ``signoff sim benches/crossings.toml headroom --schematic --corner
+CROSSING``. A figure from the drain less the gate was tried first: Vgs - Vdsat
+of the cascode spans 0.37 to 0.55 V over the same points, so no one offset
+holds it to the margin. The extracted core names the cascode's inner nets
+``xcs_mid`` and ``xcs_cas_gate`` and the schematic ``xcs.mid`` and
+``xcs.cas_gate``. The deck saves both spellings, and ngspice keeps the one that
+exists. On both views the figures equal the schematic's device values, as the
+extraction adds capacitance only. The bench's five runs take 75 CPU seconds.
+With the old R_F and MNS's gate on ground planted together in a scratch copy,
+``follower_loop_range`` read 3 mV at slow_hot and ``cascode_saturation``
+0.13 V at ff, 1.08 V, 85 C.
+
+**The start-up figure passed with a stage off.** It watched only the supply
+current against half its budget. It now takes, from the supply's 90% point, the
+last time any of the CG, CS and follower currents (the drops across R_CG, R_CS
+and each degeneration resistor) or any of ``vb_cg``, ``vb_cs``, ``vb_cas``,
+``vb_tail`` and ``vb_fol`` is more than 5% from its final value, and the time
+the supply current passes half its budget for good, whichever is later. A
+quantity whose final value lies outside its running window (a CG drop under
+0.3 V, for example) fails the run, as does one still moving over the last
+tenth of the record. With the old figure the planted fault below reads
+0.18 us at typical with 14.1 mA of supply current, and with the new one the
+run fails because the CG drop ends at zero.
+
+**``vb_cg`` took 4 us.** With the new figure the CG stage set the start-up at
+4.2 us at typical, because the servo's OTA slews ``oa`` from its 2 uA tail into
+about 12 pF. A wake-up now adds one mirror finger (7.75 uA) into ``oa`` while
+the OTA's cg_dc side carries less than 0.4 uA, which happens only while
+``vb_cg`` is far below its level, on a supply ramp or a release of the bias.
+On the schematic four fingers overshot ``vb_cg`` by 0.3 V and the OTA took
+1.5 us to slew back (2.07 us), and one finger gives 1.66 us. In normal operation the wake-up is off
+and draws 1.6 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start_us, 0.1 us ramp
+     - start_us, 100 us ramp
+     - set by
+   * - typical
+     - 1.66
+     - 2.00
+     - CG current; ``vb_cas`` on the slow ramp
+   * - slow_hot
+     - 2.09
+     - 3.59
+     - CG current
+   * - slow_cold
+     - 2.18
+     - 1.68
+     - CG current; ``vb_cas``
+   * - fast_cold
+     - 1.31
+     - 2.37
+     - CG current; ``vb_cas``
+
+These come from ``signoff sim signoff/lna.toml startup -j 2``, which took
+8.3 CPU minutes for the eight runs. ``vb_cas`` follows the supply by design,
+so on the slow ramp it settles only as the supply reaches its last few percent.
+The deck runs 10 us past the ramp instead of 20 us, and its step limit is 0.1%
+of a slow ramp instead of 0.05%, which read the same figures at slow_hot within
+1 ns and brought the bench from 11 to 8.3 CPU minutes.
+
+**Planted start-up fault.** ``servo_inputs_swapped`` swaps the OTA's inputs.
+The operating point still solves to the right levels, because the balance point
+is the same, and the margins bench reads exactly the right figures. From
+power-up the loop's positive feedback takes ``vb_cg`` to ground, and the CS
+stage, the followers and the bias still draw 14 mA.
+
+**The tail replica fault followed the new replica.** ``tail_mirror_ratio`` now
+enters each of MRT's three instances with ten fingers, a 1:5 slice where 1:50 is
+meant. The lowest gain falls to 8.36 dB at slow_hot (``sparam``) and the model's
+to 8.39 dB (``model``), both on a patched copy.

@@ -406,3 +406,64 @@ found while the model, the sequencer and its flow were built.
        before the replica's read and read the detector 75 ns after its
        select, 195 ns after the tone starts.
      - ``function`` bench (``test_mode`` at every corner).
+
+Review of the margins, stability and test-mode plan
+---------------------------------------------------
+
+A second review of the changed plan worked the hot, low-supply crossings, the
+start-up and the loops through it. These rows hold the fixes of the bias and
+the followers. Figures are on the schematic unless a bench names the extracted
+core, and the design notes give the attempts behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - At ss, 1.08 V, 85 C with bcs passives the follower tails sat 12 mV
+       below Vdsat, and at slow_hot ``vb_fol`` was 1.077 V on a 1.08 V supply,
+       so the follower loop had no range left. The tail replica ran at
+       Vds = Vgs, unlike its tails.
+     - high
+     - Degeneration 33 to 16.8 ohm and the output level lowered to about
+       0.28 V. The tail replica is a 1:50 slice of one output under a follower
+       finger, so it runs at the tails' own Vds (within 13 mV). 0.10 V of range
+       at slow_hot and 0.12 V at slow_cold, with the tails 8 and 23 mV above
+       Vdsat. Missed at ss, 1.08 V, 85 C with bcs passives (0.053 V, tails
+       1 mV below Vdsat): every lever that frees more costs about 2 mdB of NF
+       per mV on the extracted core, and NF at slow_hot is 4.47 dB. In 20
+       mismatch samples at 1.08 V the tails reach 7.6 to 16 mV below Vdsat.
+     - Our own rows ``follower_loop_range`` (every corner) and
+       ``follower_loop_range_hot_low`` (ff, 1.08 V, 85 C, bcs) on the
+       ``margins`` bench; ``make headroom`` (``fol_loop_range``,
+       ``tail_replica_vds_error``, ``hr_tail_*``) at the corners and both hot
+       low-supply crossings with 20 samples each; ``make crossings``.
+   * - R18
+     - At ff, 1.08 V, 85 C with bcs passives the cascode kept 3.8 mV above
+       Vdsat, and about 45% of parts would run it in triode.
+     - high
+     - The cascode's source level follows the supply, 0.55 vdd - 0.32 V, so
+       the CS device and the cascode share what the load leaves: 59 mV at that
+       crossing and 76 mV at ss, 1.08 V, 85 C (bcs), at least 35 and 52 mV in
+       20 mismatch samples, and 107 mV at slow_hot.
+     - Our own rows ``cascode_saturation`` and ``cascode_saturation_hot_low``
+       (``margins`` bench, drain less source against the cascode's greatest
+       Vdsat, 0.24 V); ``make headroom`` (``hr_cascode``).
+   * - R19
+     - The start-up figure watched only the total supply current, which
+       passes with the CS, the followers or the CG dead.
+     - high
+     - The figure is the time until every stage current and every ``vb_*`` is
+       within 5% of its final value and the supply current is above half its
+       budget for good, and a stage that ends off fails the run. A wake-up of
+       the CG servo, which also fires on a release of the bias, brings
+       ``vb_cg`` up in 1 us instead of 4 us. 1.3 to 3.6 us at both ramps and
+       every corner.
+     - ``startup`` at both ramps and every corner (8.3 CPU minutes), the
+       script's tests, and the planted fault ``servo_inputs_swapped``, whose
+       CG stays off with 14 mA of supply current.

@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 2420 520 0 0 {name=l81 lab=xd}
 C {devices/lab_pin.sym} 2380 550 0 0 {name=l82 lab=xg}
 C {devices/lab_pin.sym} 2420 580 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 2420 550 0 0 {name=l84 lab=vss}
-T {R_x 18.6 kohm, about 46 x R_CG, 1 um wide: 0.72 V at I_x, 1.8 mA in the CG.
+T {R_x 18.8 kohm, about 46 x R_CG, 1 um wide: 0.73 V at I_x, 1.83 mA in the CG.
 15% above the match's own need, for the noise figure at slow_hot.} 3160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3100 0 0 0 {name=RX w=1e-6 l=72.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3100 -30 0 0 {name=l85 lab=vdd}
@@ -317,7 +317,7 @@ C {sg13g2_pr/cap_cmim.sym} 4400 900 0 0 {name=CCS model=cap_cmim w=36.51e-6 l=36
 C {devices/lab_pin.sym} 4400 870 0 0 {name=l151 lab=vb_cs}
 C {devices/lab_pin.sym} 4400 930 0 0 {name=l152 lab=vss}
 T {vb_cas} 5100 -180 0 0 0.3 0.3 {}
-T {a cascode finger at the cascode's density over R_M} 5100 -120 0 0 0.2 0.2 {}
+T {a cascode finger at the cascode's density, its source on the R_U, R_M divider} 5100 -120 0 0 0.2 0.2 {}
 T {MPCA: seven fingers, 54 uA, a cascode finger's share of 6 mA} 5160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MPCA l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -30 0 0 {name=l153 lab=vdd}
@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 5120 520 0 0 {name=l165 lab=cdc}
 C {devices/lab_pin.sym} 5080 550 0 0 {name=l166 lab=vb_casr}
 C {devices/lab_pin.sym} 5120 580 0 0 {name=l167 lab=sm}
 C {devices/lab_pin.sym} 5120 550 0 0 {name=l168 lab=vss}
-T {R_U and R_M about 9.5 and 12 kohm, and MNS sinking 3 x I_x: mid = 0.56 vdd - 0.36 V (typical), so the
+T {R_U and R_M about 9.1 and 11.7 kohm, and MNS sinking 122 uA: mid = 0.55 vdd - 0.32 V (typical), so the
 CS and cascode share what the load leaves. At 1.08 V a larger CS drop (bcs, ff, hot) moves mid down with it.} 5160 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5100 850 0 0 {name=RU w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5100 820 0 0 {name=l263 lab=vdd}
@@ -457,8 +457,8 @@ C {devices/lab_pin.sym} 7120 520 0 0 {name=l213 lab=fdc}
 C {devices/lab_pin.sym} 7080 550 0 0 {name=l214 lab=vfg}
 C {devices/lab_pin.sym} 7120 580 0 0 {name=l215 lab=sf}
 C {devices/lab_pin.sym} 7120 550 0 0 {name=l216 lab=vss}
-T {R_F about 3.0 kohm: outp at 0.25 V, which leaves vb_fol 0.1 V below vdd at ss, 1.08 V,
-85 C with bcs resistors and the tails about 20 mV above Vdsat} 7160 680 0 0 0.2 0.2 {}
+T {R_F about 3.4 kohm: outp at 0.28 V, which leaves vb_fol 0.1 V below vdd at slow_hot
+with the tails 8 mV above Vdsat} 7160 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 7100 700 0 0 {name=RF w=0.5e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7100 670 0 0 {name=l217 lab=sf}
 C {devices/lab_pin.sym} 7100 730 0 0 {name=l218 lab=vss}
