@@ -70,11 +70,26 @@ for bias, detector and test bus. The model's noise figure at 3.5 GHz is within
 0.07 dB of the circuit's at every corner, and its IIP3 is 1.1 dB above the
 two-tone bench's at typical (`doc/model.rst`, `doc/records/model.txt`).
 
-Every stacked core device stays above Vdsat at every corner and in every one of
-20 mismatch samples a corner. The least margin is 0.02 V, a follower tail at
-slow_hot (`make headroom`, on the schematic, recorded in
-`doc/records/headroom.txt`). The crossings of the supply and temperature ranges
-beyond the four corners are recorded in `doc/design_notes.rst`.
+Since that run the bias and the followers were reworked for headroom and
+start-up (design notes, "Margins and start-up"). On the extracted core the
+noise figure at slow_hot is now 4.47 dB and the lowest gain there 11.17 dB, and
+the supply current at typical is 16.0 mA with 1.83 mA in the CG
+(`signoff sim signoff/lna.toml noise`, `sparam` and `supply`). The follower
+loop keeps vb_fol at least 0.10 V under vdd at every corner and at ff, 1.08 V,
+85 C, and the cascode's drain-source voltage stays at least 0.295 V against
+its greatest Vdsat of 0.24 V (`margins` bench, our own rows). The start-up,
+now the time until every stage current and bias net has settled, reads 1.3 to
+3.6 us (`startup` bench).
+
+Every stacked core device stays above Vdsat at every corner nominally, the
+cascode with at least 59 mV at every corner and crossing and above Vdsat in
+every one of 20 mismatch samples at the two hot low-supply crossings. The
+follower tails keep 8 mV at slow_hot, fall up to 7.6 mV below Vdsat in some
+mismatch samples at 1.08 V, and sit 1 mV below at ss, 1.08 V, 85 C with bcs
+passives, where the follower loop keeps only 0.053 V of range (`make
+headroom`, on the schematic, recorded in `doc/records/headroom.txt`). The
+crossings of the supply and temperature ranges beyond the four corners are
+recorded in `doc/design_notes.rst`.
 
 Run times in that CI run, each run on one thread with eight runs sharing the
 machine: extracting the core 3 s, its DRC 12 s and LVS 3 s; `sparam` 33 to
@@ -95,7 +110,7 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make` | netlists the leaf cells and characterises the LNA at typical |
 | `make test` | runs the script tests, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make cancel-without-cs` | recorded run: the cancellation figure of a copy with the CS path removed, which must read above 90% |
-| `make headroom` | recorded run: Vds - Vdsat of every stacked core device at every corner, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
+| `make headroom` | recorded run: Vds - Vdsat of every stacked core device, the follower loop range and the tail replica's Vds error at every corner and at the two hot low-supply crossings, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
 | `make precharge` | recorded run: the function bench at typical with the bus precharged to 0 V and to vdd, into `doc/records/precharge.txt` |
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
 | `make sequencer` | the test sequencer's testbench around the macro model and its reset test, in Icarus |
@@ -148,7 +163,7 @@ specification words them, so they have no script of their own.
 | `lna_cg` | xschem | CG device (5 units of 10 fingers), R_CG, gate feed and decoupling, monitor tap, DC sense of the drain |
 | `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS (five R_CG units), monitor tap |
 | `lna_buffer` | xschem | two AC-coupled source followers (10 units a side) with degenerated tails, monitor tap |
-| `lna_bias` | xschem | constant-gm reference with regulated cascodes and start-up, an OTA that servos the CG drain to a copy of its load drop, replicas for the CS, cascode, follower and tail biases, RC filters, detector current, monitor diode |
+| `lna_bias` | xschem | constant-gm reference with regulated cascodes and start-up, an OTA that servos the CG drain to a copy of its load drop and its wake-up, replicas for the CS and follower biases, a cascode bias that follows the supply, a 1:50 slice of one output for the tail bias, RC filters, detector current, monitor diode |
 | `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, filters and unity-gain bus buffers |
 | `lna_testbus` | xschem, typed out by `lna_testbus.py` | six transmission gates, each gated by `ten` and its `tsel` |
 | `input_coil` | SPICE | lumped L with series and parallel loss, Q 9.3 to 10 over the band |
