@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := coil sparam noise cancel twotone startup function detector supply
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records
+.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records detector-mismatch
 
 all: characterise
 
@@ -154,3 +154,21 @@ model-records: netlists layout
 	  grep '^twotone' build/model-records/twotone.log || { echo "twotone typical: no result"; status=1; }; \
 	} > doc/records/model.txt; \
 	cat doc/records/model.txt; exit $$status
+
+# Recorded run: the detector's readout error in 20 mismatch samples at fast_cold,
+# beside the 20 at typical that CI runs. Every sample's figure is kept, and a
+# sample that gave none is recorded as such.
+MISMATCH_RUNS := build/signoff/records.sim.detector/spec/detector
+detector-mismatch: netlists
+	@mkdir -p build/detector-mismatch doc/records
+	@status=0; \
+	signoff sim benches/records.toml detector --corner fast_cold -j 2 > build/detector-mismatch/fast_cold.log 2>&1 || status=1; \
+	{ echo "# Written by make detector-mismatch: signoff sim benches/records.toml detector --corner fast_cold -j 2"; \
+	  grep -E '^(detector|row) ' build/detector-mismatch/fast_cold.log || echo "detector fast_cold: no result"; \
+	  for sample in $$(seq 1 20); do \
+	    folder=$(MISMATCH_RUNS)/fast_cold_sample_$$sample; \
+	    grep -h '^detector_error_db' $$folder/post.log 2>/dev/null | sed "s/^/sample $$sample: /" \
+	      || { echo "sample $$sample: no result"; status=1; }; \
+	  done; \
+	} > doc/records/detector_mismatch.txt; \
+	cat doc/records/detector_mismatch.txt; exit $$status

@@ -5,10 +5,13 @@ import argparse
 import math
 import sys
 
-# lna_detector design constants
-COUPLING_RATIO = 0.692
-SLOPE_FACTOR = 1.43
-BUFFER_GAIN = 0.943
+# lna_detector at typical, from the detector bench's settled run:
+#   signoff sim signoff/lna.toml detector --corner typical --at tone_ns=250
+# It prints slope_factor, coupling_ratio and buffer_gain. Rerun it after a change
+# to the detector, its bias or the outputs, and copy them here.
+SLOPE_FACTOR = 1.394
+COUPLING_RATIO = 0.739
+BUFFER_GAIN = 0.915
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

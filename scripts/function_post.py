@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector gain error of the whole-circuit bench, from the readings in run.log."""
+"""Detector gain error and test-bus reads of the whole-circuit bench, from run.log."""
 
 import os
 import re
@@ -8,11 +8,19 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from detector_readout import ReadoutError, predicted_gain_db  # noqa: E402
 
-NAMES = (
+READOUT_NAMES = (
     "vdd_read", "temp_read", "source_dbm", "gain_db",
     "atb_replica_off", "atb_detector_off",
     "atb_replica_on", "atb_detector_on",
 )
+
+# first-pass reads against the lna nets that the bus should carry
+SOURCES = ("replica", "detector", "cg_monitor", "cs_monitor", "buffer_monitor", "bias_monitor")
+PAIR_READS = ("replica_off", "detector_off", "replica_on", "detector_on")
+BUS_NAMES = tuple("atb_%s_first" % source for source in SOURCES) \
+    + tuple("net_%s_first" % source for source in SOURCES) \
+    + tuple("valid_%s_first" % source for source in SOURCES) \
+    + tuple("valid_%s" % read for read in PAIR_READS)
 
 # ngspice appends the window to some measures (x = 1.0e-01 from= ... to= ...)
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
@@ -22,7 +30,7 @@ class PostError(Exception):
     pass
 
 
-def read_log(path):
+def read_log(path, names=READOUT_NAMES):
     try:
         with open(path) as handle:
             text = handle.read()
@@ -32,7 +40,7 @@ def read_log(path):
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
-        if not match or match.group(1) not in NAMES:
+        if not match or match.group(1) not in names:
             continue
         name, field = match.groups()
         try:
@@ -45,7 +53,7 @@ def read_log(path):
             raise PostError("%s line %d: %s given twice (%g, %g)" % (path, number, name, values[name], value))
         values[name] = value
 
-    missing = [name for name in NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise PostError("%s: missing %s" % (path, ", ".join(missing)))
     return values
@@ -60,15 +68,28 @@ def detector_figures(values):
     return predicted, abs(predicted - values["gain_db"])
 
 
+def bus_figures(values):
+    """Largest first-pass difference between atb and its source net (mV), and reads taken with valid low."""
+    differences = [abs(values["atb_%s_first" % source] - values["net_%s_first" % source]) for source in SOURCES]
+    half_supply = values["vdd_read"] / 2
+    valid = ["valid_%s_first" % source for source in SOURCES] + ["valid_%s" % read for read in PAIR_READS]
+    low = sum(1 for name in valid if values[name] < half_supply)
+    return 1000 * max(differences), low
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        predicted, error = detector_figures(read_log(path))
+        values = read_log(path, READOUT_NAMES + BUS_NAMES)
+        predicted, error = detector_figures(values)
+        bus_error_mv, valid_low_reads = bus_figures(values)
     except (PostError, ReadoutError) as failure:
         print("function_post: %s" % failure, file=sys.stderr)
         return 1
     print("detector_gain_db = %.4f" % predicted)
     print("detector_error_db = %.4f" % error)
+    print("bus_error_mv = %.6f" % bus_error_mv)
+    print("valid_low_reads = %d" % valid_low_reads)
     return 0
 
 

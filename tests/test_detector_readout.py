@@ -158,13 +158,25 @@ def test_command_line_missing_fails():
 
 # post step of the whole-circuit bench
 
+SOURCES = ("replica", "detector", "cg_monitor", "cs_monitor", "buffer_monitor", "bias_monitor")
+SOURCE_LEVELS = (0.826, 0.826, 0.566, 0.720, 0.378, 0.525)
+PAIR_READS = ("replica_off", "detector_off", "replica_on", "detector_on")
+
+
 def bench_log(gain_db=12.0, predicted_db=12.3, temperature_c=27.0):
     reads = readings(predicted_db, temperature_c=temperature_c)
-    return {
+    values = {
         "vdd_read": VDD, "temp_read": temperature_c, "source_dbm": -30.0, "gain_db": gain_db,
         "atb_replica_off": reads["replica_off"], "atb_detector_off": reads["detector_off"],
         "atb_replica_on": reads["replica_on"], "atb_detector_on": reads["detector_on"],
     }
+    for source, level in zip(SOURCES, SOURCE_LEVELS):
+        values["atb_%s_first" % source] = level
+        values["net_%s_first" % source] = level + 0.00002
+        values["valid_%s_first" % source] = VDD
+    for read in PAIR_READS:
+        values["valid_%s" % read] = VDD
+    return values
 
 
 def write_log(directory, values, extra=()):
@@ -189,6 +201,46 @@ def test_post_error_both_signs(tmp_path, predicted_db, error):
     assert values["detector_error_db"] == pytest.approx(error, abs=1e-3)
 
 
+def test_post_bus_reads_clean(tmp_path):
+    write_log(tmp_path, bench_log())
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["bus_error_mv"] == pytest.approx(0.02, abs=1e-3)
+    assert values["valid_low_reads"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(0.0007, 0.0003), (0.0003, 0.0007)])
+def test_post_bus_error_is_the_largest_either_order(tmp_path, first, last):
+    values = bench_log()
+    values["atb_replica_first"] = values["net_replica_first"] + first
+    values["atb_cg_monitor_first"] = values["net_cg_monitor_first"] - last
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["bus_error_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_post_source_on_the_wrong_switch(tmp_path):
+    values = bench_log()
+    values["atb_cs_monitor_first"], values["atb_cg_monitor_first"] = \
+        values["atb_cg_monitor_first"], values["atb_cs_monitor_first"]
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert figures(result.stdout)["bus_error_mv"] == pytest.approx(154.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["valid_bias_monitor_first", "valid_detector_on"])
+def test_post_counts_reads_with_valid_low(tmp_path, name):
+    values = bench_log()
+    values[name] = 0.05
+    values["valid_replica_off"] = VDD / 2 + 0.01
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["valid_low_reads"] == 1
+
+
 def test_post_accepts_repeated_equal_reading(tmp_path):
     values = bench_log()
     write_log(tmp_path, values, ["gain_db = %r" % values["gain_db"]])
@@ -204,12 +256,16 @@ def test_post_reads_ngspice_measure_lines(tmp_path):
     assert figures(result.stdout)["detector_error_db"] == pytest.approx(0.4, abs=1e-3)
 
 
-@pytest.mark.parametrize("change", ["missing", "duplicated", "garbled", "nan"])
+@pytest.mark.parametrize("change", ["missing", "missing net", "missing valid", "duplicated", "garbled", "nan"])
 def test_post_bad_log_fails(tmp_path, change):
     values = bench_log()
     extra = []
     if change == "missing":
         del values["atb_detector_on"]
+    elif change == "missing net":
+        del values["net_bias_monitor_first"]
+    elif change == "missing valid":
+        del values["valid_detector_off"]
     elif change == "duplicated":
         extra = ["atb_replica_off = %r" % (values["atb_replica_off"] + 0.001)]
     elif change == "garbled":

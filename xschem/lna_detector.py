@@ -10,15 +10,16 @@ CAP = "sg13g2_pr/cap_cmim.sym"
 
 # sizes
 P = dict(
-    wp="5u", lp="0.3u",            # pair devices
+    wp="10u", lp="0.3u", ngp=2,    # pair devices
     wc="10u", lc="0.3u",           # cascodes
     wb="100u", lb="0.3u", ngb=20,  # bias diode
-    wt="600u", lt="0.3u", ngt=120, # buffer tails
-    wi="20u", li="1u", ngi=4,    # buffer inputs
-    wm="32u", lm="1u", ngm=4,            # buffer mirror
-    cc="4.2e-6",                   # coupling cap side
-    lrd="688e-6", lrc="49e-6", lrg="98e-6", lrf="98e-6", wr="0.5e-6",
-    cf="6.3e-6", co="18e-6",
+    wt="240u", lt="3u", ngt=24,    # buffer tails
+    wtb="16u", ltb="3u", ngtb=2,   # tail bias diode
+    wi="5u", li="1u", ngi=1,       # buffer inputs
+    wm="32u", lm="1u", ngm=4,      # buffer mirror
+    cc="5.94e-6",                  # coupling cap side
+    lrd="344e-6", lrc="49e-6", lrg="98e-6", lrtb="365e-6", wr="0.5e-6",
+    co="18e-6",
 )
 
 lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -68,42 +69,47 @@ res("RC", 0, -400, "ib_det", "vbias", P["lrc"],
     "R_C 25k: 10 uA lifts the cascode gate 0.25 V above the diode")
 mos(NMOS, "MB", 0, -300, "vbias", "vbias", "vss", "vss", P["wb"], P["lb"], P["ngb"],
     "bias diode: 10 uA at 0.1 uA/um, deep weak inversion like the pairs")
+res("RTB", 300, -400, "vdd", "vtail", P["lrtb"],
+    "R_TB 190k: about 6 uA, following the supply, which the tails tolerate")
+mos(NMOS, "MTB", 300, -300, "vtail", "vtail", "vss", "vss", P["wtb"], P["ltb"], P["ngtb"],
+    "tail bias diode, 1/15 of a tail. The tails' drains swing with the signal and would "
+    "couple it onto vbias, where 0.1 mV moves both drops by 0.3%")
 
 
 def half(prefix, x0, rf_p, rf_n, out):
-    """One side: a pair, its cascode, R_D, the RC filter and a unity buffer."""
+    """One side: a pair, its cascode, R_D and a unity buffer."""
     gate_p, gate_n = prefix + "_gp", prefix + "_gn"
-    drain, load, filt = prefix + "_pd", prefix + "_d", prefix + "_f"
+    drain, load = prefix + "_pd", prefix + "_d"
     mirror, tail = prefix + "_m", prefix + "_t"
     tag = prefix.upper()
     cap("C%sP" % tag, x0, 0, rf_p, gate_p, P["cc"],
-        "coupling 26 fF: k = 0.69 into the gate, 8.4 fF load on the output" if rf_p != "vss"
-        else "coupling 26 fF to vss, so the replica gates match the detector's")
+        "coupling 52 fF: k = 0.74 into the gate, 13 fF load on the output" if rf_p != "vss"
+        else "coupling 52 fF to vss, so the replica gates match the detector's")
     cap("C%sN" % tag, x0 + 200, 0, rf_n, gate_n, P["cc"], "same as C%sP" % tag)
     res("R%sGP" % tag, x0, -150, "vbias", gate_p, P["lrg"],
         "gate bias 50k: corner far below 2.4 GHz")
     res("R%sGN" % tag, x0 + 200, -150, "vbias", gate_n, P["lrg"], "same as R%sGP" % tag)
-    mos(RF_NMOS, "M%sP" % tag, x0, 150, drain, gate_p, "vss", "vss", P["wp"], P["lp"], 1,
-        "pair: 0.5 uA at 0.1 uA/um (1/20 of the diode), deep weak inversion. rfmode=1 for NQS at 3.5 GHz")
-    mos(RF_NMOS, "M%sN" % tag, x0 + 200, 150, drain, gate_n, "vss", "vss", P["wp"], P["lp"], 1,
+    mos(RF_NMOS, "M%sP" % tag, x0, 150, drain, gate_p, "vss", "vss", P["wp"], P["lp"], P["ngp"],
+        "pair: 1 uA a device at 0.1 uA/um (1/10 of the diode), deep weak inversion, fingers as wide as the diode's. "
+        "rfmode=1 for NQS at 3.5 GHz")
+    mos(RF_NMOS, "M%sN" % tag, x0 + 200, 150, drain, gate_n, "vss", "vss", P["wp"], P["lp"], P["ngp"],
         "same as M%sP" % tag)
     mos(NMOS, "M%sC" % tag, x0 + 100, 300, load, "ib_det", drain, "vss", P["wc"], P["lc"], 2,
-        "cascode: holds the pair drains near 0.2 V, so DIBL leaves dV alone")
+        "cascode: holds the pair drains near 0.22 V, so DIBL leaves dV alone")
     res("R%sD" % tag, x0 + 100, 450, "vdd", load, P["lrd"],
-        "R_D 350k: 0.36 V drop at 1 uA")
-    res("R%sF" % tag, x0 + 100, 600, load, filt, P["lrf"], "filter 50k")
-    cap("C%sF" % tag, x0 + 100, 750, filt, "vss", P["cf"], "filter 60 fF, 3 ns with R%sF" % tag)
-    mos(NMOS, "M%sI" % tag, x0, 900, mirror, filt, tail, "vss", P["wi"], P["li"], P["ngi"],
-        "buffer input pair: 43 uA each, long L for loop gain")
-    mos(NMOS, "M%sO" % tag, x0 + 200, 900, out, out, tail, "vss", P["wi"], P["li"], P["ngi"],
+        "R_D 175k: 0.35 V drop at 2 uA. Its own capacitance is most of the load node's 6 ns, "
+        "so it is kept short")
+    mos(NMOS, "M%sI" % tag, x0, 600, mirror, load, tail, "vss", P["wi"], P["li"], P["ngi"],
+        "buffer input pair: small, because its gate hangs on the load node")
+    mos(NMOS, "M%sO" % tag, x0 + 200, 600, out, out, tail, "vss", P["wi"], P["li"], P["ngi"],
         "same as M%sI, output fed back for unity gain" % tag)
-    mos(PMOS, "M%sM" % tag, x0, 1050, mirror, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
+    mos(PMOS, "M%sM" % tag, x0, 750, mirror, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
         "buffer mirror diode")
-    mos(PMOS, "M%sL" % tag, x0 + 200, 1050, out, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
+    mos(PMOS, "M%sL" % tag, x0 + 200, 750, out, mirror, "vdd", "vdd", P["wm"], P["lm"], P["ngm"],
         "buffer mirror output")
-    mos(NMOS, "M%sT" % tag, x0 + 100, 1200, tail, "vbias", "vss", "vss", P["wt"], P["lt"], P["ngt"],
-        "buffer tail, 85 uA at typical: slews the 2 pF bus at 34 V/us, so a read settles in under 100 ns")
-    cap("C%sO" % tag, x0 + 100, 1350, out, "vss", P["co"],
+    mos(NMOS, "M%sT" % tag, x0 + 100, 900, tail, "vtail", "vss", "vss", P["wt"], P["lt"], P["ngt"],
+        "buffer tail, 90 uA at typical, 3u long for output resistance")
+    cap("C%sO" % tag, x0 + 100, 1050, out, "vss", P["co"],
         "0.5 pF: dominant pole with the bus switch open")
 
 
