@@ -104,8 +104,8 @@ headroom: netlists
 # typical, whose predicted gains must agree
 precharge: netlists layout
 	@mkdir -p doc/records
-	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 (atb precharged to 0 V and to vdd)"; \
-	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 2>&1 | grep '^function' || exit 1; \
+	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 (atb precharged to 0 V and to vdd)"; \
+	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 2>&1 | grep '^function' || exit 1; \
 	} > doc/records/precharge.txt
 	@cat doc/records/precharge.txt
 
@@ -167,8 +167,9 @@ detector-mismatch: netlists
 	  grep -E '^(detector|row) ' build/detector-mismatch/fast_cold.log || echo "detector fast_cold: no result"; \
 	  for sample in $$(seq 1 20); do \
 	    folder=$(MISMATCH_RUNS)/fast_cold_sample_$$sample; \
-	    grep -h '^detector_error_db' $$folder/post.log 2>/dev/null | sed "s/^/sample $$sample: /" \
-	      || { echo "sample $$sample: no result"; status=1; }; \
+	    if grep -q '^detector_error_db' $$folder/post.log 2>/dev/null; then \
+	      grep -h '^detector_error_db' $$folder/post.log | sed "s/^/sample $$sample: /"; \
+	    else echo "sample $$sample: no result"; status=1; fi; \
 	  done; \
 	} > doc/records/detector_mismatch.txt; \
 	cat doc/records/detector_mismatch.txt; exit $$status

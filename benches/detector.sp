@@ -63,6 +63,12 @@ vprecharge_det precharge_det 0 pwl(0 0 1352n 0 1353n 1 1358n 1 1359n 0 1852n 0 1
 .model tester_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 btemp die_temp 0 v=temper
 
+* 3.5 GHz is 3.5 periods a nanosecond, so steps on the whole-ns grid of the
+* tester's corners can land on the tone's zero crossings only and miss it (one
+* mismatch sample did). These corners put time points on its first peaks.
+vguard guard 0 pwl(0 0 {tone_start + 71.43p} 0 {tone_start + 214.29p} 1 {tone_start + 357.14p} 0 {tone_start + 500p} 1)
+rguard guard 0 1k
+
 * references for the amplitudes at the tone's frequency
 bref_sin ref_sin 0 v=sin(2*3.14159265*3.5e9*(time - tone_start))
 bref_cos ref_cos 0 v=cos(2*3.14159265*3.5e9*(time - tone_start))

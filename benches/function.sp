@@ -104,6 +104,12 @@ bin_sin in_sin 0 v=v(rfin)*v(ref_sin)
 bin_cos in_cos 0 v=v(rfin)*v(ref_cos)
 btemp die_temp 0 v=temper
 
+* 3.5 GHz is 3.5 periods a nanosecond, so steps on the whole-ns grid of the
+* clock's corners can land on the tone's zero crossings only and miss it. These
+* corners put time points on its first peaks.
+vguard guard 0 pwl(0 0 8445.0714n 0 8445.2143n 1 8445.3571n 0 8445.5n 1)
+rguard guard 0 1k
+
 * Trapezoidal integration keeps the tone's amplitude, where gear damps it by
 * about 0.1 dB at this step and the detector's square law doubles that. With
 * the tone off the clock edges set the time steps, so the maximum step is long.

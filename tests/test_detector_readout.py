@@ -76,6 +76,45 @@ def test_port_amplitude():
     assert readout.port_amplitude(-10.0) == pytest.approx(0.100)
 
 
+# Known answers typed in from the function bench of commit 3573e57,
+# signoff sim signoff/lna.toml function --corner typical,slow_hot,slow_cold:
+# the four atb readings, vdd_read and temp_read of run.log, the readout's
+# detector_gain_db of post.log, and gain_db, the transient's own gain.
+RECORDED = {
+    "typical": dict(vdd=1.2, temperature_c=27.0, replica_off=0.8376854, detector_off=0.8376854,
+                    replica_on=0.8376854, detector_on=0.8187411, predicted_db=13.3775, measured_db=13.3885),
+    "slow_hot": dict(vdd=1.08, temperature_c=85.0, replica_off=0.6801750, detector_off=0.6801752,
+                     replica_on=0.6801750, detector_on=0.6653929, predicted_db=13.4068, measured_db=12.5918),
+    "slow_cold": dict(vdd=1.08, temperature_c=-20.0, replica_off=0.8090079, detector_off=0.8090078,
+                      replica_on=0.8090079, detector_on=0.7869740, predicted_db=13.8157, measured_db=13.2250),
+}
+
+
+def recorded_gain(corner):
+    run = RECORDED[corner]
+    return readout.predicted_gain_db(run["vdd"], run["replica_on"], run["detector_on"],
+                                     run["replica_off"], run["detector_off"], -30.0, run["temperature_c"])
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_recorded_run(corner):
+    assert recorded_gain(corner) == pytest.approx(RECORDED[corner]["predicted_db"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_recorded_run_against_its_transient_gain(corner):
+    assert abs(recorded_gain(corner) - RECORDED[corner]["measured_db"]) < 0.85
+
+
+@pytest.mark.parametrize("name, factor", [
+    ("SLOPE_FACTOR", 2.0), ("SLOPE_FACTOR", 0.5), ("COUPLING_RATIO", 2.0),
+    ("COUPLING_RATIO", 0.5), ("BUFFER_GAIN", 2.0), ("BUFFER_GAIN", 0.5),
+])
+def test_recorded_run_catches_a_factor_of_two(monkeypatch, name, factor):
+    monkeypatch.setattr(readout, name, getattr(readout, name) * factor)
+    assert abs(recorded_gain("typical") - RECORDED["typical"]["predicted_db"]) > 1.5
+
+
 # rejected inputs
 
 def test_swapped_replica_and_detector_fail():
