@@ -106,6 +106,10 @@ precharge: netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 (atb precharged to 0 V and to vdd)"; \
 	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 2>&1 | grep '^function' || exit 1; \
+	  for level in 0.0 1.2; do \
+	    post=build/signoff/lna.sim.function/spec/function/typical_precharge_$$level/post.log; \
+	    test -s $$post || exit 1; echo "function typical precharge=$$level, post step:" $$(cat $$post); \
+	  done; \
 	} > doc/records/precharge.txt
 	@cat doc/records/precharge.txt
 

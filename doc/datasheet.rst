@@ -256,25 +256,45 @@ word, and samples ``atb`` while ``valid`` is high. ``atb`` carries the
 tester's own load (2 pF in the benches), which the tester precharges before
 each select rises.
 
-The procedure is three scan loads.
+The procedure is four scan loads after reset. Reset (``rst_n`` low) is held
+through power-up and then released. Each sample is taken at a rising clock
+edge while ``valid`` is high.
 
-#. Hold ``rst_n`` low through power-up, then release it.
-#. Load ``0x443F`` (all six sources, settle count 16), with no tone. Each
-   source is sampled at the rising clock edge that ends the third ``valid``
-   cycle, 19 cycles (950 ns) after its select rises. ``atb`` is precharged in
-   each dead cycle. This pass gives the bias monitors and the settled
-   tone-off levels of the replica and the detector, which the tester holds.
-#. Load ``0x4003`` (replica and detector, settle count 0), with no tone. Each
-   source is precharged to its own held level. The replica is sampled 190 ns
-   after its select rises (late in its last ``valid`` cycle) and the detector
-   75 ns after its own (in its second). These are ``V_rep,off`` and
-   ``V_det,off``.
-#. Load ``0x4003`` again, apply the tone 60 ns before the replica's sample,
-   and sample at the same points, so that the detector is read 195 ns after
-   the tone starts. These are ``V_rep,on`` and ``V_det,on``. The detector's
-   output is still settling then, and the readout's fixed constants fit this
-   timing: reads 310 ns after the tone starts gave 0.2 dB more error at
-   typical.
+====  ========  ===============================  ======  ==========================  ===========================
+load  word      sources                          settle  sampled after the select    ``atb`` precharged to
+====  ========  ===============================  ======  ==========================  ===========================
+1     0x423B    replica, detector, CS, buffer    8       550 ns (end of the third    0 V, in each dead cycle
+                and bias monitors                        valid cycle)
+2     0x4404    CG monitor                       16      950 ns (end of the third    0 V
+                                                         valid cycle)
+3     0x4003    replica, detector                0       replica 190 ns, detector    the source's level from
+                                                         115 ns                      load 1
+4     0x4003    replica, detector                0       as in load 3                as in load 3
+====  ========  ===============================  ======  ==========================  ===========================
+
+Loads 1 and 2 give the bias monitors and the tone-off levels of the replica
+and the detector, which the tester holds for the precharge of loads 3 and 4.
+Loads 3 and 4 give ``V_rep,off`` and ``V_det,off`` with no tone, and
+``V_rep,on`` and ``V_det,on`` with the tone. Both read each source at the same
+point after its select, so the switch kick is the same in both and cancels.
+
+The tone may start at any time before the detector's tone-on sample, provided
+these windows are kept:
+
+==========================  =================================================
+sample of load 4            valid when
+==========================  =================================================
+detector                    100 ns or more after the tone starts, for as long
+                            as the tone stays on
+replica                     before the tone starts, or 100 ns or more after
+==========================  =================================================
+
+The detector's reading settles within 0.1 dB of its final value in 31 to 59 ns
+after the tone starts over the four corners (``signoff sim signoff/lna.toml
+detector --at tone_ns=250`` at each corner), and from 100 ns on the replica
+stays within 10 uV of its tone-off level. In the benches the tone starts 5 ns
+before the detector's select rises in load 4, after the replica's sample, and
+the detector is sampled 120 ns after the tone starts.
 
 The readout (``scripts/detector_readout.py``) turns the four readings, the
 supply and the die temperature into the output amplitude and the gain:
@@ -284,20 +304,30 @@ supply and the die temperature into the output amplitude and the gain:
    dV = (V_rep,on - V_det,on) - (V_rep,off - V_det,off)
    Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
 
-with the detector pair's slope factor n = 1.43, the coupling ratio k = 0.692
-and the bus buffer gain G = 0.943, all fixed. The die temperature enters
-through kT/q. The tester gives it in degrees Celsius (``--temperature``),
-from its own chuck, because the macro has no temperature sensor. The
-switch kick on ``atb`` after a select is the same in the tone-off and tone-on
-reads of one source, so it cancels in dV. A settled read of a bus precharged
-to 0 V and one precharged to vdd agree within 0.1 mV at typical (``make precharge``).
+with the detector pair's slope factor n = 1.394, the coupling ratio
+k = 0.739 and the bus buffers' gain G = 0.915, all fixed. They are the
+typical values of a settled detector, and G also carries the buffers' offset
+on the replica's level. The die temperature enters through kT/q. The tester
+gives it in degrees Celsius (``--temperature``), from its own chuck, because
+the macro has no temperature sensor. The three constants move over the
+corners as follows (detector and bus alone, a 48.5 mV amplitude, FILL):
 
-The settle count must let the slowest source settle the bus to well under
-1 mV. With 2 pF on ``atb`` that is the CG monitor, whose bus charge the CG
-servo takes about 1 us to recover from, so a count of 16 (read 19 cycles
-after the select) serves. The other sources settle in 300 to 450 ns. A
-heavier tester load needs a longer count, roughly in proportion to the load,
-and has not been simulated beyond 2 pF.
+==============================  =======  ========  =========  =========
+constant                        typical  slow_hot  slow_cold  fast_cold
+==============================  =======  ========  =========  =========
+slope factor n                  1.394    1.353     1.335      1.433
+coupling ratio k                0.739    0.762     0.762      0.712
+buffer gain G                   0.915    0.924     0.874      0.913
+readout with typical constants  0.00     +0.57     +0.44      -0.58
+against the true gain (dB)
+==============================  =======  ========  =========  =========
+
+The settle count of loads 1 and 2 must let each source settle the bus to well
+under 1 mV. With 2 pF on ``atb`` that takes 550 ns for the replica, the
+detector and the CS, buffer and bias monitors, and about 1 us for the CG
+monitor, whose bus charge the CG servo must recover. A heavier tester load
+needs a longer count, roughly in proportion to the load, and has not been
+simulated beyond 2 pF.
 
 Test sequencer
 --------------

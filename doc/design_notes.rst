@@ -399,3 +399,99 @@ edge.
 
 **Model stage modules not found.** The macro model keeps each stage in its own
 file, so the testbench's compile line adds ``-y model -Y .sv``.
+
+Settled test mode
+-----------------
+
+The runs below are on the detector and bus alone (``signoff sim
+signoff/lna.toml detector --corner CORNER --at tone_ns=250``, which keeps the
+tone on for 250 ns and takes the final reading from its last 20 ns) unless a
+scratch deck is named. Figures of the finished circuit are from commit
+3573e57.
+
+**The detector was still falling when it was read.** The load node of each
+half was R_D (350 kohm) against about 185 fF: the 60 fF filter capacitor behind
+50 kohm, the bus buffer's 20 um x 1 um input device, the cascode's drain and
+R_D's own 33 fF. An AC run of the detector alone at typical (scratch deck, a
+current into the load node) put its pole at 2.5 MHz, a 63 ns time constant, so
+a read 195 ns after the tone starts was 0.7 mV short of a 19.8 mV signal, and
+the old readout constants (n = 1.43, k = 0.692, G = 0.943) had been fitted to
+that short read. The fix is in the circuit. Attempts, in order:
+
+1. Filter capacitor and its resistor removed, buffer input pair 5 um x 1 um.
+   The pole moved to 5.5 MHz (29 ns), and the load node settled to 0.1 dB in
+   about 70 ns at typical. The replica then moved by 1.3 mV about 50 ns after
+   the tone started (scratch deck, bus switch open), because the tone's step
+   on each buffer's tail node reached ``vbias`` through the 600 um tails'
+   drain overlap, and ``vbias`` sets both pairs' currents.
+2. Long tails for less overlap. With 60 um x 3 um tails (16 uA, scratch
+   deck) the replica's move fell to 0.3 mV. With 120 um x 3 um (31 uA) in the
+   bench the reading through the bus was still 0.29 mV
+   (1.5%) short 100 ns after the tone started at typical: the buffer's closed
+   loop into the 2 pF bus (11 MHz) and R_D's own capacitance were now the slow
+   parts.
+3. R_D halved to 175 kohm with twice the pair current (two 5 um fingers a
+   device, 52 fF coupling), which keeps the 0.35 V drop and puts k near 0.74.
+   The load node's pole went to 26 MHz, and the bus reading settled to 0.1 dB
+   in 68 ns at typical and 93 ns at slow_hot. Tails of 240 um x 3 um for a
+   faster bus made it worse, 74 ns at typical, with the replica 0.16 mV off
+   100 ns after the tone: the long tails put 22 pF of gate on ``vbias``, so
+   the overlap charge that reached it decayed with a 75 ns time constant.
+4. The tails on their own bias (R_TB 190 kohm into a diode of 1/15 of a tail),
+   so no node that carries the signal touches ``vbias``. The bus reading now
+   settles to 0.1 dB in 40 ns at typical, 59 ns at slow_hot, 44 ns at
+   slow_cold and 31 ns at fast_cold, and the replica stays within 7 uV from
+   100 ns after the tone starts.
+
+The row ``detector_settle`` holds the settle at 100 ns, where the datasheet's
+read window opens, which is tighter than the 200 ns first asked for. Moving the
+outputs' common mode from 0.41 V to 0.36 V and 0.46 V (``--at
+common=0.36,0.46`` at typical) changed no constant in its fourth digit and the
+readout by 0.001 dB, because the detector is AC-coupled.
+
+**Bus buffer phase margin.** The buffers' loop was opened at the feedback
+gate (Middlebrook voltage injection, scratch AC deck with the bias, detector
+and bus cell) with the bus switch open and closed into 2 pF. The first cut had
+93 and 106 degrees at typical. The new buffers have 81 and 92 degrees at
+typical, 81 and 98 at slow_hot, 82 and 93 at slow_cold, and 82 and 89 at
+fast_cold, with a DC loop gain of about 19. The closed switch gives 14 to
+24 MHz of bandwidth into the bus.
+
+**The tester's hold capacitor emptied the bus.** With the new buffers the
+held tone-off levels came out at 0.72 V instead of 0.83 V. The bench's 1 pF
+hold capacitor was switched straight onto the 2 pF bus for 20 ns, took a third
+of its charge and was not refilled in time. The sampler in
+``benches/tester_hold.inc`` now has a buffered input, as a tester's has.
+
+**A mismatch sample missed the tone.** In ``make detector-mismatch``, one of
+the 20 fast_cold samples read the same detector level with the tone on as
+with it off, and its measured gain was -58 dB. The simulator had taken 1 ns
+steps on the whole-ns grid that the tester's corners set, and 3.5 GHz is 3.5
+periods a nanosecond, so every time point fell on a zero crossing of the tone
+and the truncation error never saw it. A pure RC fed by the same source shows
+it too (6.4 mV instead of 25 mV). Both tone benches now have a dummy source
+whose corners put time points on the tone's first peaks, after which the
+circuit's own truncation error keeps about 60 points a nanosecond. The same
+sample then read 13.716 dB.
+
+**Constants from a settled detector.** ``scripts/detector_post.py`` takes k
+from the gate and output amplitudes over the last 20 ns, n from the load
+node's dV and drop, and G as the factor that the buffers put on the ratio
+dV/drop that the readout takes from the bus. That G counts their small-signal
+gain (0.935 at typical) and their offset on the replica's level (9 mV of a
+0.35 V drop at typical, 16 mV of 0.26 V at slow_cold). With these three the
+readout is exact at the run's amplitude. At typical they are n = 1.394,
+k = 0.739 and G = 0.915, now the readout's fixed values.
+
+**Readout error over the corners.** With the typical constants the detector
+alone reads 0.57 dB high at slow_hot, 0.44 dB high at slow_cold and 0.58 dB low
+at fast_cold, because n follows temperature and process and k follows the MIM
+corner. In the whole circuit the port term adds to it (FILL).
+
+**Function bench CPU.** Keeping the first cut's procedure with the tone on
+until a settled detector read would have cost more than the 45 CPU minutes that
+the four corners may take. The first pass is now two loads, five sources read
+550 ns after their selects (settle 8) and the CG monitor alone at 950 ns
+(settle 16), which saves 1.25 us of simulated time, and the tone starts just
+after the replica's tone-on read, so it is on for 120 ns up to the detector's
+read. A run at typical took 576 s alone (the first cut 705 s). FILL.

@@ -406,3 +406,69 @@ found while the model, the sequencer and its flow were built.
        before the replica's read and read the detector 75 ns after its
        select, 195 ns after the tone starts.
      - ``function`` bench (``test_mode`` at every corner).
+
+Review of the release: test bus and test mode
+---------------------------------------------
+
+A review of the release as built found that the test bus's power-up guard and
+its stepping were held by no row, and that the test-mode procedure and the
+readout's constants rested on an unsettled detector. These are the cases of
+the test bus and the test mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The bus guard of power-up was never tested. In reset the sequencer
+       drives every ``tsel`` low, and ``atb_ten_low`` read a floating bus at
+       0.81 V next to the replica's 0.826 V, so a bus cell built without
+       ``ten`` would have passed.
+     - medium
+     - The ``testbus`` bench holds ``lna_testbus`` alone with ``ten`` low and
+       every ``tsel`` high for 1 us on a 2 pF bus precharged to 0.15 V. The
+       replica and detector come from the real detector, the monitors from
+       levels behind their own 20 kohm, each at least 0.2 V above the bus.
+     - Our own ``testbus_off`` row (at most 1 mV): 0.013 to 0.154 mV over the
+       four corners (``signoff sim signoff/lna.toml testbus --corner
+       typical,slow_hot,slow_cold,fast_cold``). The planted fault
+       ``ten_gate_left_out`` reads 616 mV at typical.
+   * - R22
+     - The first pass's monitor reads were printed and held by no row, so a
+       select wired to the wrong switch or an open monitor tap passed.
+     - medium
+     - The ``function`` bench reads the lna net of each first-pass source at
+       the same instant as ``atb``, and ``valid`` at every one of the ten
+       reads.
+     - Our own ``bus_stepping`` (at most 1 mV) and ``bus_valid`` (no read
+       with ``valid`` low) rows at every corner: FILL. A scratch copy with
+       the CG and CS monitors swapped on the bus cell read 154 mV at typical.
+   * - R23
+     - The readout's constants fitted an unsettled detector. Its load node
+       had a 63 ns time constant, the tone started 60 ns before the replica's
+       read and the detector was read 195 ns after the tone started, still
+       falling. Reading 310 ns after added 0.20 dB of error at typical and
+       0.96 dB at slow_hot.
+     - high
+     - The detector's load node is down to 6 ns and its buffer tails are off
+       the pairs' bias (design notes, Settled test mode). The detector bench
+       prints n, k and G from a 250 ns tone at every corner and the readout
+       takes the typical ones. The datasheet's procedure reads the detector
+       from 100 ns after the tone starts, and the ``function`` bench reads it
+       at 120 ns.
+     - Our own ``detector_settle`` row (at most 100 ns): 31 to 59 ns over the
+       corners. Our own ``readout_constants`` row (at most 0.05 dB at
+       typical). ``test_mode`` at every corner, FILL.
+   * - R24
+     - The readout's tests built their readings from the script's own
+       constants, so halving G or scaling k by root 2 passed all 32 of them.
+     - medium
+     - Known answers typed in from three recorded ``function`` runs: four
+       readings, the supply and the temperature against the recorded gain.
+     - ``tests/test_detector_readout.py``: each answer within 0.01 dB; a
+       factor of 2 in n, k or G moves it by 1.5 dB or more.

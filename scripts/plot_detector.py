@@ -14,12 +14,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 SWINGS_MV = (5, 10, 15, 25, 40, 60, 80)
 # whole-circuit gain at typical (function bench), to turn amplitude into input power
-GAIN_DB = 13.40
+GAIN_DB = 13.39
 FIGURE = re.compile(r"^detector typical swing_mv=([0-9.]+): .*\bgain_db=([-0-9.e]+), .*\bdetector_gain_db=([-0-9.e]+)")
 
 
 def run_detector():
-    command = ["signoff", "sim", "signoff/lna.toml", "detector", "--corner", "typical", "--samples", "0",
+    command = ["signoff", "sim", "signoff/lna.toml", "detector", "--corner", "typical", "--samples", "0", "-j", "2",
                "--at", "swing_mv=" + ",".join(str(swing) for swing in SWINGS_MV)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -45,10 +45,10 @@ def main():
     parser.add_argument("output", help="PNG to write")
     args = parser.parse_args()
 
-    # the bench reads the amplitude as a gain from a 10 mV port
+    # the bench gives the measured amplitude and the read one as gains from a 10 mV port
     true_mv, read_mv, error_db = [], [], []
     for swing, gain_db, read_gain_db in run_detector():
-        true_mv.append(2 * swing)
+        true_mv.append(10 * 10 ** (gain_db / 20))
         read_mv.append(10 * 10 ** (read_gain_db / 20))
         error_db.append(read_gain_db - gain_db)
     power = [input_dbm(amplitude) for amplitude in true_mv]

@@ -97,6 +97,7 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make cancel-without-cs` | recorded run: the cancellation figure of a copy with the CS path removed, which must read above 90% |
 | `make headroom` | recorded run: Vds - Vdsat of every stacked core device at every corner, nominal and 20 mismatch samples, on the schematic, into `doc/records/headroom.txt` |
 | `make precharge` | recorded run: the function bench at typical with the bus precharged to 0 V and to vdd, into `doc/records/precharge.txt` |
+| `make detector-mismatch` | recorded run: the detector bench's readout error in 20 mismatch samples at fast_cold, into `doc/records/detector_mismatch.txt` |
 | `make crossings` | recorded run: each block's shortest bench and the function bench at the crossings of `benches/crossings.toml` |
 | `make sequencer` | the test sequencer's testbench around the macro model and its reset test, in Icarus |
 | `make flow` | the test sequencer through the stock OpenROAD flow, and its slack at the slow and fast corners, into `build/flow/` |
@@ -149,7 +150,7 @@ specification words them, so they have no script of their own.
 | `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS (five R_CG units), monitor tap |
 | `lna_buffer` | xschem | two AC-coupled source followers (10 units a side) with degenerated tails, monitor tap |
 | `lna_bias` | xschem | constant-gm reference with regulated cascodes and start-up, an OTA that servos the CG drain to a copy of its load drop, replicas for the CS, cascode, follower and tail biases, RC filters, detector current, monitor diode |
-| `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, filters and unity-gain bus buffers |
+| `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, unity-gain bus buffers and their own tail bias |
 | `lna_testbus` | xschem, typed out by `lna_testbus.py` | six transmission gates, each gated by `ten` and its `tsel` |
 | `input_coil` | SPICE | lumped L with series and parallel loss, Q 9.3 to 10 over the band |
 | `lna_core` | SPICE and Magic layout | CG, CS and buffer, drawn by `layout/lna_core.tcl`; every whole-circuit row simulates its extracted netlist |
@@ -164,27 +165,37 @@ and run it, not the schematic.
 The test sequencer (`rtl/test_sequencer.sv`, next section) drives `tsel[5:0]`
 and `ten`, clocked by the tester at 20 MHz. Reset, and with it `ten`, is held
 low through power-up. The tester precharges `atb` (2 pF in the benches) before
-each select rises and reads it while `valid` is high. It makes three loads:
+each select rises and reads it while `valid` is high. It makes four loads:
 
 | load | word | sources | settle | read after the select rises | tone | `atb` precharged to |
 |---|---|---|---|---|---|---|
-| 1 | 0x443F | all six | 16 | 950 ns | off | 0 V |
-| 2 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 75 ns | off | the source's reading from load 1 |
-| 3 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 75 ns | on, from 60 ns before the replica's read | the source's reading from load 1 |
+| 1 | 0x423B | replica, detector, CS, buffer and bias monitors | 8 | 550 ns | off | 0 V |
+| 2 | 0x4404 | CG monitor | 16 | 950 ns | off | 0 V |
+| 3 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 115 ns | off | the source's reading from load 1 |
+| 4 | 0x4003 | replica, detector | 0 | replica 190 ns, detector 115 ns | on, from 5 ns before the detector's select | the source's reading from load 1 |
 
-`scripts/detector_readout.py` turns the four readings of loads 2 and 3, the
+The detector settles within 0.1 dB of its final reading less than 60 ns after
+the tone starts at every corner, so its tone-on read is valid from 100 ns
+after the tone starts for as long as the tone stays on. The replica's tone-on
+read may come before the tone starts or from 100 ns after. In load 4 the tone
+starts after the replica's read, and the detector is read 120 ns later.
+
+`scripts/detector_readout.py` turns the four readings of loads 3 and 4, the
 supply and the die temperature into a gain:
 
     dV = (V_rep,on - V_det,on) - (V_rep,off - V_det,off)
     Vp = 4 n (kT/q) / k * sqrt(dV / (G (vdd - V_rep,on)))
 
-with the pair's slope factor n = 1.43, the coupling ratio k = 0.692 and the
-bus buffer gain G = 0.943, all fixed. The switch kick after a select is the
-same in the tone-off and tone-on reads of one source, so it cancels in dV. The
-CG monitor sets the first load's settle count, because the CG servo takes
-about 1 us to recover from the bus charge. At 950 ns a bus precharged to 0 V
-and one precharged to vdd read within 0.1 mV of each other on every source at
-typical (`make precharge`, recorded in `doc/records/precharge.txt`).
+with the pair's slope factor n = 1.394, the coupling ratio k = 0.739 and the
+bus buffers' gain G = 0.915, all fixed. They are the typical values that the
+detector bench prints from a settled tone, and `signoff sim signoff/lna.toml
+detector --corner typical --at tone_ns=250` derives them again after a change
+to the detector, its bias or the outputs. The switch kick after a select is
+the same in the tone-off and tone-on reads of one source, so it cancels in dV.
+The CG monitor has a load of its own, because the CG servo takes about 1 us to
+recover from the bus charge. A bus precharged to 0 V and one precharged to vdd
+read within FILL mV of each other on every source at typical (`make
+precharge`, recorded in `doc/records/precharge.txt`).
 
 The `function` bench runs this sequence with the RTL in Icarus inside ngspice
 through d_cosim. `make netlists` compiles the RTL and its one-vector wrapper
