@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records
+.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records detector-mismatch
 
 all: characterise
 
@@ -115,8 +115,12 @@ headroom: netlists
 # typical, whose predicted gains must agree
 precharge: netlists layout
 	@mkdir -p doc/records
-	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 (atb precharged to 0 V and to vdd)"; \
-	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 2>&1 | grep '^function' || exit 1; \
+	@{ echo "# Written by make precharge: signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 (atb precharged to 0 V and to vdd)"; \
+	  signoff sim signoff/lna.toml function --corner typical --at precharge=0,1.2 -j 2 2>&1 | grep '^function' || exit 1; \
+	  for level in 0.0 1.2; do \
+	    post=build/signoff/lna.sim.function/spec/function/typical_precharge_$$level/post.log; \
+	    test -s $$post || exit 1; echo "function typical precharge=$$level, post step:" $$(cat $$post); \
+	  done; \
 	} > doc/records/precharge.txt
 	@cat doc/records/precharge.txt
 
@@ -177,3 +181,22 @@ model-records: netlists layout
 	  cat build/model-records/stages.txt; \
 	} > doc/records/model.txt; \
 	cat doc/records/model.txt; exit $$status
+
+# Recorded run: the detector's readout error in 20 mismatch samples at fast_cold,
+# beside the 20 at typical that CI runs. Every sample's figure is kept, and a
+# sample that gave none is recorded as such.
+MISMATCH_RUNS := build/signoff/records.sim.detector/spec/detector
+detector-mismatch: netlists
+	@mkdir -p build/detector-mismatch doc/records
+	@status=0; \
+	signoff sim benches/records.toml detector --corner fast_cold -j 2 > build/detector-mismatch/fast_cold.log 2>&1 || status=1; \
+	{ echo "# Written by make detector-mismatch: signoff sim benches/records.toml detector --corner fast_cold -j 2"; \
+	  grep -E '^(detector|row) ' build/detector-mismatch/fast_cold.log || echo "detector fast_cold: no result"; \
+	  for sample in $$(seq 1 20); do \
+	    folder=$(MISMATCH_RUNS)/fast_cold_sample_$$sample; \
+	    if grep -q '^detector_error_db' $$folder/post.log 2>/dev/null; then \
+	      grep -h '^detector_error_db' $$folder/post.log | sed "s/^/sample $$sample: /"; \
+	    else echo "sample $$sample: no result"; status=1; fi; \
+	  done; \
+	} > doc/records/detector_mismatch.txt; \
+	cat doc/records/detector_mismatch.txt; exit $$status

@@ -76,6 +76,45 @@ def test_port_amplitude():
     assert readout.port_amplitude(-10.0) == pytest.approx(0.100)
 
 
+# Known answers typed in from the function bench of commit 3573e57,
+# signoff sim signoff/lna.toml function --corner typical,slow_hot,slow_cold:
+# the four atb readings, vdd_read and temp_read of run.log, the readout's
+# detector_gain_db of post.log, and gain_db, the transient's own gain.
+RECORDED = {
+    "typical": dict(vdd=1.2, temperature_c=27.0, replica_off=0.8376854, detector_off=0.8376854,
+                    replica_on=0.8376854, detector_on=0.8187411, predicted_db=13.3775, measured_db=13.3885),
+    "slow_hot": dict(vdd=1.08, temperature_c=85.0, replica_off=0.6801750, detector_off=0.6801752,
+                     replica_on=0.6801750, detector_on=0.6653929, predicted_db=13.4068, measured_db=12.5918),
+    "slow_cold": dict(vdd=1.08, temperature_c=-20.0, replica_off=0.8090079, detector_off=0.8090078,
+                      replica_on=0.8090079, detector_on=0.7869740, predicted_db=13.8157, measured_db=13.2250),
+}
+
+
+def recorded_gain(corner):
+    run = RECORDED[corner]
+    return readout.predicted_gain_db(run["vdd"], run["replica_on"], run["detector_on"],
+                                     run["replica_off"], run["detector_off"], -30.0, run["temperature_c"])
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_recorded_run(corner):
+    assert recorded_gain(corner) == pytest.approx(RECORDED[corner]["predicted_db"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner", sorted(RECORDED))
+def test_recorded_run_against_its_transient_gain(corner):
+    assert abs(recorded_gain(corner) - RECORDED[corner]["measured_db"]) < 0.85
+
+
+@pytest.mark.parametrize("name, factor", [
+    ("SLOPE_FACTOR", 2.0), ("SLOPE_FACTOR", 0.5), ("COUPLING_RATIO", 2.0),
+    ("COUPLING_RATIO", 0.5), ("BUFFER_GAIN", 2.0), ("BUFFER_GAIN", 0.5),
+])
+def test_recorded_run_catches_a_factor_of_two(monkeypatch, name, factor):
+    monkeypatch.setattr(readout, name, getattr(readout, name) * factor)
+    assert abs(recorded_gain("typical") - RECORDED["typical"]["predicted_db"]) > 1.5
+
+
 # rejected inputs
 
 def test_swapped_replica_and_detector_fail():
@@ -158,13 +197,25 @@ def test_command_line_missing_fails():
 
 # post step of the whole-circuit bench
 
+SOURCES = ("replica", "detector", "cg_monitor", "cs_monitor", "buffer_monitor", "bias_monitor")
+SOURCE_LEVELS = (0.826, 0.826, 0.566, 0.720, 0.378, 0.525)
+PAIR_READS = ("replica_off", "detector_off", "replica_on", "detector_on")
+
+
 def bench_log(gain_db=12.0, predicted_db=12.3, temperature_c=27.0):
     reads = readings(predicted_db, temperature_c=temperature_c)
-    return {
+    values = {
         "vdd_read": VDD, "temp_read": temperature_c, "source_dbm": -30.0, "gain_db": gain_db,
         "atb_replica_off": reads["replica_off"], "atb_detector_off": reads["detector_off"],
         "atb_replica_on": reads["replica_on"], "atb_detector_on": reads["detector_on"],
     }
+    for source, level in zip(SOURCES, SOURCE_LEVELS):
+        values["atb_%s_first" % source] = level
+        values["net_%s_first" % source] = level + 0.00002
+        values["valid_%s_first" % source] = VDD
+    for read in PAIR_READS:
+        values["valid_%s" % read] = VDD
+    return values
 
 
 def write_log(directory, values, extra=()):
@@ -189,6 +240,46 @@ def test_post_error_both_signs(tmp_path, predicted_db, error):
     assert values["detector_error_db"] == pytest.approx(error, abs=1e-3)
 
 
+def test_post_bus_reads_clean(tmp_path):
+    write_log(tmp_path, bench_log())
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["bus_error_mv"] == pytest.approx(0.02, abs=1e-3)
+    assert values["valid_low_reads"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(0.0007, 0.0003), (0.0003, 0.0007)])
+def test_post_bus_error_is_the_largest_either_order(tmp_path, first, last):
+    values = bench_log()
+    values["atb_replica_first"] = values["net_replica_first"] + first
+    values["atb_cg_monitor_first"] = values["net_cg_monitor_first"] - last
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["bus_error_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_post_source_on_the_wrong_switch(tmp_path):
+    values = bench_log()
+    values["atb_cs_monitor_first"], values["atb_cg_monitor_first"] = \
+        values["atb_cg_monitor_first"], values["atb_cs_monitor_first"]
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert figures(result.stdout)["bus_error_mv"] == pytest.approx(154.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["valid_bias_monitor_first", "valid_detector_on"])
+def test_post_counts_reads_with_valid_low(tmp_path, name):
+    values = bench_log()
+    values[name] = 0.05
+    values["valid_replica_off"] = VDD / 2 + 0.01
+    write_log(tmp_path, values)
+    result = run("function_post.py", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["valid_low_reads"] == 1
+
+
 def test_post_accepts_repeated_equal_reading(tmp_path):
     values = bench_log()
     write_log(tmp_path, values, ["gain_db = %r" % values["gain_db"]])
@@ -204,12 +295,16 @@ def test_post_reads_ngspice_measure_lines(tmp_path):
     assert figures(result.stdout)["detector_error_db"] == pytest.approx(0.4, abs=1e-3)
 
 
-@pytest.mark.parametrize("change", ["missing", "duplicated", "garbled", "nan"])
+@pytest.mark.parametrize("change", ["missing", "missing net", "missing valid", "duplicated", "garbled", "nan"])
 def test_post_bad_log_fails(tmp_path, change):
     values = bench_log()
     extra = []
     if change == "missing":
         del values["atb_detector_on"]
+    elif change == "missing net":
+        del values["net_bias_monitor_first"]
+    elif change == "missing valid":
+        del values["valid_detector_off"]
     elif change == "duplicated":
         extra = ["atb_replica_off = %r" % (values["atb_replica_off"] + 0.001)]
     elif change == "garbled":
