@@ -34,9 +34,9 @@ module lna_model (
   // Without a parameter file the detector follows the readout's own constants
   // at typical (slope factor, coupling, bus buffer gain) and settles with the
   // time constant of the model bench's detector run at typical.
-  localparam real READOUT_SLOPE = 1.43;
-  localparam real READOUT_COUPLING = 0.692;
-  localparam real READOUT_GAIN = 0.943;
+  localparam real READOUT_SLOPE = 1.394;
+  localparam real READOUT_COUPLING = 0.739;
+  localparam real READOUT_GAIN = 0.915;
   localparam real DET_TAU = 72e-9;
 
   localparam real BOLTZMANN = 1.380649e-23;
