@@ -472,6 +472,21 @@ extracted core, and the design notes give the attempts behind them.
      - ``startup`` at both ramps and every corner (8.3 CPU minutes), the
        script's tests, and the planted fault ``servo_inputs_swapped``, whose
        CG stays off with 14 mA of supply current.
+   * - R20
+     - Stability was shown only for the differential mode into fixed 150 fF
+       loads. The common mode, the CG drain servo, the regulated cascodes and
+       the detector's bus buffers (2 pF behind the switch when it closes)
+       were never shown.
+     - high
+     - The ``sparam`` bench adds a three-port run taken apart into the
+       differential and common modes. The ``loopgain`` command bench breaks
+       each loop at one terminal in the whole circuit and combines a voltage
+       and a current injection there (design notes, Stability of the common
+       mode and of the local loops).
+     - Our own ``stability_common_mode`` (mu at least 1) and
+       ``loop_phase_margin`` (at least 45 degrees over six loops and two bus
+       states) rows at every corner. A regulator ten times wider in a scratch
+       copy failed the latter (33 degrees).
    * - R21
      - The bus guard of power-up was never tested. In reset the sequencer
        drives every ``tsel`` low, and ``atb_ten_low`` read a floating bus at
@@ -539,3 +554,22 @@ extracted core, and the design notes give the attempts behind them.
        (3.5 GHz) reads 0.001 to 0.014 dB. The planted slip of a halved load
        time constant in the model's stages fails both rows on a copy (2.39
        and 1.91 dB at typical).
+   * - R26
+     - Documents claimed more than their runs: every figure simulated at four
+       corners (IIP3, power, NF at 3.5 GHz and supply sensitivity are typical
+       only), a 450 ns settle against the CG monitor's 950 ns, and detector
+       spreads that differed between the datasheet and this table.
+     - low
+     - Each figure of the datasheet, the README and the model notes names
+       the run that made it and the corners it covers.
+     - Reading the documents against the CI run that the README names.
+   * - R32
+     - On a fresh clone ``make`` netlisted the cells and then failed every
+       bench but ``coil``, because it never built the core's layout, and
+       exited 0.
+     - medium
+     - ``make`` builds the netlists, the sequencer image and the core's
+       layout, runs every bench of ``signoff/lna.toml`` at typical in one
+       ``signoff sim`` call on all cores, prints the results table, and
+       fails when a bench gives no value.
+     - ``make`` on a fresh clone (README, Commands).
