@@ -12,10 +12,11 @@ xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
 
-* 10 us past the end of the ramp, from zero volts everywhere, which leaves more
-* than 5 us of settled record at every corner. Steps of up to 0.1% of a slow
+* 12 us past the end of the ramp, from zero volts everywhere, which leaves more
+* than 5 us of settled record at every corner, and puts the end of the record
+* past the row's 10 us, so a stage that never starts fails it. Steps of up to 0.1% of a slow
 * ramp read the same start-up at slow_hot as steps of 0.05%, within 1 ns.
-.tran 10n {ramp_us*1u + 10u} 0 {max(10n, ramp_us*1n)} uic
+.tran 10n {ramp_us*1u + 12u} 0 {max(10n, ramp_us*1n)} uic
 
 * The extracted core names the tail nets xbuf_tail_p and xbuf_tail_n, the
 * schematic xbuf.tail_p and xbuf.tail_n. Both spellings are saved, ngspice

@@ -344,6 +344,22 @@ load ten times wider, a slip tried once in a scratch copy (33 degrees at
 typical), while a servo OTA without degeneration (51 degrees) and a bus buffer
 without its 0.5 pF still pass.
 
+**The servo's sink fell out of regulation at slow_hot.** The first CI run
+with the CG current raised 15% could not read the loop gain of the servo
+sink's regulated cascode at slow_hot: it was 0.10 at low frequency. The CG
+drain, and with it the servo's target Y, sits at 0.33 V there, while the
+regulator held the sink's drain at its own Vgs (0.31 V), so the cascode MNXC
+kept 26 mV of Vds and both devices were in triode. Dropping the cascode made
+the CG current follow the supply by 5.2 to 5.6%, because the sink then sees
+Y's whole swing. The sink now works from less headroom: MNX and MNXD are
+100 um x 8 um (weak inversion, Vdsat near 0.1 V), MNXC is 100 um x 1 um and the
+regulator MAX 48 um x 0.5 um, which holds the sink's drain at 0.20 V instead of 0.31 V at slow_hot.
+The loop reads 81 to 83 degrees at typical, slow_hot and slow_cold, the supply
+row 1.71% at typical and 1.5 to 1.95% at the other corners, NF at slow_hot
+4.469 dB and S11 at fast_cold -9.84 dB (``signoff sim signoff/lna.toml supply
+loopgain noise sparam``, each corner). The CG current at typical is 1.80 mA
+against 1.83 mA before, because MNX's drain no longer sits at MNXD's.
+
 Blocks
 ------
 

@@ -161,11 +161,19 @@ def run_ngspice(folder, name, text):
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise LoopError(f"ngspice exited {status} on {name}, see {log}")
+    # A singular matrix on the way through gmin stepping is only a warning, so
+    # every analysis must instead end with its rows of data.
+    analyses = sum(1 for line in text.splitlines() if line.startswith("ac "))
+    finished = 0
     for line in read_text(log).splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "aborted" in low \
-                or "singular matrix" in low or "timestep too small" in low:
+                or "timestep too small" in low:
             raise LoopError(f"{name}: {line.strip()}")
+        if low.startswith("no. of data rows"):
+            finished += 1
+    if finished != analyses:
+        raise LoopError(f"{name}: {finished} of {analyses} analyses ended with data, see {log}")
 
 
 # Loop gain

@@ -36,6 +36,11 @@ SUPPLY_CURRENT = "i(vsupply)"
 # tell a settled value
 SETTLED_SPAN = 0.1
 
+# A quantity that has not settled by the end of the record reads as starting
+# at the end, a lower bound. The record must then run past the 10 us limit of
+# the start-up row, so that such a bound can never pass it.
+LEAST_RECORD_S = 11e-6
+
 
 class MeasureError(Exception):
     pass
@@ -141,20 +146,21 @@ def ready_time(time, supply, final):
 
 
 def settle_time(time, values, name, window, ready, tolerance=TOLERANCE):
-    """Time after which values stay within tolerance of their final value."""
+    """Time after which values stay within tolerance of their final value, or
+    None with the reason when they have not settled by the end of the record."""
     final = values[-1]
     low, high = window
     if not low <= final <= high:
-        raise MeasureError(f"{name} ends at {final:.4g}, outside {low:g} to {high:g}: the stage is not running")
+        return None, f"{name} ends at {final:.4g}, outside {low:g} to {high:g}: the stage is not running"
     tail = values[time >= time[-1] - SETTLED_SPAN * (time[-1] - ready)]
     if np.max(np.abs(tail - final)) > 0.1 * tolerance * abs(final):
-        raise MeasureError(f"{name} still moves over the last tenth of the run; run longer")
+        return None, f"{name} still moves over the last tenth of the run"
     outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
     if len(outside) == 0:
-        return time[0]
+        return time[0], None
     last = outside[-1]
     level = final + math.copysign(tolerance * abs(final), values[last] - final)
-    return crossing(time, values, last, level)
+    return crossing(time, values, last, level), None
 
 
 def current_time(time, current, budget):
@@ -163,27 +169,37 @@ def current_time(time, current, budget):
     if current[-1] < 0 and abs(current[-1]) > half:
         raise MeasureError(f"supply current ends at {current[-1]:.4g} A; write it positive into the circuit")
     if current[-1] <= half:
-        raise MeasureError(f"supply current ends at {current[-1]:.4g} A, not above half the {budget:.4g} A budget")
+        return None, f"supply current ends at {current[-1]:.4g} A, not above half the {budget:.4g} A budget"
     below = np.nonzero(current <= half)[0]
     if len(below) == 0:
-        return time[0]
-    return crossing(time, current, below[-1], half)
+        return time[0], None
+    return crossing(time, current, below[-1], half), None
 
 
 def start_times(record, final, budget):
-    """Each watched quantity's settle time and the supply current's, from the 90% point."""
+    """Each watched quantity's settle time and the supply current's, from the
+    90% point, and the reasons of those that had not settled by the end."""
     time = record["time"]
     supply = vector(record, SUPPLY)
     if abs(supply[-1] - final) > 0.02 * final:
         raise MeasureError(f"supply ends at {supply[-1]:.4g} V, not at {final:g} V")
     ready = ready_time(time, supply, final)
+    if time[-1] - ready < LEAST_RECORD_S:
+        raise MeasureError(f"the record ends {(time[-1] - ready) * 1e6:.3g} us after the 90% point, "
+                           f"short of {LEAST_RECORD_S * 1e6:g} us")
 
     # the supply current is recorded as ngspice's branch current, negative into the circuit
     current = -vector(record, SUPPLY_CURRENT)
-    times = {"supply": current_time(time, current, budget)}
+    results = {"supply": current_time(time, current, budget)}
     for name, nets, window in WATCHED:
-        times[name] = settle_time(time, watched_value(record, nets), name, window, ready)
-    return {name: max(0.0, value - ready) for name, value in times.items()}
+        results[name] = settle_time(time, watched_value(record, nets), name, window, ready)
+    times, reasons = {}, []
+    for name, (value, reason) in results.items():
+        if reason:
+            reasons.append(reason)
+            value = time[-1]
+        times[name] = max(0.0, value - ready)
+    return times, reasons
 
 
 def main(argv=None):
@@ -204,13 +220,16 @@ def main(argv=None):
         return 2
 
     try:
-        times = start_times(read_raw(resolve(args.file)), args.supply, args.budget)
+        times, reasons = start_times(read_raw(resolve(args.file)), args.supply, args.budget)
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
 
+    for reason in reasons:
+        print(f"startup: {reason}; it counts as starting at the end of the record", file=sys.stderr)
     for name, value in times.items():
         print(f"settle_{name}_us = {value * 1e6:.4f}")
+    print(f"not_started = {len(reasons)}")
     print(f"start_us = {max(times.values()) * 1e6:.4f}")
     return 0
 

@@ -118,14 +118,39 @@ def test_supply_current_still_counts(tmp_path):
     assert figures["start_us"] == pytest.approx(6.0, abs=0.01)
 
 
+def assert_not_started(result, figures, text, end_us=20.0 - 0.09):
+    # a quantity that never settles starts at the end of the record, past 10 us
+    assert result.returncode == 0, result.stderr
+    assert text in result.stderr
+    assert figures["not_started"] == 1
+    assert figures["start_us"] == pytest.approx(end_us, abs=0.01)
+    assert figures["start_us"] > 10
+
+
 def test_dead_stage_fails_although_the_current_passes(tmp_path):
     time = timeline()
     vectors = record(time)
     # CS stage off: no drop across its load, while the total current is 10 mA
     vectors["v(xlna.xcore.cs_out)"] = vectors["v(vdd)"].copy()
     vectors["i(vsupply)"] = -step(time, 1e-6, 10e-3, 0.05 * BUDGET)
-    result, _ = run(write(tmp_path / "dead.txt", vectors))
-    assert_fails(result, "cs ends at")
+    result, figures = run(write(tmp_path / "dead.txt", vectors))
+    assert_not_started(result, figures, "cs ends at")
+    assert figures["settle_cs_us"] == pytest.approx(20.0 - 0.09, abs=0.01)
+    assert figures["settle_supply_us"] == pytest.approx(0.91, abs=0.01)
+
+
+def test_supply_current_ending_low(tmp_path):
+    time = timeline()
+    vectors = record(time)
+    vectors["i(vsupply)"] = -step(time, 1e-6, 0.4 * BUDGET, 0.05 * BUDGET)
+    result, figures = run(write(tmp_path / "low_current.txt", vectors))
+    assert_not_started(result, figures, "not above half")
+
+
+def test_short_record_fails(tmp_path):
+    time = timeline(stop=8e-6, count=8001)
+    result, _ = run(write(tmp_path / "short.txt", record(time)))
+    assert_fails(result, "short of 11 us")
 
 
 def test_dip_after_first_settling(tmp_path):
@@ -191,8 +216,8 @@ def test_still_moving_at_the_end(tmp_path):
     vectors = record(time)
     # still creeping 0.8% over the last 2 us, short of the tolerance but not settled
     vectors["v(xlna.vb_cg)"] = FINAL["xlna.vb_cg"] * (0.92 + 0.08 * time / time[-1])
-    result, _ = run(write(tmp_path / "moving.txt", vectors))
-    assert_fails(result, "still moves")
+    result, figures = run(write(tmp_path / "moving.txt", vectors))
+    assert_not_started(result, figures, "still moves")
 
 
 def test_supply_never_reaches_ninety_percent(tmp_path):

@@ -76,14 +76,14 @@ C {devices/lab_pin.sym} 680 600 0 0 {name=l32 lab=n1}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l34 lab=vss}
 T {regulated cascodes} 1400 -180 0 0 0.3 0.3 {}
-T {d1, d2 and xs are held at one Vgs of MA,
+T {d1 and d2 are held at one Vgs of MA,
 because the reference moves 1% per 10 mV of MN2's Vds} 1400 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPA1 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l36 lab=p1}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l37 lab=g1}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l38 lab=vdd}
-T {MA1, MA2, MAX: 6 um x 2 um at 7.75 uA, about 0.33 V of Vgs,
+T {MA1, MA2: 6 um x 2 um at 7.75 uA, about 0.33 V of Vgs,
 which leaves MN2 0.16 V above R_B} 1400 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=MA1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 120 0 0 {name=l39 lab=g1}
@@ -158,30 +158,30 @@ C {devices/lab_pin.sym} 2420 120 0 0 {name=l73 lab=px}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l74 lab=vcp}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l75 lab=xg}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l76 lab=vdd}
-T {MNXDC: MN1C's density, so xd sits at d1} 2460 380 0 0 0.2 0.2 {}
+T {MNXDC: cascode of the diode side, xd near 0.25 V} 2460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MNXDC l=2u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 370 0 0 {name=l77 lab=xg}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l78 lab=g1}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l79 lab=xd}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l80 lab=vss}
 T {MNXD, MNX: 10 um x 4 um, 40 um2 each for a 0.6 mV Vt spread} 2460 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 550 0 0 {name=MNXD l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 550 0 0 {name=MNXD l=8u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 520 0 0 {name=l81 lab=xd}
 C {devices/lab_pin.sym} 2380 550 0 0 {name=l82 lab=xg}
 C {devices/lab_pin.sym} 2420 580 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 2420 550 0 0 {name=l84 lab=vss}
-T {R_x 18.8 kohm, about 46 x R_CG, 1 um wide: 0.73 V at I_x, 1.83 mA in the CG.
+T {R_x 18.8 kohm, about 46 x R_CG, 1 um wide: 0.73 V at I_x, 1.80 mA in the CG.
 15% above the match's own need, for the noise figure at slow_hot.} 3160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3100 0 0 0 {name=RX w=1e-6 l=72.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3100 -30 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 3100 30 0 0 {name=l86 lab=y}
-T {MNXC: cascode of the sink, Y swings 0.4 to 0.7 V} 3160 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=MNXC l=2u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNXC: wide cascode of the sink, Vdsat near 0.1 V, as Y falls to 0.33 V at slow_hot} 3160 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 150 0 0 {name=MNXC l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3120 120 0 0 {name=l87 lab=y}
 C {devices/lab_pin.sym} 3080 150 0 0 {name=l88 lab=gx}
 C {devices/lab_pin.sym} 3120 180 0 0 {name=l89 lab=xs}
 C {devices/lab_pin.sym} 3120 150 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MNX l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 300 0 0 {name=MNX l=8u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3120 270 0 0 {name=l91 lab=xs}
 C {devices/lab_pin.sym} 3080 300 0 0 {name=l92 lab=xg}
 C {devices/lab_pin.sym} 3120 330 0 0 {name=l93 lab=vss}
@@ -191,7 +191,8 @@ C {devices/lab_pin.sym} 3120 420 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 3080 450 0 0 {name=l96 lab=p1}
 C {devices/lab_pin.sym} 3120 480 0 0 {name=l97 lab=gx}
 C {devices/lab_pin.sym} 3120 450 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=MAX l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MAX: 48 um x 0.5 um in weak inversion, so xs sits at 0.20 V at slow_hot} 3160 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 600 0 0 {name=MAX l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3120 570 0 0 {name=l99 lab=gx}
 C {devices/lab_pin.sym} 3080 600 0 0 {name=l100 lab=xs}
 C {devices/lab_pin.sym} 3120 630 0 0 {name=l101 lab=vss}
