@@ -125,20 +125,21 @@ precharge: netlists layout
 	@cat doc/records/precharge.txt
 
 # Recorded run: the crossings beyond the sign-off corners, each block's
-# shortest bench and the function bench, once (figures in doc/design_notes.rst)
+# shortest bench and the function bench, once, every run of a call side by side
 CROSSINGS := slow_cold_high fast_hot_low slow_hot_fast_passives slow_fast_passives fast_slow_passives
-crossings: netlists
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in sparam noise supply detector function; do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | grep "^$$bench" || exit 1; \
-	  done; \
-	  signoff sim benches/crossings.toml headroom --schematic --corner $$corner 2>&1 | grep '^headroom' || exit 1; \
-	  for ramp in 0.1 100; do \
-	    signoff sim benches/crossings.toml startup --corner $$corner --at ramp_us=$$ramp 2>&1 | grep '^startup' || exit 1; \
-	  done; \
-	done > build/crossings/crossings.txt
-	@cat build/crossings/crossings.txt
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSINGS))
+crossings: netlists layout
+	@mkdir -p doc/records
+	@{ echo "# Written by make crossings: signoff sim benches/crossings.toml BENCH --corner $(CROSSING_LIST) -j $(JOBS), the start-up at ramps of 0.1 and 100 us, the headroom with --schematic"; \
+	  signoff sim benches/crossings.toml sparam noise supply detector function --corner $(CROSSING_LIST) -j $(JOBS) 2>&1 \
+	    | grep '^sparam\|^noise\|^supply\|^detector\|^function' || exit 1; \
+	  signoff sim benches/crossings.toml startup --corner $(CROSSING_LIST) --at ramp_us=0.1,100 -j $(JOBS) 2>&1 | grep '^startup' || exit 1; \
+	  signoff sim benches/crossings.toml headroom --schematic --corner $(CROSSING_LIST) -j $(JOBS) 2>&1 | grep '^headroom' || exit 1; \
+	} > doc/records/crossings.txt
+	@cat doc/records/crossings.txt
 
 # Recorded run: the model with parameters from block runs at every corner, its gain
 # and noise figure from 1 to 6 GHz against the circuit's, 1 dB compression and IIP3,
