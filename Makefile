@@ -120,6 +120,7 @@ precharge: netlists layout
 	  for level in 0.0 1.2; do \
 	    post=build/signoff/lna.sim.function/spec/function/typical_precharge_$$level/post.log; \
 	    test -s $$post || exit 1; echo "function typical precharge=$$level, post step:" $$(cat $$post); \
+	    echo "function typical precharge=$$level, reads of atb:" $$(grep '^atb_' $$(dirname $$post)/run.log | sed 's/ = /=/'); \
 	  done; \
 	} > doc/records/precharge.txt
 	@cat doc/records/precharge.txt

@@ -74,10 +74,11 @@ source                 50 ohm
 load                   150 fF per output, differential
 =====================  ===================================================
 
-Every figure was simulated at four corners: typical (tt, 1.2 V, 27 C),
+The binding rows are simulated at four corners: typical (tt, 1.2 V, 27 C),
 slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff,
 1.32 V, -20 C), with worst-case passives at the slow corners and best-case at
-the fast one.
+the fast one. IIP3, power, the noise figure at 3.5 GHz and the supply
+sensitivity are simulated at typical only, and the results table says so.
 
 Results
 -------

@@ -115,7 +115,7 @@ The row's 4.5 dB is met on the schematic, with 0.09 dB left for extraction, and
 the 4.2 dB aim is missed. At 4.5 GHz the followers and tails are 18% of the
 output noise at slow_hot, the CS stage 20% and the CG stage with R_CG 17%.
 
-**Crossings.** Each block's shortest bench and the function bench were run
+**Crossings.** In the corner work, each block's shortest bench and the function bench were run
 once at the crossings that the ranges allow beyond the four corners, on the
 schematic, with ``signoff sim benches/crossings.toml BENCH --corner CROSSING``
 (``make crossings`` repeats them). Passives are wcs or bcs as named.
@@ -339,26 +339,14 @@ and read a loop gain of 42 at -180 degrees: with that gate held, the PMOS load
 of the regulator, whose gate is the mirror's, closes a second loop through the
 cascode's drain, so the opened circuit is not stable on its own and the margin
 means nothing there. Both loops pass through the cascode's gate, which is
-where they are broken now. The row fails on a regulator ten times wider with a
+where they are broken now. One ``sp`` run with a series and a shunt port at
+every break would give both injections of every loop from one operating point,
+but ngspice's ``sp`` on the extracted core did not finish 147 frequencies of
+ten ports in 10 minutes, against about 2 minutes for the fourteen ``ac`` runs,
+so the bench keeps an ``ac`` run for each injection. The row fails on a regulator ten times wider with a
 load ten times wider, a slip tried once in a scratch copy (33 degrees at
 typical), while a servo OTA without degeneration (51 degrees) and a bus buffer
 without its 0.5 pF still pass.
-
-**The servo's sink fell out of regulation at slow_hot.** The first CI run
-with the CG current raised 15% could not read the loop gain of the servo
-sink's regulated cascode at slow_hot: it was 0.10 at low frequency. The CG
-drain, and with it the servo's target Y, sits at 0.33 V there, while the
-regulator held the sink's drain at its own Vgs (0.31 V), so the cascode MNXC
-kept 26 mV of Vds and both devices were in triode. Dropping the cascode made
-the CG current follow the supply by 5.2 to 5.6%, because the sink then sees
-Y's whole swing. The sink now works from less headroom: MNX and MNXD are
-100 um x 8 um (weak inversion, Vdsat near 0.1 V), MNXC is 100 um x 1 um and the
-regulator MAX 48 um x 0.5 um, which holds the sink's drain at 0.20 V instead of 0.31 V at slow_hot.
-The loop reads 81 to 83 degrees at typical, slow_hot and slow_cold, the supply
-row 1.71% at typical and 1.5 to 1.95% at the other corners, NF at slow_hot
-4.469 dB and S11 at fast_cold -9.84 dB (``signoff sim signoff/lna.toml supply
-loopgain noise sparam``, each corner). The CG current at typical is 1.80 mA
-against 1.83 mA before, because MNX's drain no longer sits at MNXD's.
 
 Blocks
 ------
@@ -747,6 +735,114 @@ stage, the followers and the bias still draw 14 mA.
 enters each of MRT's three instances with ten fingers, a 1:5 slice where 1:50 is
 meant. The lowest gain falls to 8.36 dB at slow_hot (``sparam``) and the model's
 to 8.39 dB (``model``), both on a patched copy.
+
+**The servo's sink fell out of regulation at slow_hot.** The first CI run
+with the CG current raised 15% could not read the loop gain of the servo
+sink's regulated cascode at slow_hot: it was 0.10 at low frequency. The CG
+drain, and with it the servo's target Y, sits at 0.33 V there, while the
+regulator held the sink's drain at its own Vgs (0.31 V), so the cascode MNXC
+kept 26 mV of Vds and both devices were in triode. Dropping the cascode made
+the CG current follow the supply by 5.2 to 5.6%, because the sink then sees
+Y's whole swing. The sink now works from less headroom: MNX and MNXD are
+100 um x 8 um (weak inversion, Vdsat near 0.1 V), MNXC is 100 um x 1 um and the
+regulator MAX 48 um x 0.5 um, which holds the sink's drain at 0.20 V instead of 0.31 V at slow_hot.
+The loop reads 81 to 83 degrees at typical, slow_hot and slow_cold, the supply
+row 1.71% at typical and 1.5 to 1.95% at the other corners, NF at slow_hot
+4.469 dB and S11 at fast_cold -9.84 dB (``signoff sim signoff/lna.toml supply
+loopgain noise sparam``, each corner). The CG current at typical is 1.80 mA
+against 1.83 mA before, because MNX's drain no longer sits at MNXD's.
+
+**Crossings after the margins work.** ``make crossings`` ran the same benches
+again on the reworked bias (``doc/records/crossings.txt``; the function and
+detector errors are from the post steps of those runs). The ss crossing with
+bcs passives at 1.08 V and 85 C is new.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.32 V, -20 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, 85 C, bcs
+     - ss, 1.2 V, 27 C, bcs
+     - ff, 1.2 V, 27 C, wcs
+   * - gain_min_db (sparam)
+     - 12.15
+     - 11.37
+     - 11.44
+     - 12.46
+     - 11.88
+   * - s11_max_db (sparam)
+     - -10.78
+     - -9.67
+     - -9.77
+     - -10.17
+     - -10.15
+   * - mu_min, mu_cm_min (sparam)
+     - 1.18, 1.23
+     - 1.21, 1.28
+     - 1.20, 1.26
+     - 1.21, 1.27
+     - 1.19, 1.24
+   * - nf_max_db (noise)
+     - 3.39
+     - 4.30
+     - 4.30
+     - 3.59
+     - 3.84
+   * - current_change_pct (supply)
+     - 1.45
+     - 2.03
+     - 2.51
+     - 2.03
+     - 1.98
+   * - start_us, 0.1 and 100 us ramps (startup)
+     - 2.18, 1.63
+     - 1.50, 1.04
+     - 1.49, 4.78
+     - 1.47, 1.60
+     - 1.89, 2.49
+   * - hr_min, V (headroom)
+     - 0.034
+     - 0.009
+     - -0.001
+     - 0.019
+     - 0.034
+   * - fol_loop_range, V (headroom)
+     - 0.357
+     - 0.154
+     - 0.053
+     - 0.183
+     - 0.328
+   * - detector_error_db (detector)
+     - 0.40
+     - 0.46
+     - 0.09
+     - 0.04
+     - 0.20
+   * - gain_db (function)
+     - 13.72
+     - 12.43
+     - 12.55
+     - 13.63
+     - 13.32
+   * - detector_error_db (function)
+     - 0.28
+     - 0.58
+     - 0.29
+     - 0.50
+     - 0.09
+   * - power_mw (function)
+     - 17.0
+     - 20.7
+     - 20.4
+     - 21.3
+     - 16.9
+
+Every binding row holds at the crossings. The follower tails sit 1 mV below
+Vdsat at ss, 1.08 V, 85 C with bcs passives, where the follower loop keeps
+0.053 V of range (listed in ``signoff/pending``). The supply row's 3% now holds
+at every crossing, 2.5% at worst.
 
 Settled test mode
 -----------------

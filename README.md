@@ -209,7 +209,7 @@ to the detector, its bias or the outputs. The switch kick after a select is
 the same in the tone-off and tone-on reads of one source, so it cancels in dV.
 The CG monitor has a load of its own, because the CG servo takes about 1 us to
 recover from the bus charge. A bus precharged to 0 V and one precharged to vdd
-read within FILL mV of each other on every source at typical (`make
+read within 0.061 mV of each other on every source at typical (the CG monitor; the others within 0.026 mV) (`make
 precharge`, recorded in `doc/records/precharge.txt`).
 
 The `function` bench runs this sequence with the RTL in Icarus inside ngspice
