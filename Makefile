@@ -25,7 +25,7 @@ build/lna_core.spice: build/lna_cg.spice build/lna_cs.spice build/lna_buffer.spi
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/cg_stage.tcl layout/cs_stage.tcl layout/buffer_stage.tcl layout/extblock.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/routes.tcl layout/cg_stage.tcl layout/cs_stage.tcl layout/buffer_stage.tcl layout/extblock.py
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }

@@ -2,6 +2,7 @@
 # and the wiring between them. Run by make layout from build/layout/.
 set here [file dirname [file normalize [info script]]]
 source $here/units.tcl
+source $here/routes.tcl
 source $here/cg_stage.tcl
 source $here/cs_stage.tcl
 source $here/buffer_stage.tcl
