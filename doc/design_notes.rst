@@ -348,6 +348,15 @@ load ten times wider, a slip tried once in a scratch copy (33 degrees at
 typical), while a servo OTA without degeneration (51 degrees) and a bus buffer
 without its 0.5 pF still pass.
 
+**One cancellation run lost its operating point.** In the CI run of commit
+8be2e47, sample 4 of the ``cancel`` bench at fast_cold ended with NaN on every
+node: KLU's gmin and source stepping both failed, and so did the transient
+operating point. The same deck converged without KLU (36 s against 12 s) and
+with KLU at a relative pivot threshold of 1e-2 instead of the default 1e-3
+(12 s, the same ratio to 1e-7). The KLU option file now sets ``pivrel=1e-2``
+for every deck that uses it; ``signoff sim signoff/lna.toml cancel --corner
+fast_cold -j 3`` then gave all 20 samples, 4.06 to 5.30%.
+
 Blocks
 ------
 
