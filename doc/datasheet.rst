@@ -84,14 +84,18 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/lna.toml`` (and
-``signoff/core.toml`` for the core alone) in the CI run of commit fd5ac37 on a
-clean clone, 2026-12-24, where both configurations ended SIGNOFF PASS. The
-"source" column says what was simulated: "extracted" is the whole circuit with
-the core extracted from its layout (C only) and the bias, detector and test bus
-as schematics; "model" is the real-number model with parameters from block runs
-of the extracted circuit; "logic" is the sequencer's RTL or its routed netlist.
-Typical is tt, 1.2 V, 27 C. The least and greatest are over the four corners
-(and over 20 mismatch samples where stated).
+``signoff/core.toml`` for the core alone) in the CI run of commit 8be2e47 on a
+clean clone, 2026-12-25. The core's configuration ended SIGNOFF PASS. In the
+whole circuit's, one of the 80 ``cancel`` runs (sample 4 at fast_cold) lost its
+operating point, and the fast_cold samples of that row come from ``signoff sim
+signoff/lna.toml cancel --corner fast_cold`` after the solver fix of commit
+e28c731. The "source" column says what was simulated: "extracted" is the whole
+circuit with the core extracted from its layout (C only) and the bias,
+detector and test bus as schematics; "schematic" is a block on its own
+schematic; "model" is the real-number model with parameters from block runs
+of the extracted circuit; "logic" is the sequencer's RTL or its routed
+netlist. Typical is tt, 1.2 V, 27 C. The least and greatest are over the four
+corners (and over 20 mismatch samples where stated).
 
 .. list-table::
    :header-rows: 1
@@ -104,111 +108,135 @@ Typical is tt, 1.2 V, 27 C. The least and greatest are over the four corners
      - source
      - limit
    * - gain, lowest from 2.4 to 4.5 GHz (dB)
-     - 12.10
+     - 12.19
      - 11.13
-     - 12.72
+     - 12.89
      - extracted
      - at least 10; stretch 14 at typical, missed
    * - noise figure, highest over the band (dB)
-     - 3.65
-     - 3.12
-     - 4.38
+     - 3.70
+     - 3.15
+     - 4.47
      - extracted
      - at most 4.5
    * - noise figure at 3.5 GHz (dB)
-     - 3.17
+     - 3.19
      -
      -
      - extracted
      - stretch: at most 3.5 at typical
    * - S11, highest over the band (dB)
-     - -10.30
-     - -10.63
-     - -9.96
+     - -10.14
+     - -10.46
+     - -9.84
      - extracted
      - at most -8
    * - stability, lowest mu from 0.1 to 20 GHz
-     - 1.20
-     - 1.17
-     - 1.21
+     - 1.198
+     - 1.179
+     - 1.214
      - extracted
      - at least 1
+   * - common-mode mu, three-port, 0.1 to 20 GHz
+     - 1.254
+     - 1.225
+     - 1.280
+     - extracted
+     - at least 1 (own row)
    * - CG noise with the CS path over the CG path alone, 3.5 GHz, 20 samples a corner (%)
-     - 4.7 to 5.9
-     - 4.2
-     - 6.7
+     - 4.66 to 5.79
+     - 4.06
+     - 6.57
      - extracted
      - at most 30
    * - IIP3, two tones at 3.50 and 3.52 GHz (dBm)
-     - +0.5
+     - -1.0
      -
      -
      - extracted
      - at least -12, typical
    * - power, test mode on (mW)
-     - 18.8
+     - 19.15
      -
      -
      - extracted
      - at most 22, typical
    * - gain in transient at 3.5 GHz, -30 dBm, sequencer running (dB)
-     - 13.40
-     - 12.59
-     - 13.86
+     - 13.49
+     - 12.57
+     - 14.05
      - extracted
      - at least 10
    * - test-mode gain error, detector against transient (dB)
-     - 0.009
-     - 0.009
-     - 0.73
+     - 0.27
+     - 0.27
+     - 1.15
      - extracted
      - at most 2
    * - test-mode gain error, detector and bus alone, 20 samples (dB)
-     - 0.008 to 0.80
+     - 0.02 to 0.78
      -
      -
      - schematic
      - at most 2 (own row)
-   * - start-up after a 0.1 us ramp (us)
-     - 0.17
-     - 0.11
-     - 0.36
+   * - detector settle to 0.1 dB after the tone starts (ns)
+     - 40
+     - 30
+     - 58
+     - schematic
+     - at most 100 (own row)
+   * - start-up until every stage current and bias net settles, 0.1 and 100 us ramps (us)
+     - 1.68, 2.00
+     - 1.32
+     - 2.37
      - extracted
-     - at most 10 (0 after a 100 us ramp)
+     - at most 10
+   * - loop phase margin, servo, cascodes and bus buffers (degrees)
+     - 66.8
+     - 63.9
+     - 75.5
+     - extracted
+     - at least 45 (own row)
    * - core current change over 1.08 to 1.32 V (%)
-     - 1.5
+     - 1.71
      -
      -
      - extracted
      - at most 3 (own row)
    * - model gain at 3.5 GHz against the circuit's (dB)
+     - 0.007
      - 0.005
-     - 0.005
-     - 0.10
+     - 0.028
      - model
      - at most 1
+   * - model gain error over the band against the circuit's (dB)
+     - 0.17
+     - 0.15
+     - 0.18
+     - model
+     - at most 1 (own row)
    * - model's lowest gain over the band (dB)
-     - 12.18
-     - 11.20
-     - 12.79
+     - 12.09
+     - 11.01
+     - 12.78
      - model
      - at least 10 (own row)
    * - model noise figure at 3.5 GHz (dB), circuit's beside it
-     - 3.11 (3.17)
-     - 2.65 (2.71)
-     - 3.75 (3.78)
+     - 3.18 (3.19)
+     - 2.71 (2.72)
+     - 3.82 (3.83)
      - model
      - none
    * - model IIP3 at 3.5 GHz (dBm)
-     - +1.6
-     - -2.3
-     - +2.3
+     - -1.5
+     - -5.0
+     - +0.1
      - model
-     - none (two-tone +0.5 at typical)
+     - none (two-tone -1.0 at typical)
    * - core gain alone, lowest over the band (dB)
-     - 12.16
-     - 11.20
-     - 12.77
+     - 12.27
+     - 11.22
+     - 12.95
      - extracted
      - at least 10
    * - farthest point of an N+ area from a substrate tie (um)
@@ -311,7 +339,8 @@ typical values of a settled detector, and G also carries the buffers' offset
 on the replica's level. The die temperature enters through kT/q. The tester
 gives it in degrees Celsius (``--temperature``), from its own chuck, because
 the macro has no temperature sensor. The three constants move over the
-corners as follows (detector and bus alone, a 48.5 mV amplitude, FILL):
+corners as follows (detector and bus alone, a 48.5 mV amplitude, the ``detector`` bench's
+250 ns tone in the CI run of commit 8be2e47):
 
 ==============================  =======  ========  =========  =========
 constant                        typical  slow_hot  slow_cold  fast_cold

@@ -939,7 +939,9 @@ k = 0.739 and G = 0.915, now the readout's fixed values.
 **Readout error over the corners.** With the typical constants the detector
 alone reads 0.57 dB high at slow_hot, 0.44 dB high at slow_cold and 0.58 dB low
 at fast_cold, because n follows temperature and process and k follows the MIM
-corner. In the whole circuit the port term adds to it (FILL).
+corner. In the whole circuit the port term adds to it: the ``test_mode`` row reads
+0.27 dB at typical, 0.64 dB at slow_hot, 0.33 dB at slow_cold and 1.15 dB at
+fast_cold in the CI run of commit 8be2e47.
 
 **Function bench CPU.** Keeping the first cut's procedure with the tone on
 until a settled detector read would have cost more than the 45 CPU minutes that
@@ -947,4 +949,5 @@ the four corners may take. The first pass is now two loads, five sources read
 550 ns after their selects (settle 8) and the CG monitor alone at 950 ns
 (settle 16), which saves 1.25 us of simulated time, and the tone starts just
 after the replica's tone-on read, so it is on for 120 ns up to the detector's
-read. A run at typical took 576 s alone (the first cut 705 s). FILL.
+read. A run at typical took 576 s alone (the first cut 705 s). In the CI run of
+commit 8be2e47 the four corners took 37 CPU minutes together.

@@ -29,57 +29,57 @@ gain through an analog test bus.
 ## Results
 
 The figures below come from `signoff run` of both configurations in the CI
-run of commit fd5ac37 on a clean clone (`.ci/run`, 2026-12-24), in which both
-ended SIGNOFF PASS. Every row of `signoff/lna.toml` simulates the whole circuit
-with the core (`lna_core`) extracted from its layout and the bias, detector and
-test bus as schematics with estimated wire loads. The sign-off's own table
-calls these rows "on the schematic" because three of the four blocks are
-schematics (listed in `signoff/pending`). The worst corner is the worst of
-typical, slow_hot, slow_cold and fast_cold. The datasheet (`doc/datasheet.rst`)
-gives the least and greatest figure of every row.
+run of commit 8be2e47 on a clean clone (`.ci/run`, 2026-12-25). The core's
+configuration ended SIGNOFF PASS. The whole circuit's ended SIGNOFF FAIL on
+one run: sample 4 of the `cancel` bench at fast_cold lost its operating point
+(KLU ran into NaN), so its row gave 79 of 80 values. Commit e28c731 sets KLU's
+pivot threshold for every deck, and `signoff sim signoff/lna.toml cancel
+--corner fast_cold` then gave all 20 samples (the row's fast_cold figures
+below). Every row of `signoff/lna.toml` simulates the whole circuit with the
+core (`lna_core`) extracted from its layout and the bias, detector and test
+bus as schematics with estimated wire loads. The sign-off's own table calls
+these rows "on the schematic" because three of the four blocks are schematics
+(listed in `signoff/pending`). The worst corner is the worst of typical,
+slow_hot, slow_cold and fast_cold. The datasheet (`doc/datasheet.rst`) gives
+the least and greatest figure of every row.
 
 | figure | bench | typical | worst corner | limit (row) |
 |---|---|---|---|---|
-| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 12.10 dB | 11.13 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
-| noise figure, highest over the band | `noise` | 3.65 dB | 4.38 dB, slow_hot | at most 4.5 (`noise_figure`) |
-| noise figure at 3.5 GHz | `noise` | 3.17 dB | | stretch 3.5 at typical |
-| S11, highest over the band | `sparam` | -10.30 dB | -9.96 dB, fast_cold | at most -8 (`input_match`) |
-| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.20 | 1.17, slow_cold | at least 1 (`stability`) |
-| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.7 to 5.9% | 6.7%, slow_hot | at most 30 (`noise_cancellation`) |
-| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | +0.5 dBm | | at least -12 (`iip3`) |
-| power, whole circuit, test mode on | `function` | 18.8 mW | | at most 22 (`power`) |
-| gain in transient, -30 dBm at 3.5 GHz, test bus stepped by the sequencer | `function` | 13.40 dB | 12.59 dB, slow_hot | at least 10 (`function_typical`, `function`) |
-| gain predicted by the detector against the measured gain | `function` | 0.009 dB | 0.73 dB, fast_cold | at most 2 (`test_mode`) |
-| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.008 to 0.80 dB | | at most 2 (`detector_mismatch`, our own row) |
-| start-up after 90% of a 0.1 us and a 100 us supply ramp | `startup` | 0.17 us and 0 | 0.36 us, slow_cold | at most 10 (`startup`) |
-| change of the core currents over 1.08 to 1.32 V | `supply` | 1.5% | | at most 3 (`supply_sensitivity`, our own row) |
-| input coil Q at 2.4, 3.5 and 4.5 GHz | `coil` | 9.31, 9.99, 9.68 | | at least 9.3 (`coil_q`, our own row) |
-| model gain at 3.5 GHz against the whole circuit's | `model` | 0.005 dB | 0.10 dB, slow_cold | at most 1 (`model_agreement`) |
-| model's lowest gain from 2.4 to 4.5 GHz | `model` | 12.18 dB | 11.20 dB, slow_hot | at least 10 (`model_gain`, our own row) |
+| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 12.19 dB | 11.13 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
+| noise figure, highest over the band | `noise` | 3.70 dB | 4.47 dB, slow_hot | at most 4.5 (`noise_figure`) |
+| noise figure at 3.5 GHz | `noise` | 3.19 dB | | stretch 3.5 at typical |
+| S11, highest over the band | `sparam` | -10.14 dB | -9.84 dB, fast_cold | at most -8 (`input_match`) |
+| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.198 | 1.179, slow_hot | at least 1 (`stability`) |
+| mu of the common mode, three-port | `sparam` | 1.254 | 1.225, slow_hot | at least 1 (`stability_common_mode`, our own row) |
+| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.66 to 5.79% | 6.57%, slow_hot | at most 30 (`noise_cancellation`) |
+| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | -1.0 dBm | | at least -12 (`iip3`) |
+| power, whole circuit, test mode on | `function` | 19.15 mW | | at most 22 (`power`) |
+| gain in transient, -30 dBm at 3.5 GHz, test bus stepped by the sequencer | `function` | 13.49 dB | 12.57 dB, slow_hot | at least 10 (`function_typical`, `function`) |
+| gain predicted by the detector against the measured gain | `function` | 0.27 dB | 1.15 dB, fast_cold | at most 2 (`test_mode`) |
+| the same, detector and bus alone, 20 mismatch samples | `detector` | 0.02 to 0.78 dB | | at most 2 (`detector_mismatch`, our own row) |
+| detector settle to 0.1 dB after the tone starts | `detector` | 40 ns | 58 ns, slow_hot | at most 100 (`detector_settle`, our own row) |
+| first-pass monitor reads against their nets; reads with `valid` low | `function` | 0.0004 mV; 0 | 0.0093 mV, slow_cold | at most 1; 0 (`bus_stepping`, `bus_valid`, our own rows) |
+| bus held with `ten` low and every select high | `testbus` | 0.025 mV | 0.154 mV, slow_hot | at most 1 (`testbus_off`, our own row) |
+| start-up until every stage current and bias net has settled, 0.1 and 100 us ramps | `startup` | 1.68 and 2.00 us | 2.37 us, fast_cold | at most 10 (`startup`) |
+| loop phase margin, servo, cascodes and bus buffers | `loopgain` | 66.8 deg | 63.9 deg, fast_cold | at least 45 (`loop_phase_margin`, our own row) |
+| vdd - vb_fol; cascode drain less source | `margins` | 0.249 V; 0.377 V | 0.102 V and 0.317 V, slow_hot | at least 0.1 and 0.24 (our own rows); 0.154 V and 0.296 V at ff, 1.08 V, 85 C |
+| change of the core currents over 1.08 to 1.32 V | `supply` | 1.71% | | at most 3 (`supply_sensitivity`, our own row) |
+| input coil Q, lowest from 2.4 to 4.5 GHz | `coil` | 9.31 | | at least 9.3 (`coil_q`, our own row) |
+| model gain at 3.5 GHz against the whole circuit's | `model` | 0.007 dB | 0.028 dB, slow_hot | at most 1 (`model_agreement`) |
+| model's gain error over the band against the whole circuit's | `model` | 0.17 dB | 0.18 dB, fast_cold | at most 1 (`model_band_agreement`, our own row) |
+| model's lowest gain from 2.4 to 4.5 GHz | `model` | 12.09 dB | 11.01 dB, slow_hot | at least 10 (`model_gain`, our own row) |
 | sequencer testbench failures, reset unknowns | `sequencer` | 0 and 0 | | 0 (`sequencer_bench`, `sequencer_reset`) |
 | violations after detailed routing; worst slack slow and fast, 5% derate | `flow` | 0; 0.36 and 0.09 ns (hold) | | 0; at least 0 (`sequencer_routed`, `sequencer_slack_slow`, `sequencer_slack_fast`) |
-| core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.16 dB | 11.20 dB, slow_hot | at least 10 (`core_gain`) |
+| core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.27 dB | 11.22 dB, slow_hot | at least 10 (`core_gain`) |
 | farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 12.97 um | | at most 20 (`tie_distance`, our own row) |
 
-The extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
-typical on the schematic), 0.2 dB of S11 and 0.13 dB of noise figure at
-typical; the design notes give the cause. At slow_hot the extracted noise
-figure is 4.38 dB against 4.41 dB on the schematic. The supply current at
-typical is 15.6 mA: CG 1.59 mA, CS 6.01 mA, each follower 3.56 mA, and 0.9 mA
-for bias, detector and test bus. The model's noise figure at 3.5 GHz is within
-0.07 dB of the circuit's at every corner, and its IIP3 is 1.1 dB above the
-two-tone bench's at typical (`doc/model.rst`, `doc/records/model.txt`).
-
-Since that run the bias and the followers were reworked for headroom and
-start-up (design notes, "Margins and start-up"). On the extracted core the
-noise figure at slow_hot is now 4.47 dB and the lowest gain there 11.17 dB, and
-the supply current at typical is 16.0 mA with 1.83 mA in the CG
-(`signoff sim signoff/lna.toml noise`, `sparam` and `supply`). The follower
-loop keeps vb_fol at least 0.10 V under vdd at every corner and at ff, 1.08 V,
-85 C, and the cascode's drain-source voltage stays at least 0.295 V against
-its greatest Vdsat of 0.24 V (`margins` bench, our own rows). The start-up,
-now the time until every stage current and bias net has settled, reads 1.3 to
-3.6 us (`startup` bench).
+The supply current at typical is 15.96 mA (`supply` bench, 1.2 V). The
+extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
+typical on the schematic); the design notes give the cause. The noise figure
+at slow_hot keeps only 0.03 dB of margin on its row, and the core's route
+resistance, which no row sees yet, would take more than that (design review,
+R28). The model's noise figure and IIP3 are compared with the circuit's in
+`doc/model.rst` and `doc/records/model.txt`.
 
 Every stacked core device stays above Vdsat at every corner nominally, the
 cascode with at least 59 mV at every corner and crossing and above Vdsat in
@@ -89,16 +89,25 @@ mismatch samples at 1.08 V, and sit 1 mV below at ss, 1.08 V, 85 C with bcs
 passives, where the follower loop keeps only 0.053 V of range (`make
 headroom`, on the schematic, recorded in `doc/records/headroom.txt`). The
 crossings of the supply and temperature ranges beyond the four corners are
-recorded in `doc/design_notes.rst`.
+recorded in `doc/records/crossings.txt` and the design notes.
 
-Run times in that CI run, each run on one thread with eight runs sharing the
-machine: extracting the core 3 s, its DRC 12 s and LVS 3 s; `sparam` 33 to
-57 s a corner, `noise` 51 to 85 s, `cancel` 38 to 88 s a sample (80 samples,
-77 minutes in all), `detector` 50 to 71 s a sample (20 minutes), `function`
-12 to 13.5 minutes a corner (52 minutes), `startup` 11 minutes for its eight
-runs, `twotone` 8 minutes, `model` 44 to 69 s a corner, `flow` 112 s,
-`sequencer` about a second, and the others seconds. The whole CI run took 28.3
-minutes of wall time and 186 CPU minutes on 8 cores.
+CPU time of each bench in that CI run, summed over its runs (each on one
+thread, eight runs sharing the machine), against the plan's budget:
+
+| bench | runs | CPU minutes | budget |
+|---|---|---|---|
+| `function` | 4 | 37.0 | 45 |
+| `cancel` | 80 | 22.1 | 25 |
+| `detector` | 24 | 18.7 | 20 |
+| `startup` | 8 | 8.3 | 15 |
+| `sparam`, `noise`, `loopgain` | 4 each | 3.8, 4.8 and 13.4 (22.0) | 20, over by 2.0 |
+| `twotone`, `model` | 1 and 4 | 6.9 and 4.3 (11.2) | 15 |
+| the others (`margins`, `supply`, `testbus`, `coil`, `flow`, `sequencer`) | 13 | 3.1 | 20 |
+
+The spec check of `signoff/lna.toml` took 18.0 minutes of wall time and its
+planted faults 6.1 minutes; the core's configuration took under a minute. The
+whole CI run took 25.5 minutes of wall time, against the plan's 25. Its total
+CPU time was not recorded; the bench runs above add to 122 CPU minutes.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
