@@ -270,6 +270,299 @@ an extra AC run (33 s a cancellation sample). With the tone on, the transient
 still costs about 1.9 s per ns, so the function bench keeps the tone to its
 last 200 ns (see Test-bus reads).
 
+Stage drawings
+--------------
+
+The CG stage, the CS stage and the load row were redrawn so that the
+resistance of ``rfin``, ``cg_out``, ``cs_out`` and the supply returns is drawn
+for and counted. Each wire and via array on those nets is entered in the route
+book as it is drawn, and the figures below are ``route::ohm NAME 0`` (the
+kit's target sheet and cut resistances) and ``route::ohm NAME 1`` (the
+maxima), read after the stage scripts of ``make layout`` have run. The top
+level still has to be wired to the new pins, so the core figures here come
+from a scratch top level (not committed) that joins the stages as before and
+feeds ``rfin`` on TopMetal2 8 to 12 um wide.
+
+**rfin in the CG stage.** ``rfin`` enters at the stage's left edge on
+TopMetal1, 14.5 um tall, and runs 28 um to the device. Two TopMetal1 arms lie
+over the source sides of the two rows, and under each arm a Metal3 to Metal5
+plate inside the tie ring carries full via arrays. Each source column rises to
+its plate on Metal3 with three Via2 cuts, and each drain column takes one Via2
+at its end next to the ``cg_out`` bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece of ``rfin_cg``
+     - size or cuts
+     - ohm, target
+   * - TopMetal1 from the left edge
+     - 14.46 by 28.15 um
+     - 0.035
+   * - TopMetal1 arms, a third of the plates in series
+     - 6.26 um together
+     - 0.019
+   * - TopVia1, Via4, Via3
+     - 108, 310, 310
+     - 0.020, 0.029, 0.029
+   * - plates and Metal3 fingers
+     - 26 fingers of 0.22 um
+     - 0.018
+   * - Via2, three a source column
+     - 78
+     - 0.115
+   * - the unit's Via1, four a column
+     - 104
+     - 0.087
+   * - the unit's contacts, six a column
+     - 156
+     - 0.109
+   * - total
+     -
+     - 0.462 (0.840 at the maxima)
+
+The aim was about 0.3 ohm for the stages' share of the route. It is missed,
+because 0.31 ohm sits in the 26 source columns themselves: the unit holds four
+Via1 and six contacts a column, and its 1.73 um Metal2 strip takes at most four
+Via2. From the unit's Metal2 strips up the branch is 0.27 ohm. Three attempts,
+each read from the route book and from the stage extracted alone:
+
+1. Four Via2 a source column and plates 3.5 um tall reaching over the ring:
+   0.404 ohm, but ``rfin`` to ``cg_out`` rose from 28.9 to 31.5 fF, because
+   source and drain Metal3 then ran side by side for 0.3 um at the drain end.
+2. Three Via2 a source column: 0.432 ohm and 28.9 fF.
+3. The TopMetal1 run raised 1.6 um further from C1's top plates, the plates kept
+   inside the ring and the arms trimmed to the via arrays: 0.462 ohm, with the
+   stage's ``rfin`` wiring down from 52.5 to 49.3 fF.
+
+We kept the third. The TopMetal1 run across the stage costs about 3 fF (a 2 um
+stub in its place read 3 fF less), so moving the device 20 um to the left
+would save about 2 fF and 0.025 ohm, at about 1.2 fF more on ``cg_out`` by the
+cost of its bus. It was not done.
+
+**rfin in the CS stage.** A TopMetal1 strip 16 um tall at the left edge lands
+straight on the left top plates of C_in, and two TopMetal1 joins 4 um tall tie
+them to the right plates: ``rfin_cs`` reads 0.008 ohm. In parallel with the CG
+branch behind the core's feed the two come to 0.008 ohm. C_in's bottom plates
+now reach the CS gate spine through a Metal2 to Metal5 stack 10 um tall with 63
+cuts a level (0.43 ohm at target), where 10 cuts a level gave 2.7 ohm.
+
+**The unit's strips hold most of the rfin to cg_out coupling.** One unit
+extracted alone (Magic, ``cthresh 0``) has 0.534 fF between the source and
+drain columns of each finger, 0.27 fF in Metal1 and 0.26 fF in its own Metal2
+strips. The CG device's 50 fingers therefore hold 26.7 fF of the 28.9 fF from
+``rfin`` to ``cg_out``, and that part stays while the unit does. Our own strips
+in the CG stage no longer run side by side, which keeps the stage at 29.0 fF.
+In the CS stage each Metal3 strap now sits at the far end of its pads and spans
+only its own three columns, the Metal4 lines are 0.71 um wide and 1.08 um
+apart, and alternate columns are mirrored so that neighbouring columns face
+each other with the same net across the 0.25 um gap between units. ``cs_out``
+to ``mid`` fell from 94.9 to 74.7 fF in the stage alone: 5.3 fF from the
+straps, 0.9 fF from the lines and 14.1 fF from the mirroring.
+
+**Routes and current density.** The currents are the larger of fast_cold and
+ff, 1.08 V, 85 C with bcs passives (CS 7.34 mA, CG 1.96 mA, both at the hot
+crossing). They come from the net voltages of ``signoff sim signoff/lna.toml
+margins --corner fast_cold -j 1 --samples 0`` and its ``at`` of 85 C and
+1.08 V, read again from a copy of each run's deck with ``cg_out`` saved and
+one load unit added to give its resistance at that corner (358.8 and
+363.3 ohm). At slow_hot the same reading gives CS 5.54 mA and CG 1.68 mA
+(440.4 ohm a unit). Every wire and via is within 80% of the kit's limit at
+105 C. The tightest pieces:
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - piece
+     - current
+     - density
+     - 80% of the limit
+   * - ``cs_out_stage``
+     - CS stage bus, Metal4 5.0 um
+     - 7.34 mA
+     - 1.47 mA/um
+     - 1.6 mA/um
+   * - ``cs_out_stage``, ``vss_cs``
+     - column lines, Metal4 0.71 um
+     - 0.92 mA
+     - 1.29 mA/um
+     - 1.6 mA/um
+   * - ``cs_out_stage``
+     - Via3, two a cascode unit
+     - 0.31 mA
+     - 0.15 mA a cut
+     - 0.32 mA
+   * - ``cs_out_stage``
+     - load row pin, Metal4 6.0 um
+     - 7.34 mA
+     - 1.22 mA/um
+     - 1.6 mA/um
+   * - ``cg_out_stage``
+     - CG stage bus, Metal3 1.6 um
+     - 1.96 mA
+     - 1.23 mA/um
+     - 1.6 mA/um
+   * - ``cg_out_stage``, ``vdd_load``
+     - R_CG heads, the generator's 9 Via1 and 11 contacts
+     - 1.96 mA
+     - 0.22 and 0.18 mA a cut
+     - 0.32 and 0.24 mA
+   * - ``rfin_cg``
+     - source fingers, Metal3 0.22 um
+     - 0.075 mA
+     - 0.075 mA a line
+     - 0.48 mA
+
+The route book gives ``rfin_cg`` 0.462 and 0.840 ohm, ``rfin_cs`` 0.008 and
+0.010, ``cg_out_stage`` 3.44 and 6.34 (2.2 of it in the load row's R_CG head
+and drop), ``cs_out_stage`` 1.27 and 1.97 (0.48 of it from the load row's pin
+to the far pair of R_CS units), ``vdd_load`` 0.090 and 0.184, and ``vss_cs``
+0.320 and 0.631. At slow_hot with the maxima the load row's vdd return drops
+1.3 mV (7.22 mA) and the CS stage's vss return 3.5 mV (5.54 mA). Both figures
+hold only when the top level feeds the load row's rail along its top edge and
+the CS stage's rail from below, under the array (x from 63 to 92 um). Fed from
+its left end, the CS rail alone would add 0.8 ohm and 4.5 mV.
+
+Each vdd head of the load row has a Metal1 and Metal2 pad beyond the head with
+32 Via1 of our own, kept 0.29 um clear of the generator's nine, and 40 Via2,
+and so has each R_CS bottom head. The R_CS pads join one Metal4 band across the
+row, and the ``cs_out`` pin drops from the band between the first R_CS units
+and R_CG, where the buffer's ``inn`` should be read. The order stays
+D S S S G S S D.
+
+**Wiring capacitance before and after.** Core figures are from ``signoff
+extract signoff/core.toml lna_core``, summing every capacitor on the net, the
+after column with the scratch top level. Stage figures are from Magic's
+extraction of each cell alone out of ``build/layout/lna_core.gds``
+(``ext2spice`` with ``cthresh 0``), CG and CS stage plus load row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - core before
+     - core after
+     - stages before
+     - stages after
+   * - ``rfin``
+     - 80.8 fF
+     - 91.0 fF
+     - 64.2 fF
+     - 72.0 fF
+   * - ``rfin`` to ``cg_out``
+     - 28.9 fF
+     - 29.0 fF
+     - 28.9 fF
+     - 29.0 fF
+   * - ``cg_out``
+     - 54.9 fF
+     - 54.4 fF
+     - 41.9 fF
+     - 41.1 fF
+   * - ``cs_out``
+     - 155.9 fF
+     - 137.1 fF
+     - 133.7 fF
+     - 115.6 fF
+
+``rfin`` grows in the stages by 7.8 fF, 3 fF of it the TopMetal1 run across
+the CG stage and most of the rest the plates and arms. The core stays within
+today's 80.8 fF only if the top level's feed adds at most 8.8 fF, against
+16.6 fF for today's Metal4 trunk. Monitor to bias coupling in the CG stage
+alone fell from 0.27 fF to below 0.01 fF (``mon_cg`` to ``vb_cg``) and from
+0.66 to 0.03 fF (``mon_cg`` to ``cg_dc``), with vss strips between the bias and
+monitor pins of both stages.
+
+With the scratch top level the binding rows read: NF at slow_hot 4.443 dB
+against 4.469 dB before (``signoff sim signoff/lna.toml noise --corner
+slow_hot -j 1 --samples 0``), and at typical a lowest gain of 12.24 dB against
+12.20, S11 of -9.94 dB against -10.14 and mu of 1.198 against 1.198
+(``sparam --corner typical``). S11 at fast_cold reads -9.67 dB against -9.84.
+The S11 loss follows the extra ``rfin`` capacitance of the stages and of the
+scratch feed.
+
+**A TopMetal2 port label hides the core's net names from signoff sim.** With
+the core's ``rfin`` label on TopMetal2, ``signoff run signoff/core.toml --only
+drc,lvs,pex`` passed, but ``signoff sim`` ran no name match on the extracted
+core. Its netlist kept Magic's own net names, and the ``noise`` post step
+stopped with "no MOS with drain cg_out and source rfin". The same layout with
+the label on TopMetal1 simulated as usual.
+
+.. list-table:: Pins of the stage cells (cell coordinates, um)
+   :header-rows: 1
+
+   * - cell and outline
+     - pin
+     - layer
+     - x
+     - y
+   * - ``cg_stage``, 52 by 68.17
+     - ``rfin``
+     - TopMetal1
+     - 0 to 1 (metal to 28.25)
+     - 53.69 to 68.15
+   * -
+     - ``vss``
+     - Metal3
+     - 0 to 45.5
+     - 0 to 6
+   * -
+     - ``vb_cg``, ``cg_dc``
+     - Metal3
+     - 46.3 to 46.9, 48.3 to 48.9
+     - 0 to 0.6
+   * -
+     - vss strip, then ``mon_cg``
+     - Metal3
+     - 49.4 to 49.8, 50.3 to 50.9
+     - 0 to 0.6
+   * -
+     - ``cg_out``
+     - Metal3
+     - 51.4 to 52
+     - 60.27 to 61.87
+   * - ``cs_stage``, 96 by 67.3
+     - ``rfin``
+     - TopMetal1
+     - 0 to 1 (metal to 3.4)
+     - 30 to 46
+   * -
+     - ``vss``
+     - Metal3
+     - 0 to 91.6, fed from 63 to 92
+     - 0 to 8
+   * -
+     - ``vb_cs``, ``vb_cas``
+     - Metal3
+     - 92.2 to 92.8, 93.4 to 94.0
+     - 0 to 1
+   * -
+     - vss strip, then ``mon_cs``
+     - Metal3
+     - 94.3 to 94.7, 95.2 to 95.8
+     - 0 to 1.52
+   * -
+     - ``cs_out``
+     - Metal4
+     - 95 to 96
+     - 38 to 43
+   * - ``load_row``, 40.2 by 22.9
+     - ``vdd``
+     - Metal3
+     - 0 to 40.2, fed along the top edge
+     - 14.9 to 22.9
+   * -
+     - ``cs_out``
+     - Metal4
+     - 13 to 19
+     - 0 to 0.6
+   * -
+     - ``cg_out``
+     - Metal3
+     - 21.35 to 23.85
+     - 0 to 0.6
+
 Benches
 -------
 
