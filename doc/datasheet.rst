@@ -409,45 +409,45 @@ Records beyond the band
 
 Sweeps too long for the sign-off use the real-number model (``doc/model.rst``)
 with its parameters from block runs of the extracted core at each corner.
-``make model-records`` wrote them into ``doc/records/model.txt`` (one run of
+``make model-records`` at commit e28c731 wrote them into ``doc/records/model.txt`` (one run of
 ``signoff sim benches/records.toml model_records`` a corner, and the two-tone
 bench at typical).
 
 =====================================  =======  ========  =========  =========
 model figure                           typical  slow_hot  slow_cold  fast_cold
 =====================================  =======  ========  =========  =========
-gain at 1 GHz (dB)                     17.07    16.76     17.38      17.13
-gain at 6 GHz (dB)                     10.13    8.91      9.45       10.94
-noise figure at 1 GHz (dB)             8.93     9.86      8.51       8.11
-noise figure at 6 GHz (dB)             5.00     5.91      4.70       4.33
-input 1 dB compression point (dBm)     -8.0     -11.8     -9.0       -7.5
-IIP3 (dBm)                             +1.6     -2.3      +0.8       +2.3
+gain at 1 GHz (dB)                     16.89    16.41     17.38      17.07
+gain at 6 GHz (dB)                     9.59     8.25      8.90       10.50
+noise figure at 1 GHz (dB)             7.69     8.60      7.22       6.90
+noise figure at 6 GHz (dB)             5.38     6.41      5.15       4.63
+input 1 dB compression point (dBm)     -10.9    -14.5     -12.4      -9.7
+IIP3 (dBm)                             -1.5     -5.0      -2.8       +0.1
 =====================================  =======  ========  =========  =========
 
-The two-tone transient at typical reads an IIP3 of +0.5 dBm, 1.1 dB below the
-model's, because the model's curvatures come from DC sweeps and miss the
-distortion that appears only at RF. The model's compression point and its
-figures outside 2.4 to 4.5 GHz have not been compared with the transistors.
-Below 2.4 GHz the noise figure rises quickly, because the shunt input coil
-(16 ohm of reactance at 1 GHz) loads the 50 ohm port.
+The model's gain at 1 GHz is 0.45 to 0.58 dB above the whole circuit's AC
+gain there, and at 6 GHz 0.21 to 0.22 dB below it (the record holds both). The two-tone transient at
+typical reads an IIP3 of -1.0 dBm, 0.45 dB above the model's, because the
+model's curvatures come from DC sweeps and miss the distortion that appears
+only at RF. The model's compression point and its noise figure outside 2.4 to
+4.5 GHz have not been compared with the transistors. Below 2.4 GHz the noise
+figure rises quickly, because the shunt input coil (16 ohm of reactance at
+1 GHz) loads the 50 ohm port.
 
 Not met
 -------
 
 Every binding row of the specification is met at every corner. These are not:
 
-- The stretch gain of 14 dB at typical reads 12.10 dB. The extraction took
+- The stretch gain of 14 dB at typical reads 12.19 dB. The extraction took
   about 1 dB of it (13.17 dB on the schematic).
-- The corner work aimed at 4.2 dB of noise figure at slow_hot on the
-  schematic, to leave margin for the extraction. Three recorded attempts
-  reached 4.41 dB (design notes), and the extracted core reads 4.38 dB against
-  the limit of 4.5 dB.
-- At the ss crossing with best-case passives (1.2 V, 27 C) the follower tail
-  current moves 3.3% over 1.08 to 1.32 V, against our own 3% at typical
-  (``make crossings``), because the followers' Vgs leaves ``vb_fol`` little
-  room at 1.08 V.
-- The model's IIP3 is 1.1 dB above the two-tone transient at typical, and its
-  compression point and out-of-band figures have not been compared with the
-  transistors.
+- The noise figure at slow_hot reads 4.47 dB against the limit of 4.5 dB, a
+  margin of 0.03 dB. The corner work aimed at 4.2 dB, and three recorded
+  attempts did not reach it (design notes). The core's wire resistance, which
+  the capacitance-only extraction leaves out, is not simulated yet.
+- At ss, 1.08 V, 85 C with best-case passives the follower loop keeps 0.053 V
+  of range against our own 0.1 V, and the follower tails sit 1 mV below Vdsat
+  (``make headroom``). In mismatch at 1.08 V the tails fall up to 7.6 mV below
+  Vdsat in some samples.
+- The model's compression point and out-of-band figures have not been
+  compared with the transistors.
 - The settle count for a tester load above 2 pF has not been simulated.
-

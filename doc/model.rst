@@ -261,12 +261,11 @@ point, and the test bus selecting it onto 2 pF. A DC difference v across the
 pair's gates lowers ``atb`` by c v^2 (a fifth-order fit over +-40 mV), and a
 3.5 GHz tone of peak Vp puts k Vp across them, k from an AC run, so
 a_det = c k^2 / 2. The time constant is the low-frequency delay from a current
-into the pair's drain to ``atb`` at 100 kHz. At typical a_det is 7.78 V^-1 and
-the time constant 72 ns (``signoff sim signoff/lna.toml model --corner
-typical``). Without a parameter file a_det follows the readout's constants at
-typical (n = 1.43, k = 0.692, G = 0.943, which give 7.72 V^-1) and the time
-constant is 72 ns, so ``scripts/detector_readout.py`` turns the model's four
-readings back into its output amplitude within 1%.
+into the pair's drain to ``atb`` at 100 kHz. At typical a_det is 8.58 V^-1 and
+the time constant 16 ns (``model`` bench of the CI run of commit 8be2e47).
+Without a parameter file a_det follows the readout's constants at typical
+(n = 1.394, k = 0.739, G = 0.915, which give 8.98 V^-1) and the time constant
+is 16 ns.
 
 Agreement with the circuit
 --------------------------
@@ -274,7 +273,7 @@ Agreement with the circuit
 ``signoff sim signoff/lna.toml model --corner CORNER`` runs the block runs,
 the model with a -30 dBm tone at each 0.1 GHz step from 2.4 to 4.5 GHz, and
 an AC run of the whole circuit from the same netlist. The figures below come
-from one such run at each corner.
+from the ``model`` bench of the CI run of commit 8be2e47, one run a corner.
 
 .. list-table::
    :header-rows: 1
@@ -286,55 +285,55 @@ from one such run at each corner.
      - slow_cold
      - fast_cold
    * - gain error at 3.5 GHz (dB, ``gain_error_db``)
-     - 0.001
-     - 0.014
      - 0.007
-     - 0.010
+     - 0.028
+     - 0.018
+     - 0.005
    * - gain error at 2.4 GHz (dB)
-     - 0.19
      - 0.17
-     - 0.20
-     - 0.20
+     - 0.15
+     - 0.18
+     - 0.18
    * - gain error at 4.5 GHz (dB)
      - 0.11
-     - 0.11
-     - 0.11
-     - 0.11
+     - 0.12
+     - 0.12
+     - 0.10
    * - largest gain error from 2.4 to 4.5 GHz (dB, ``gain_error_band_db``)
-     - 0.19
      - 0.17
-     - 0.20
-     - 0.20
+     - 0.15
+     - 0.18
+     - 0.18
    * - the same for the block runs' own transfers put together (dB, ``blocks_error_db``)
      - 0.063
-     - 0.067
      - 0.066
+     - 0.065
      - 0.063
    * - largest error of the ``rfin`` amplitude over the band (dB)
-     - 0.020
      - 0.019
-     - 0.020
-     - 0.021
+     - 0.017
+     - 0.017
+     - 0.023
    * - model's lowest gain over the band (dB, ``gain_min_db``)
-     - 12.00
-     - 11.02
-     - 11.56
-     - 12.62
+     - 12.09
+     - 11.01
+     - 11.70
+     - 12.78
    * - circuit's gain at 3.5 GHz (dB)
-     - 13.60
-     - 12.85
-     - 13.41
-     - 14.05
+     - 13.69
+     - 12.82
+     - 13.54
+     - 14.22
    * - model's IIP3 (dBm)
-     - +1.80
-     - -2.21
-     - +0.98
-     - +2.49
+     - -1.46
+     - -5.00
+     - -2.79
+     - +0.07
    * - detector's a_det (V^-1) and time constant (ns)
-     - 7.78, 72
-     - 6.92, 85
-     - 9.11, 80
-     - 9.07, 60
+     - 8.58, 16
+     - 7.59, 23
+     - 9.92, 18
+     - 10.08, 13
 
 The gain error at 3.5 GHz is small because each block is fitted over the whole
 band, so the fits' errors pass through zero near its middle. The error over
@@ -349,13 +348,13 @@ is the fits'. The rows ``model_agreement``
 circuit's to 9.59 dB at 4.5 GHz (``signoff sim signoff/lna.toml model --corner
 slow_hot`` on a patched copy).
 
-The records (``make model-records``) run the same bench at every corner with
-the whole circuit's AC run from 1 to 6 GHz and ``.noise`` runs of the whole
-circuit at 2.4 and 4.5 GHz. Outside the band, where nothing is fitted, the
-model's gain drifts from the circuit's, to between 0.49 and 0.64 dB above it
-at 1 GHz and between 0.20 and 0.23 dB below it at 6 GHz. Its noise figure,
-calibrated at 3.5 GHz, reads 0.12 to 0.14 dB under the circuit's at 2.4 GHz
-and 0.15 to 0.18 dB over it at 4.5 GHz:
+The records (``make model-records`` at commit e28c731) run the same bench at
+every corner with the whole circuit's AC run from 1 to 6 GHz and ``.noise``
+runs of the whole circuit at 2.4 and 4.5 GHz. Outside the band, where nothing
+is fitted, the model's gain drifts from the circuit's, to between 0.45 and
+0.58 dB above it at 1 GHz and between 0.21 and 0.22 dB below it at 6 GHz. Its
+noise figure, calibrated at 3.5 GHz, reads 0.13 to 0.15 dB under the
+circuit's at 2.4 GHz and 0.15 to 0.17 dB over it at 4.5 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -367,30 +366,30 @@ and 0.15 to 0.18 dB over it at 4.5 GHz:
      - slow_cold
      - fast_cold
    * - 2.4 GHz
-     - 3.38, 3.51
-     - 3.97, 4.11
-     - 3.05, 3.18
-     - 2.91, 3.03
+     - 3.33, 3.47
+     - 3.95, 4.09
+     - 2.99, 3.13
+     - 2.86, 2.99
    * - 3.5 GHz
-     - 3.15, 3.17
-     - 3.77, 3.78
+     - 3.18, 3.19
+     - 3.82, 3.83
      - 2.88, 2.89
-     - 2.70, 2.71
+     - 2.71, 2.72
    * - 4.5 GHz
-     - 3.81, 3.65
-     - 4.55, 4.38
-     - 3.57, 3.41
-     - 3.27, 3.12
+     - 3.86, 3.70
+     - 4.64, 4.47
+     - 3.59, 3.43
+     - 3.29, 3.15
 
 Intercept and compression
 -------------------------
 
-The model's curvatures come from DC sweeps, and its IIP3 reads +1.80 dBm at
-typical against +0.50 dBm from the two-tone bench (``make model-records``,
-``doc/records/model.txt``). The record's stage run applies the two-tone
-bench's stimulus to the whole circuit with every stage node saved, and takes
-the IM3 at each node against its tone, in the circuit and in the model
-(typical only):
+The model's curvatures come from DC sweeps, and its IIP3 reads -1.46 dBm at
+typical against -1.02 dBm from the two-tone bench (``make model-records`` at
+commit e28c731, ``doc/records/model.txt``). The record's stage run applies the
+two-tone bench's stimulus to the whole circuit with every stage node saved,
+and takes the IM3 at each node against its tone, in the circuit and in the
+model (typical only):
 
 .. list-table::
    :header-rows: 1
@@ -401,42 +400,40 @@ the IM3 at each node against its tone, in the circuit and in the model
      - circuit, less what ``rfin`` brings
      - model
    * - ``rfin``
-     - -75.9
+     - -75.2
      -
      - none, the input is linear
    * - ``cg_out``
-     - -68.3
-     - -65.5
-     - -64.3
+     - -65.3
+     - -63.1
+     - -58.3
    * - ``cs_out``
-     - -71.5
-     - -68.6
-     - -76.6
+     - -75.8
+     - -73.3
+     - -86.6
    * - ``outp``
-     - -60.5
-     - -59.7
-     - -60.9
+     - -56.4
+     - -55.7
+     - -54.1
    * - ``outn``
-     - -61.5
-     - -60.7
-     - -67.8
+     - -60.1
+     - -59.2
+     - -62.6
    * - IIP3, ``outp - outn`` (dBm)
-     - +0.50
+     - -1.02
      -
-     - +1.80
+     - -1.46
 
-As far as these runs show, the 1.3 dB comes from three places. The circuit's
-``rfin`` carries IM3 of its own, because the CG's input current is nonlinear,
-while the model's input network is linear. Carried through each stage's gain,
-that IM3 partly cancels the stage's own, so each stage output is cleaner with
-it than without it. Less that part, the CG stage's IM3 agrees with the model
-within 1.2 dB, so its DC curvature holds at RF, but the CS stage's IM3 is
-8 dB above the model's, so the DC sweep misses most of the CS stage's
-distortion at 3.5 GHz. The followers then add most of the output IM3 on both
-sides, in the circuit as in the model. The model ends within 0.4 dB of the
-circuit on the p side and 6.3 dB cleaner on the n side, which sets its
-intercept above the circuit's. The runs don't separate the followers' own IM3
-from what their inputs bring, because the model's phases are not recorded.
+As far as these runs show, the two intercepts agree within 0.45 dB only
+because errors of opposite sign meet. The circuit's ``rfin`` carries IM3 of
+its own, because the CG's input current is nonlinear, while the model's input
+network is linear. Less that part, the model's CG stage is 4.8 dB more
+distorted than the circuit's, and its CS stage 13 dB cleaner, so the DC sweep
+overstates the CG's curvature and misses most of the CS stage's distortion at
+3.5 GHz. The followers then add most of the output IM3 on both sides. The
+model ends 1.6 dB more distorted than the circuit on the p side and 3.4 dB
+cleaner on the n side. The runs don't separate the followers' own IM3 from
+what their inputs bring, because the model's phases are not recorded.
 
 The 1 dB compression point of a polynomial model lies 9.6 dB below its IIP3.
 It is recorded as the model's own and has not been checked against a

@@ -37,7 +37,7 @@ module lna_model (
   localparam real READOUT_SLOPE = 1.394;
   localparam real READOUT_COUPLING = 0.739;
   localparam real READOUT_GAIN = 0.915;
-  localparam real DET_TAU = 72e-9;
+  localparam real DET_TAU = 16e-9;
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE = 1.602176634e-19;
