@@ -13,7 +13,7 @@ A cascoded common-source (CS) stage takes the same input through a coupling
 capacitor. The CG device's channel noise appears at the CG and CS outputs in
 phase, while the signal appears in antiphase, so the differential output adds
 the signal and cancels that noise when gm_CS R_CS equals gm_CG R_CG. With
-R_CG = 400 ohm and R_CS = 80 ohm the CS device runs at five times the CG
+R_CG = 400 ohm and R_CS = 66.5 ohm the CS device runs at six times the CG
 device's gm. Two source followers (3.5 mA each) drive the mixer. A shunt coil
 of 2.5 nH at the input (a lumped model with Q of 9.3 to 10, off the macro)
 carries the CG current to ground and tunes out the input capacitance.
@@ -32,7 +32,7 @@ the on-chip test sequencer.
 block                      contents
 =========================  ==============================================
 CG stage                   5 units of 10 fingers (2 um x 0.13 um), R_CG 400 ohm, 1.6 mA
-CS stage                   40 units of 5 fingers, cascode, R_CS 80 ohm, 6.0 mA
+CS stage                   40 units of 5 fingers, cascode, R_CS 66.5 ohm, 7.1 mA
 buffer                     two source followers of 10 units, degenerated tails
 bias                       constant gm, start-up, CG drain servo, replicas
 detector                   weak-inversion pair and replica, bus buffers

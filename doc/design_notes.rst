@@ -844,6 +844,276 @@ Vdsat at ss, 1.08 V, 85 C with bcs passives, where the follower loop keeps
 0.053 V of range (listed in ``signoff/pending``). The supply row's 3% now holds
 at every crossing, 2.5% at worst.
 
+Margins on the redrawn core
+---------------------------
+
+The core is being redrawn with designed wiring: the ``rfin`` route at most
+0.5 ohm, at most 80 fF of wiring on each output and no strip coupling from
+``rfin`` to ``cg_out``. The aims on that core are NF at most 4.2 dB at
+slow_hot, a lowest gain of at least 14 dB at typical and mu of at least 1.2 at
+every corner, within 22 mW. We sized the circuit for them ahead of the new
+drawing, so every figure here comes from an estimate of the redrawn core.
+
+**The estimate.** A scratch copy of ``spice/lna.spice``, not committed, puts
+0.5 ohm between the port and the core's ``rfin`` and adds today's extracted
+wiring (``signoff extract signoff/lna.toml lna_core``) to the schematic stages
+as capacitors. ``cg_out`` gets 26 fF, its 28.9 fF to ``rfin`` left out,
+``rfin`` 40 fF and ``cs_out`` 54 fF to quiet nets, and each output 80 fF in
+place of 135 fF. Couplings between two signal nets of one stage stay
+couplings, and the 95 fF between the cascode's drain and source strips is the
+one that matters. The cascode returns the current that reaches its source, so
+the same 95 fF to ground read 0.10 dB more NF at slow_hot and 0.34 dB less
+gain at typical on attempt 2 below. The wiring of the stages' inner nets
+(``mid``, the CS gate, the follower gates and tails) is left out. With it and today's full wiring, the deck read 1.2 dB less gain at
+typical than the extracted core, and without it 0.12 dB less (12.07 against
+12.20 dB). The schematic's devices already hold about as much capacitance on
+those nets as the extracted fingers and their wiring together.
+
+The deck reads NF 0.25 dB higher than the extracted core (4.72 against
+4.47 dB at slow_hot with today's wiring and no route), because the schematic's
+units have more gate resistance than the extracted fingers. Its changes carry
+over: MIM sizes close to those of attempt 1 (the cascode decoupling as one
+55 um unit, the CG decoupling as 30 um units and C_in as four 32.5 um units),
+patched into a copy of the extracted netlist and run in ngspice, moved NF at
+slow_hot by -0.259 dB against -0.269 dB on the deck. The estimates below
+therefore add each change on the deck to today's extracted figure (NF 4.47 dB at slow_hot, gain 12.20 dB at typical and 11.13 dB at
+slow_hot, mu 1.198 and 1.179). Deck figures come from ``signoff sim
+signoff/lna.toml BENCH --corner CORNER --schematic --samples 0 -j 2`` with the
+scratch copy, and extracted ones from the same command without
+``--schematic`` on the committed files.
+
+**What sets NF at slow_hot.** NF is highest at 4.5 GHz. The shares of the
+output noise power there, from the noise bench's generators taken at 4.5 GHz
+in a scratch copy of the bench, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - generator
+     - today, %
+     - attempt 2, %
+   * - source
+     - 33.5
+     - 36.5
+   * - followers
+     - 16.5
+     - 15.4
+   * - CS device
+     - 10.2
+     - 11.6
+   * - R_CG
+     - 8.4
+     - 8.0
+   * - follower tails
+     - 6.6
+     - 6.1
+   * - tail degeneration
+     - 5.7
+     - 5.4
+   * - CG device
+     - 6.2
+     - 4.5
+   * - cascode
+     - 4.4
+     - 3.7
+   * - R_CS
+     - 3.9
+     - 4.0
+   * - input coil
+     - 3.0
+     - 3.3
+   * - ``rfin`` route, 0.5 ohm
+     - 0.7
+     - 0.7
+
+The buffer is the largest part (29%), and its noise falls only with more gain
+ahead of it. The tails' share is set by their Vdsat and degeneration drop,
+which the follower loop's range and the tail headroom fix (see Margins and
+start-up).
+
+**What sets the gain at typical.** The lowest gain is at 4.5 GHz. There the
+CG path gives 3.1 at -58 degrees from ``rfin`` to ``cg_out``, the CS path 2.8,
+inverted and 57 degrees late, and each follower passes 0.71 (scratch AC deck
+at typical, today's circuit). ``cg_out`` is about 300 ohm in parallel with
+187 fF at 3.5 GHz, a pole near 2.9 GHz. Of the 187 fF, about 90 fF is the
+follower's input through the coupling MIM, about 85 fF the CG devices, R_CG
+and the taps, and the rest wiring. ``cs_out`` is 70 ohm with 425 fF, a pole
+near 5.3 GHz, and 280 fF of it is the cascode and R_CS. Well above the pole
+the CG path's gain is gm_CG/(2 pi f C) whatever R_CG is, and the match fixes
+gm_CG, so a lower R_CG with more current raises the pole but not the gain at
+4.5 GHz. Taking capacitance off ``cg_out`` with fewer devices also takes gm:
+four CG units in place of five read 12.55 against 12.54 dB, and eight
+follower units a side 12.60 dB with 0.045 dB more NF. Fewer or narrower
+followers also raise their Vgs, and ``vb_fol`` is already only 0.10 V under
+vdd at slow_hot (``follower_loop_range``).
+
+What moved both aims was the cascode gate. Its 0.6 pF of local decoupling is
+59 ohm at 4.5 GHz, so the gate moved with the signal through the cascode's
+Cgs and the 23 fF from ``cs_out``. A 2.4 pF decoupling alone read 0.19 dB less
+NF at slow_hot and 0.33 dB more gain at typical. The CG gate's 2.4 pF
+(15 ohm at 4.5 GHz) and the CS input coupling C_in, which sets how much of
+the input reaches the CS gate, gave smaller steps of the same kind.
+
+**Attempts.** Each row is the deck's figure with the estimate for the redrawn
+core in parentheses. Power is the supply current of the ``sparam`` bench's
+operating point at 1.2 V, typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - NF slow_hot, dB
+     - gain typical, dB
+     - gain slow_hot, dB
+     - S11 typical, slow_hot, dB
+     - mu typical, slow_hot
+     - power, mW
+   * - today's circuit
+     - 4.751 (4.50)
+     - 12.54 (12.67)
+     - 11.59 (11.64)
+     - -10.39, -10.85
+     - 1.265, 1.242 (1.246, 1.223)
+     - 19.1
+   * - 1: decoupling and C_in
+     - 4.475 (4.22)
+     - 13.31 (13.43)
+     - 12.28 (12.33)
+     - -10.64, -10.94
+     - 1.263, 1.241
+     - 19.1
+   * - 2: and the CS stage at 7.1 mA
+     - 4.380 (4.13)
+     - 13.06 (13.18)
+     - 12.05 (12.11)
+     - -10.77, -11.03
+     - 1.264, 1.242 (1.245, 1.223)
+     - 20.5
+   * - 3: and a smaller buffer
+     - 4.478 (4.23)
+     - 13.20 (13.32)
+     - 12.15 (12.20)
+     - -10.75, -10.98
+     - 1.267, 1.243
+     - 19.0
+
+1. The cascode gate's decoupling from 0.6 to 4.6 pF (four 27.5 um units), the
+   CG gate's from 2.4 to 5.5 pF (four 30 um units) and C_in from 4.6 to 6.9 pF
+   (six 27.5 um units). No current changes. The kit's MIM generator stops at
+   30 um, so each is a set of units.
+2. The CS current from 6.0 to 7.1 mA (the replica feed MPCS from 19 to 22
+   fingers), R_CS from five to six R_CG units (66.5 ohm) so that its drop and
+   the cancellation stay, and the cascode from six to eight units. With 7.3 mA
+   and seven cascode units NF read 4.335 dB, but at ff, 1.08 V, 85 C with bcs
+   passives the cascode kept 50 mV and the CS device 26 mV above Vdsat. Eight
+   units fill four rows of the drawn grid and leave 59 and 46 mV (``make
+   headroom``), against 59 and 42 mV before. Forty-eight CS units at the same
+   density (7.2 mA, R_CS 66.5 ohm) read 0.14 dB more NF on today's circuit,
+   because their gate capacitance loads ``rfin``.
+3. On attempt 2, followers of eight units and tails of ten a side with 12.5 um
+   of degeneration, the buffer scaled at its own densities. The gain rose
+   0.14 dB and NF 0.10 dB, which misses the NF aim. With C_in at seven units
+   and the cascode decoupling at six as well, it read 13.29 dB and 4.446 dB.
+   Not taken.
+
+Attempt 2 is the circuit now in the schematics. Its figures at every corner
+on the deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - nf_max_db
+     - 3.642
+     - 4.380
+     - 3.338
+     - 3.149
+   * - gain_min_db
+     - 13.06
+     - 12.05
+     - 12.75
+     - 13.73
+   * - s11_max_db
+     - -10.77
+     - -11.03
+     - -11.17
+     - -10.46
+   * - mu_min
+     - 1.264
+     - 1.242
+     - 1.242
+     - 1.283
+   * - mu_cm_min
+     - 1.321
+     - 1.289
+     - 1.291
+     - 1.350
+   * - supply_ma
+     - 17.06
+     - 15.77
+     - 13.55
+     - 18.49
+
+The NF aim is met in the estimate (4.13 dB), and mu holds 1.2 with about
+0.02 to spare (1.223 at slow_hot). The gain aim of 14 dB at typical is missed
+after the three attempts, with 13.43 dB at best (attempt 1) and 13.18 dB in
+attempt 2. The schematic without any wiring reads 14.12 dB (``signoff sim
+signoff/lna.toml model --corner typical --schematic``, the circuit's gain at
+4.5 GHz), so the budgeted wiring alone costs about 1 dB. Reaching 14 dB would
+take ``cg_out`` down to about 140 fF, and its largest part, the follower's
+input, is held by the follower loop's range.
+
+The other rows on attempt 2 hold: the margins bench at every corner
+(``follower_loop_range`` 0.102 V and ``cascode_saturation`` 0.289 V at
+their tightest), the cancellation ratio 5.2 to 5.9% at typical and 6.5 to
+7.1% at slow_hot (three mismatch samples each, schematic), the least loop
+phase margin 66.7 degrees at typical and 70.4 at slow_cold, start-up in
+2.08 us at typical, the model within 0.074 dB over the band at typical, the
+supply row at 1.25% and IIP3 at -1.24 dBm (``twotone`` on the deck). The
+tail mirror fault still fails the gain row, at 9.69 dB at slow_hot on the
+deck, closer to 10 dB than before.
+
+**Sizes the drawing must follow.**
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before
+     - now
+     - layout script
+   * - C_in (``lna_cs`` C1)
+     - four 27.5 um MIM units
+     - six 27.5 um units
+     - ``cs_stage.tcl``, part ``c1`` (``nx 2 ny 2``)
+   * - cascode gate decoupling (``lna_cs`` C2)
+     - one 20 um MIM
+     - four 27.5 um units
+     - ``cs_stage.tcl``, part ``c2`` (``w 20 l 20``)
+   * - cascode (``lna_cs`` M3, M4)
+     - six units, three rows of eight
+     - eight units, four rows
+     - ``cs_stage.tcl``, ``cascode_rows``
+   * - R_CS (``lna_cs`` R3)
+     - five units of 4 um x 5.88 um
+     - six units
+     - ``cg_stage.tcl``, ``load_row`` ``order``
+   * - CG gate decoupling (``lna_cg`` C1)
+     - four 20 um MIM units
+     - four 30 um units
+     - ``cg_stage.tcl``, ``decap`` and its ``cx``, ``cy``
+
+The bias's MPCS and MPCSC (22 fingers) are schematic only. They must land
+with the drawn R_CS and cascode, because 7.1 mA through today's drawn
+80 ohm leaves ``cascode_saturation_hot_low`` at 0.240 V against its 0.24 V
+(``signoff sim signoff/lna.toml margins --corner fast_cold`` on today's
+layout). The MIM bottom plates and the extra cascode row add wiring that the
+estimate does not hold.
+
 Settled test mode
 -----------------
 

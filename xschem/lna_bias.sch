@@ -285,15 +285,15 @@ C {sg13g2_pr/cap_cmim.sym} 3700 1050 0 0 {name=CCG model=cap_cmim w=36.51e-6 l=3
 C {devices/lab_pin.sym} 3700 1020 0 0 {name=l131 lab=vb_cg}
 C {devices/lab_pin.sym} 3700 1080 0 0 {name=l132 lab=vss}
 T {CS and cascode replica} 4400 -180 0 0 0.3 0.3 {}
-T {Five CS fingers under three cascode fingers, the core's 200 to 120. The leg feeds
+T {Five CS fingers under three cascode fingers, against the core's 200 to 160. The leg feeds
 the CS gate, so its current source stays in saturation at 1.08 V.} 4400 -120 0 0 0.2 0.2 {}
-T {MPCS: 19 fingers of 5.03 um, 149 uA for 6.0 mA in the CS device} 4460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MPCS l=1u w=95.6u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCS: 22 fingers of 5.03 um, 172 uA for 7.1 mA in the CS device} 4460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MPCS l=1u w=110.66u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l134 lab=p1}
 C {devices/lab_pin.sym} 4420 30 0 0 {name=l135 lab=pcs}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 150 0 0 {name=MPCSC l=1u w=95.6u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 150 0 0 {name=MPCSC l=1u w=110.66u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4420 120 0 0 {name=l137 lab=pcs}
 C {devices/lab_pin.sym} 4380 150 0 0 {name=l138 lab=vcp}
 C {devices/lab_pin.sym} 4420 180 0 0 {name=l139 lab=nb}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 4400 870 0 0 {name=l151 lab=vb_cs}
 C {devices/lab_pin.sym} 4400 930 0 0 {name=l152 lab=vss}
 T {vb_cas} 5100 -180 0 0 0.3 0.3 {}
 T {a cascode finger at the cascode's density, its source on the R_U, R_M divider} 5100 -120 0 0 0.2 0.2 {}
-T {MPCA: seven fingers, 54 uA, a cascode finger's share of 6 mA} 5160 -20 0 0 0.2 0.2 {}
+T {MPCA: seven fingers, 54 uA, above a core cascode finger's 44 uA} 5160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MPCA l=1u w=35u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -30 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 5080 0 0 0 {name=l154 lab=p1}

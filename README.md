@@ -13,9 +13,9 @@ gain through an analog test bus.
 ```
           vdd                   vdd
            |                     |
-         R_CG 400            R_CS 80 (5 x 400)
+         R_CG 400            R_CS 66.5 (6 x 400)
            |--- cg_out           |--- cs_out       +-------------+
- rfin --+--| CG (5 units)     cascode (6 units)    | two source  |--- outp
+ rfin --+--| CG (5 units)     cascode (8 units)    | two source  |--- outp
         |    gate: vb_cg         |                 | followers,  |--- outn
       L_in 2.5 nH           CS (40 units) <- C_in  | 3.5 mA each |
   (Q 9.3 to 10, off-core)                     |    +-------------+
@@ -80,6 +80,13 @@ loop keeps vb_fol at least 0.10 V under vdd at every corner and at ff, 1.08 V,
 its greatest Vdsat of 0.24 V (`margins` bench, our own rows). The start-up,
 now the time until every stage current and bias net has settled, reads 1.3 to
 3.6 us (`startup` bench).
+
+The CS stage has since moved to 7.1 mA with R_CS of six units, a cascode of
+eight, and more local decoupling at the cascode and CG gates. These were sized
+on an estimate of the redrawn core, where they read NF 4.13 dB at slow_hot and
+a lowest gain of 13.18 dB at typical within 20.5 mW (design notes, "Margins on
+the redrawn core"). The extracted figures in this section predate them, and
+the drawn core must follow the new sizes.
 
 Every stacked core device stays above Vdsat at every corner nominally, the
 cascode with at least 59 mV at every corner and crossing and above Vdsat in
@@ -162,7 +169,7 @@ specification words them, so they have no script of their own.
 | cell | view | contents |
 |---|---|---|
 | `lna_cg` | xschem | CG device (5 units of 10 fingers), R_CG, gate feed and decoupling, monitor tap, DC sense of the drain |
-| `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS (five R_CG units), monitor tap |
+| `lna_cs` | xschem | C_in, gate bias resistor, CS device (40 units of 5 fingers), cascode with local gate decoupling, R_CS (six R_CG units), monitor tap |
 | `lna_buffer` | xschem | two AC-coupled source followers (10 units a side) with degenerated tails, monitor tap |
 | `lna_bias` | xschem | constant-gm reference with regulated cascodes and start-up, an OTA that servos the CG drain to a copy of its load drop and its wake-up, replicas for the CS and follower biases, a cascode bias that follows the supply, a 1:50 slice of one output for the tail bias, RC filters, detector current, monitor diode |
 | `lna_detector` | xschem, typed out by `lna_detector.py` | weak-inversion detector pair and its replica, cascodes, loads, unity-gain bus buffers and their own tail bias |
