@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout layout-png plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records detector-mismatch
+.PHONY: all netlists layout layout-png pins route-table route-check plots characterise test pytest signoff clean cancel-without-cs headroom precharge crossings sequencer flow model-records detector-mismatch
 
 all: characterise
 
@@ -34,6 +34,27 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/units.tcl layout/routes.tc
 # the picture of the core in doc/, committed with this generator (needs matplotlib)
 layout-png: build/layout/lna_core.gds
 	$(PYTHON) layout/render.py $< doc/lna_core_layout.png
+
+# the core's pins, for the datasheet's pin table
+pins: build/layout/lna_core.gds
+	$(PYTHON) layout/pins.py $<
+
+# current density of every route piece at the fast_cold and hot-crossing
+# currents, and each supply return's drop at slow_hot, from the layout's route
+# book and the stage currents of the headroom record
+route-table: build/layout/lna_core.gds
+	$(PYTHON) scripts/route_table.py build/layout/lna_core_routes.txt doc/records/headroom.txt
+
+# A check of the route book against a resistance extraction, net by net from
+# the pin to its terminals. Only these nets are read: the whole-core figures of
+# such an extraction are not to be trusted.
+route-check: build/layout/lna_core.gds build/lna_core.spice
+	@printf '%s\n' 'include = "signoff/core.limits.toml"' '[library]' 'cells = ["lna_core"]' \
+	  'layout = "build/layout/lna_core.gds"' 'schematic = "build/lna_core.spice"' \
+	  '[[cell]]' 'name = "lna_core"' 'parasitics = "rc"' > build/route_check.toml
+	signoff extract build/route_check.toml lna_core
+	$(PYTHON) scripts/net_resistance.py build/extracted/lna_core.spice rfin outp outn vdd vss
+	@grep '^# lumped target' build/layout/lna_core_routes.txt
 
 # the datasheet's curves, committed with their generators (they need matplotlib)
 plots: netlists layout layout-png
@@ -84,10 +105,10 @@ clean:
 	rm -rf build
 
 # Recorded run: the cancellation figure of a copy whose CS path is removed, nominal
-cancel-without-cs: netlists
+cancel-without-cs: netlists layout
 	rm -rf build/without-cs && mkdir -p build/without-cs
 	git ls-files | tar -cf - -T - | tar -xf - -C build/without-cs
-	cd build/without-cs && patch -p1 -s < ../../tests/cases/cancel_without_cs.patch && $(MAKE) -s netlists
+	cd build/without-cs && patch -p1 -s < ../../tests/cases/cancel_without_cs.patch && $(MAKE) -s netlists layout
 	# the copy misses the row by design, so its verdict is not the result here
 	cd build/without-cs && signoff sim signoff/lna.toml cancel --corner typical --schematic --samples 0 > cancel.log 2>&1 || true
 	@grep -o 'cg_noise_ratio_pct=[^,]*' build/without-cs/cancel.log \
@@ -98,7 +119,7 @@ cancel-without-cs: netlists
 # schematic (the extracted core can't be probed)
 CORNERS := typical slow_hot slow_cold fast_cold
 HOT_LOW_CROSSINGS := slow_hot_fast_passives fast_hot_low
-headroom: netlists
+headroom: netlists layout
 	@mkdir -p doc/records
 	@{ echo "# Written by make headroom: signoff sim benches/headroom.toml headroom --schematic -j 2 at each corner, and signoff sim benches/crossings.toml headroom --schematic -j 2 at each hot low-supply crossing, nominal and --samples 20"; \
 	  for corner in $(CORNERS); do \
@@ -188,7 +209,7 @@ model-records: netlists layout
 # beside the 20 at typical that CI runs. Every sample's figure is kept, and a
 # sample that gave none is recorded as such.
 MISMATCH_RUNS := build/signoff/records.sim.detector/spec/detector
-detector-mismatch: netlists
+detector-mismatch: netlists layout
 	@mkdir -p build/detector-mismatch doc/records
 	@status=0; \
 	signoff sim benches/records.toml detector --corner fast_cold -j 2 > build/detector-mismatch/fast_cold.log 2>&1 || status=1; \

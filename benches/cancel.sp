@@ -11,14 +11,15 @@ xlna rfin outp outn atb tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 ten vdd 0 lna
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f
 
-* Every CG finger has its drain on cg_out and its source on rfin, so their
-* channel noise is one current between those two nets, whatever its size.
+* Every CG finger has its drain on cg_out and its source on the core's rfin
+* (behind the route from the pin), so their channel noise is one current
+* between those two nets, whatever its size.
 * Port 1 is the 50 ohm source. Port 2 injects that current, and ports 3 and
 * 4 only probe the differential output and cg_out. The three are 1 Mohm
 * behind 1 uF, so they neither load the nodes nor move the bias.
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 cinject xlna.xcore.cg_out inject 1u
-vport2 inject rfin dc 0 ac 0 portnum 2 z0 1meg
+vport2 inject xlna.rfin_core dc 0 ac 0 portnum 2 z0 1meg
 cprobe_out outp probe_out 1u
 vport3 probe_out outn dc 0 ac 0 portnum 3 z0 1meg
 cprobe_cg xlna.xcore.cg_out probe_cg 1u

@@ -2,12 +2,18 @@
 .include spice/input_coil.spice
 .include build/lna_bias.spice
 .include benches/klu.inc
+.include build/layout/lna_core_routes.spice
 
 vsupply vdd 0 {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 
 xcoil rfin 0 input_coil
-xcore vdd 0 rfin vb_cg vb_cs vb_cas vb_tail vb_fol outp outn mon_cg mon_cs mon_buf cg_dc lna_core
+xcore vdd_core vss_core rfin_core vb_cg vb_cs vb_cas vb_tail vb_fol outp_core outn_core mon_cg mon_cs mon_buf cg_dc lna_core
+r_route_rfin rfin rfin_core {r_route_rfin}
+r_route_outp outp_core outp {r_route_outp}
+r_route_outn outn_core outn {r_route_outn}
+r_route_vdd vdd vdd_core {r_route_vdd}
+r_route_vss vss_core 0 {r_route_vss}
 xbias vdd 0 vb_cg vb_cs vb_cas vb_tail vb_fol ib_det mon_bias cg_dc lna_bias
 cmixer_p outp 0 150f
 cmixer_n outn 0 150f

@@ -39,5 +39,13 @@ let tail_replica_vds_error = v(xlna.xbias.dt) - v(xlna.xbias.nt) - v(outp) + v(x
 let cascode_vds = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vds]
 let cascode_vdsat = @n.xlna.xcore.xcs.xm3.nsg13_lv_nmos[vdss]
 print fol_loop_range tail_replica_vds_error cascode_vds cascode_vdsat
+
+* stage currents for the route table: the CG current leaves through the rfin
+* route, and the CS and follower devices are 40 and 10 equal units each
+let i_cg = abs(@r.xlna.r_route_rfin[i])
+let i_cs = 40*@n.xlna.xcore.xcs.xm1.nsg13_lv_nmos[ids]
+let i_follower = 10*@n.xlna.xcore.xbuf.xm1.nsg13_lv_nmos[ids]
+let i_core = abs(@r.xlna.r_route_vdd[i])
+print i_cg i_cs i_follower i_core
 .endc
 .end

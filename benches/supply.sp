@@ -15,13 +15,14 @@ cmixer_n outn 0 150f
 * Currents from the drop across each load or degeneration resistor over its
 * value at the operating point (R_CG 399 ohm, R_CS 66.5 ohm, tail 16.8 ohm),
 * because the extracted core will renumber its devices. At typical these agree
-* with the device currents within 0.2%.
+* with the device currents within 0.2%. The drops are taken from the core's
+* own supply nets, behind the route resistances.
 .control
 dc vsupply 1.08 1.32 0.12
-let cg_ma = 1000*(v(vdd) - v(xlna.xcore.cg_out))/399
-let cs_ma = 1000*(v(vdd) - v(xlna.xcore.cs_out))/66.5
-let tail_p_ma = 1000*v(xlna.xcore.xbuf_tail_p)/16.8
-let tail_n_ma = 1000*v(xlna.xcore.xbuf_tail_n)/16.8
+let cg_ma = 1000*(v(xlna.vdd_core) - v(xlna.xcore.cg_out))/399
+let cs_ma = 1000*(v(xlna.vdd_core) - v(xlna.xcore.cs_out))/66.5
+let tail_p_ma = 1000*(v(xlna.xcore.xbuf_tail_p) - v(xlna.vss_core))/16.8
+let tail_n_ma = 1000*(v(xlna.xcore.xbuf_tail_n) - v(xlna.vss_core))/16.8
 let supply_ma = -1000*i(vsupply)
 
 let cg_ma_1v2 = cg_ma[1]

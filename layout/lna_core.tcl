@@ -1,5 +1,6 @@
-# LNA core: CS stage, CG stage, load row and buffer, with the substrate ring
-# and the wiring between them. Run by make layout from build/layout/.
+# LNA core: CS stage, CG stage, load row and buffer, with the substrate ring,
+# the NWell guard, the pin frame and the wiring between them. Run by make
+# layout from build/layout/.
 set here [file dirname [file normalize [info script]]]
 source $here/units.tcl
 source $here/routes.tcl
@@ -41,6 +42,27 @@ proc core::vias {low high x1 y1 x2 y2} {
     }
 }
 
+# Metals low to high over one rectangle and the via arrays between them. The
+# cut region keeps each via's enclosure: 0.06 um for Via1 to Via4, 0.42 um of
+# TopMetal1 around TopVia1 and 0.5 um around TopVia2. With a route name the
+# cuts are entered in the route book.
+proc core::stack {low high x1 y1 x2 y2 {route ""}} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.42 : ($level == 6 ? 0.5 : 0.06)}]
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        rect via$level $a $b $c $d
+        if {$route ne ""} {
+            route::cuts $route via$level [route::fill via$level [expr {$c - $a}] [expr {$d - $b}]]
+        }
+    }
+}
+
 # Each stage is drawn into a cell of its own before the top is opened.
 proc core::stage {cell proc} {
     load $cell
@@ -63,11 +85,12 @@ core::place cg_stage 44 71
 core::place load_row 100 136
 core::place buffer_stage 146 66
 
-# core outline and substrate ring (ptap, 1 um wide, on vss)
 set left -14.0
 set bottom -8.0
 set right 256.0
 set top 166.0
+
+# substrate ring (ptap, 1 um wide, on vss)
 foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 1.0}] \
                            $left [expr {$top - 1.0}] $right $top \
                            $left $bottom [expr {$left + 1.0}] $top \
@@ -77,81 +100,174 @@ foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 1.0}] \
     core::rect psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
 }
 
-# vss: straps on Metal3 over the ring at the left, bottom and right, joined
-# to the stage rails, with via arrays down to the ring
-core::rect m3 $left $bottom [expr {$left + 4.0}] 77.0
+# NWell guard on vdd inside the ring, around every device of the core
+set gx1 [expr {$left + 2.5}]
+set gy1 [expr {$bottom + 2.5}]
+set gx2 [expr {$right - 2.5}]
+set gy2 [expr {$top - 2.5}]
+foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1 + 2.5}] \
+                           $gx1 [expr {$gy2 - 2.5}] $gx2 $gy2 \
+                           $gx1 $gy1 [expr {$gx1 + 2.5}] $gy2 \
+                           [expr {$gx2 - 2.5}] $gy1 $gx2 $gy2] {
+    core::rect nwell $x1 $y1 $x2 $y2
+    core::rect nsd [expr {$x1 + 0.75}] [expr {$y1 + 0.75}] [expr {$x2 - 0.75}] [expr {$y2 - 0.75}]
+    core::rect m1 [expr {$x1 + 0.75}] [expr {$y1 + 0.75}] [expr {$x2 - 0.75}] [expr {$y2 - 0.75}]
+    core::rect nsc [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$y2 - 1.0}]
+}
+
+# vss: Metal3 straps over the ring at the left, bottom and right, joined to
+# the stage rails, with via arrays down to the ring. The right strap stops
+# below the outputs.
+core::rect m3 $left $bottom [expr {$left + 4.0}] $top
 core::rect m3 $left $bottom $right [expr {$bottom + 4.0}]
-core::rect m3 [expr {$right - 4.0}] $bottom $right 74.0
+core::rect m3 [expr {$right - 4.0}] $bottom $right 107.5
 core::rect m3 $left 0 0 8.0
 core::rect m3 $left 71.0 44.0 77.0
-core::rect m3 247.0 66.0 $right 74.0
-core::vias 1 3 [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$left + 0.8}] 76.0
-# the bottom side's vias stop short of the pins that cross it on Metal2
-foreach {x1 x2} [list [expr {$left + 0.2}] 91.0 105.0 145.0 155.0 [expr {$right - 0.2}]] {
+core::vias 1 3 [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$left + 0.8}] [expr {$top - 0.2}]
+foreach {x1 x2} [list [expr {$left + 0.2}] 91.0 115.0 [expr {$right - 0.2}]] {
     core::vias 1 3 $x1 [expr {$bottom + 0.2}] $x2 [expr {$bottom + 0.8}]
 }
-core::vias 1 3 [expr {$right - 0.8}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] 73.0
-core::pin vss m3 0 $bottom 10.0 [expr {$bottom + 4.0}]
+core::vias 1 3 [expr {$right - 0.8}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] 107.3
 
-# rfin: the port on Metal4 at the left edge, a trunk to both stages
-core::rect m4 -5.0 40.0 -2.0 133.5
-core::rect m4 $left 85.0 -2.0 88.0
-core::rect m3 -5.0 40.0 1.64 42.0
-core::rect m3 -5.0 130.5 44.6 133.5
-core::vias 3 4 -4.8 40.0 -2.2 42.0
-core::vias 3 4 -4.8 130.7 -2.2 133.3
-core::pin rfin m4 $left 85.0 [expr {$left + 1.0}] 88.0
+# CS return: straight down from the stage's rail to its pin on the strap
+core::rect m3 63.0 [expr {$bottom + 4.0}] 91.6 0.0
+route::wire vss_top_cs m3 28.6 4.0
+core::pin vss m3 63.0 $bottom 91.6 [expr {$bottom + 1.0}]
+
+# buffer return: its rail to a pin at the right edge
+core::rect m3 247.0 66.0 $right 74.0
+route::wire vss_top_buffer m3 8.0 [expr {$right - 247.5}]
+core::pin vss m3 [expr {$right - 1.0}] 66.0 $right 74.0
+
+# rfin: ground-signal-ground on TopMetal2 at the left edge, level with the CG
+# stage. The feed runs over the CG stage's TopMetal1 input and drops onto it
+# through TopVia2; a narrow branch takes it down to the CS stage's coupling
+# capacitor, which carries only its displacement current.
+set rfin_low 125.0
+set rfin_high 139.0
+core::rect m7 $left $rfin_low 72.0 $rfin_high
+route::wire rfin_feed m7 [expr {$rfin_high - $rfin_low}] [expr {-2.0 - $left}]
+route::wire rfin_top_cg m7 [expr {$rfin_high - $rfin_low}] [expr {44.0 + 2.0}]
+core::rect via6 44.5 125.2 71.75 138.65
+route::cuts rfin_top_cg via6 [route::fill via6 [expr {71.75 - 44.5}] [expr {138.65 - 125.2}]]
+core::rect m7 -4.0 30.0 0.0 $rfin_low
+core::rect m7 -4.0 30.0 3.4 46.0
+core::rect via6 0.5 30.5 2.9 45.5
+route::wire rfin_top_cs m7 4.0 [expr {$rfin_low - 46.0}]
+route::wire rfin_top_cs m7 16.0 7.4
+route::cuts rfin_top_cs via6 [route::fill via6 2.4 15.0]
+core::pin rfin m7 $left $rfin_low [expr {$left + 1.0}] $rfin_high
+foreach {low high} {113.0 119.0 145.0 151.0} {
+    core::stack 3 7 $left $low [expr {$left + 4.0}] $high
+    core::pin vss m7 $left $low [expr {$left + 1.0}] $high
+}
 
 # cg_out: CG drain to the buffer's inp, with a rise into R_CG in the load row
 core::rect m3 95.4 131.07 147.0 133.07
-core::rect m3 121.35 131.07 123.85 137.0
+core::rect m3 121.35 131.07 123.85 136.6
+route::wire cg_out_top m3 2.0 [expr {122.6 - 96.0}]
+route::wire cg_out_top m3 2.5 [expr {136.0 - 133.07}]
 
-# cs_out: right from the CS stage, up on Metal4 to R_CS, across to the
-# buffer's inn
-core::rect m3 95.0 38.3 112.6 41.3
-core::rect m4 109.6 38.3 112.6 141.0
-core::vias 3 4 109.8 38.5 112.4 41.1
-core::vias 3 4 109.8 137.5 112.4 140.8
-core::rect m4 109.6 93.5 145.8 95.5
+# cs_out: right from the CS stage, up a Metal4 and Metal5 trunk to the R_CS
+# band of the load row, with the buffer's inn tapped off the trunk
+core::rect m4 95.0 38.0 119.0 43.0
+core::rect m4 112.0 38.0 119.0 136.6
+core::rect m5 112.0 38.0 119.0 133.6
+core::rect via4 112.06 38.06 118.94 42.94
+core::rect via4 112.06 128.7 118.94 133.54
+route::wire cs_out_top m4 5.0 [expr {112.0 - 96.0}]
+route::wire cs_out_top m4 7.0 [expr {136.0 - 40.5}] 2
+route::cuts cs_out_top via4 [route::fill via4 6.88 4.84]
+core::rect m4 119.0 93.5 145.8 95.5
 core::rect m3 143.0 93.5 147.0 95.5
 core::vias 3 4 143.2 93.5 145.8 95.5
 
-# vdd: the load row's rail to the buffer's, and a tab to the top edge
-core::rect m3 140.0 150.9 146.5 156.5
-core::rect m3 110.0 156.0 130.0 $top
-core::pin vdd m3 110.0 [expr {$top - 1.0}] 130.0 $top
+# vdd: a TopMetal1 strap along the top edge over the load row's and the
+# buffer's rails, and the guard tied to both rails on Metal3
+core::rect m6 100.0 151.0 247.5 $top
+core::stack 3 6 100.2 151.1 140.0 158.7 vdd_top_load
+core::stack 3 6 146.2 151.1 247.3 156.3 vdd_top_buffer
+core::pin vdd m6 100.0 [expr {$top - 1.0}] 247.5 $top
+foreach {x1 x2 low} {100.2 140.0 158.9 146.2 247.3 156.5} {
+    core::rect m3 $x1 $low $x2 [expr {$gy2 - 0.75}]
+    core::stack 1 3 $x1 [expr {$gy2 - 1.75}] $x2 [expr {$gy2 - 0.75}]
+}
 
-# outputs to the right edge
+# outputs to the right edge as a pair between vss pins; the upper pin is tied
+# down to the ring
 core::rect m3 247.0 114.1 $right 117.3
 core::rect m3 247.0 109.3 $right 112.5
+route::wire outp_top m3 3.2 [expr {$right - 247.5}]
+route::wire outn_top m3 3.2 [expr {$right - 247.5}]
 core::pin outp m3 [expr {$right - 1.0}] 114.1 $right 117.3
 core::pin outn m3 [expr {$right - 1.0}] 109.3 $right 112.5
+core::rect m3 247.0 104.0 $right 107.5
+core::pin vss m3 [expr {$right - 1.0}] 104.0 $right 107.5
+core::rect m3 247.0 119.0 $right 122.5
+core::vias 1 3 [expr {$right - 0.8}] 119.2 [expr {$right - 0.2}] 122.3
+core::pin vss m3 [expr {$right - 1.0}] 119.0 $right 122.5
 
-# bias and monitor pins to the bottom edge on Metal2, under the vss strap.
-# The CS stage's pins drop straight down and change layer below the stage.
-foreach {name x1 x2} {vb_cs 92.2 92.8 vb_cas 93.4 94.0 mon_cs 94.7 95.3} {
+# Bias and monitor pins on the bottom edge, on Metal2 under the vss strap:
+# the six bias pins together, a vss pin, then the three monitor pins.
+# Horizontal runs are on Metal4 below the stages, the monitors' apart from
+# the bias lines.
+proc core::drop {x top_y} {
+    core::rect m2 $x -8.0 [expr {$x + 0.6}] $top_y
+}
+
+proc core::corner {x y} {
+    core::vias 2 4 $x $y [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+foreach {name x1 x2} {vb_cs 92.2 92.8 vb_cas 93.4 94.0} {
     core::rect m3 $x1 -2.6 $x2 0.5
-    core::vias 2 3 $x1 -2.6 $x2 -1.8
-    core::rect m2 $x1 $bottom $x2 -1.8
+    core::vias 2 3 $x1 -2.6 $x2 -2.0
+    core::drop $x1 -2.0
     core::pin $name m2 $x1 $bottom $x2 [expr {$bottom + 0.6}]
 }
 
-# The CG stage's pins leave under the stage on Metal3 and turn down on
-# Metal2 beside the CS stage.
-foreach {name x1 x2 level down_x} {cg_dc 94.3 94.9 69.4 102.6 mon_cg 92.3 92.9 68.6 101.2 vb_cg 90.3 90.9 67.8 99.8} {
+# The CG stage's pins leave under the stage on Metal3, one level each, and
+# turn down on Metal2 beside the CS stage.
+foreach {name x1 level down_x} {vb_cg 90.3 67.7 99.8 cg_dc 92.3 68.6 101.2 mon_cg 94.3 69.7 110.0} {
+    set x2 [expr {$x1 + 0.6}]
     core::rect m3 $x1 $level $x2 71.3
     core::rect m3 $x1 $level [expr {$down_x + 0.6}] [expr {$level + 0.4}]
-    core::vias 2 3 $down_x $level [expr {$down_x + 0.6}] [expr {$level + 0.4}]
-    core::rect m2 $down_x $bottom [expr {$down_x + 0.6}] [expr {$level + 0.4}]
+    core::vias 2 3 $down_x $level [expr {$down_x + 0.6}] [expr {$level + 0.6}]
+    core::drop $down_x [expr {$level + 0.6}]
     core::pin $name m2 $down_x $bottom [expr {$down_x + 0.6}] [expr {$bottom + 0.6}]
 }
 
-# The buffer's pins drop from its lower-left corner.
-foreach {name x1 x2} {mon_buf 146.5 147.5 vb_fol 148.56 149.56 vb_tail 152.0 153.0} {
-    core::vias 2 3 $x1 66.0 $x2 66.8
-    core::rect m2 $x1 $bottom $x2 66.8
-    core::pin $name m2 $x1 $bottom $x2 [expr {$bottom + 0.6}]
+# The buffer's bias pins turn left on Metal4 to join the group.
+foreach {name pin_x1 pin_x2 level down_x} {vb_fol 148.56 149.56 -2.4 102.6 vb_tail 152.0 153.0 -1.2 104.0} {
+    core::vias 2 3 $pin_x1 66.0 $pin_x2 66.8
+    core::rect m2 $pin_x1 $level $pin_x2 66.8
+    core::vias 2 4 $pin_x1 $level $pin_x2 [expr {$level + 0.6}]
+    core::rect m4 $down_x $level $pin_x2 [expr {$level + 0.6}]
+    core::corner $down_x $level
+    core::drop $down_x $level
+    core::pin $name m2 $down_x $bottom [expr {$down_x + 0.6}] [expr {$bottom + 0.6}]
 }
+
+core::vias 2 3 106.0 [expr {$bottom + 0.2}] 107.0 [expr {$bottom + 3.8}]
+core::pin vss m2 106.0 $bottom 107.0 [expr {$bottom + 0.6}]
+
+# mon_cs runs on Metal4 below the bias runs, mon_buf above them
+core::rect m3 95.2 -3.5 95.8 0.5
+core::vias 3 4 95.2 -3.5 95.8 -2.9
+core::rect m4 95.2 -3.5 109.0 -2.9
+core::corner 108.4 -3.5
+core::drop 108.4 -3.5
+core::pin mon_cs m2 108.4 $bottom 109.0 [expr {$bottom + 0.6}]
+
+core::vias 2 3 146.5 66.0 147.5 66.8
+core::rect m2 146.5 4.0 147.5 66.8
+core::vias 2 4 146.5 4.0 147.5 4.6
+core::rect m4 111.6 4.0 147.5 4.6
+core::corner 111.6 4.0
+core::drop 111.6 4.0
+core::pin mon_buf m2 111.6 $bottom 112.2 [expr {$bottom + 0.6}]
+
+route::write lna_core_routes.spice lna_core_routes.txt
 
 save lna_core
 gds write lna_core_magic.gds

@@ -88,3 +88,63 @@ proc route::ohm {name {column 0}} {
     }
     return $total
 }
+
+proc route::parallel {a b} {
+    return [expr {$a * $b / ($a + $b)}]
+}
+
+# The lumped route resistances that the level above the core puts at the
+# core's pins. The input's signal and the CG current pass the feed and the CG
+# branch, so rfin takes those in series, the worse of its two branches. A
+# supply takes the worse of its two stage returns for the whole current.
+proc route::branches {column} {
+    set feed [ohm rfin_feed $column]
+    set cg [expr {[ohm rfin_top_cg $column] + [ohm rfin_cg $column]}]
+    set cs [expr {[ohm rfin_top_cs $column] + [ohm rfin_cs $column]}]
+    return [list $feed $cg $cs]
+}
+
+proc route::lumped {{column 0}} {
+    lassign [branches $column] feed cg cs
+    set rfin [expr {$feed + max($cg, $cs)}]
+    set outp [expr {[ohm outp_top $column] + [ohm outp_stage $column]}]
+    set outn [expr {[ohm outn_top $column] + [ohm outn_stage $column]}]
+    set vdd [expr {max([ohm vdd_top_load $column] + [ohm vdd_load $column], \
+        [ohm vdd_top_buffer $column] + [ohm vdd_buffer $column])}]
+    set vss [expr {max([ohm vss_top_cs $column] + [ohm vss_cs $column], \
+        [ohm vss_top_buffer $column] + [ohm vss_buffer $column])}]
+    return [list rfin $rfin outp $outp outn $outn vdd $vdd vss $vss]
+}
+
+# The level above includes the SPICE file; the piece list feeds the
+# current-density table of the design notes
+proc route::write {spice pieces_file} {
+    variable pieces
+    set lumped [lumped 0]
+    set out [open $spice w]
+    puts $out "* Route resistances of the drawn core at the kit's target sheet and cut"
+    puts $out "* resistances, written by layout/lna_core.tcl (make layout)"
+    foreach {net ohm} $lumped {
+        puts $out [format ".param r_route_%s = %.5f" $net $ohm]
+    }
+    close $out
+
+    set out [open $pieces_file w]
+    puts $out "# route kind layer width_or_cuts length parallel ohm_target ohm_max"
+    foreach piece $pieces {
+        lassign $piece name kind layer a b parallel
+        puts $out [format "%s %s %s %g %g %d %.5f %.5f" $name $kind $layer $a $b $parallel \
+            [piece_ohm $piece 0] [piece_ohm $piece 1]]
+    }
+    foreach column {0 1} label {target max} {
+        foreach {net ohm} [lumped $column] {
+            puts $out [format "# lumped %s %s %.5f" $label $net $ohm]
+        }
+        # from the pin to every rfin terminal shorted together, and to the CG
+        # sources alone, as a resistance extraction reads them
+        lassign [branches $column] feed cg cs
+        puts $out [format "# lumped %s rfin_to_all_terminals %.5f" $label [expr {$feed + [parallel $cg $cs]}]]
+        puts $out [format "# lumped %s rfin_to_cg_sources %.5f" $label [expr {$feed + $cg}]]
+    }
+    close $out
+}

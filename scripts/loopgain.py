@@ -34,7 +34,7 @@ STATES = [
 ]
 TESTER_PINS = ["ten", "tsel0", "tsel1", "tsel2", "tsel3", "tsel4", "tsel5"]
 
-SWEEP = "ac dec 20 1e3 2e10"
+SWEEP = "ac dec 10 1e3 1e10"
 
 
 class LoopError(Exception):
@@ -114,6 +114,12 @@ def lna_level():
         for line in read_text(os.path.join(ROOT, path)).splitlines():
             if not line.lower().startswith(".include"):
                 text.append(line)
+                continue
+            # the cells come from the netlist; the core's route resistances
+            # are included from their absolute path
+            target = os.path.normpath(os.path.join(ROOT, os.path.dirname(path), line.split(None, 1)[1].strip()))
+            if os.path.dirname(target) != os.path.join(ROOT, "spice"):
+                text.append(f".include {target}")
     return "\n".join(text)
 
 

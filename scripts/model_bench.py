@@ -14,6 +14,7 @@ import iip3  # noqa: E402
 import noise_contrib  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROUTES = os.path.join(ROOT, "build", "layout", "lna_core_routes.spice")
 MODEL_SOURCES = ["model/lna_model.sv", "model/lna_model_input.sv", "model/lna_model_stage.sv",
                  "model/lna_model_follower.sv", "model/lna_model_detector.sv",
                  "benches/lna_model_tb.sv"]
@@ -200,11 +201,15 @@ def grid(start, stop, step):
 # Netlist
 
 def level_text(*names):
-    """Hand-written levels from spice/, without their includes of the cells."""
+    """Hand-written levels from spice/, without their includes, which every deck's
+    head makes (the cells and the core's route resistances)."""
     text = []
     for name in names:
         for line in read_text(os.path.join(ROOT, "spice", name)).splitlines():
             if line.lower().startswith(".include"):
+                target = os.path.normpath(os.path.join(ROOT, "spice", line.split(None, 1)[1].strip()))
+                if os.path.dirname(target) != os.path.join(ROOT, "spice") and target != ROUTES:
+                    raise BenchError(f"spice/{name}: an include the model bench doesn't make: {line.strip()}")
                 continue
             text.append(line)
     return "\n".join(text)
@@ -416,7 +421,8 @@ def run_ngspice(deck_name, text, outputs=()):
 def deck_head(env, title, klu=True):
     lines = [f"* {title}",
              f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROUTES}"]
     if klu:
         lines.append(f".include {os.path.join(ROOT, 'benches/klu.inc')}")
     else:

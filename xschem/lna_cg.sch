@@ -29,8 +29,8 @@ T {gate feed, about 5 kohm: keeps the bias replica's noise off the gate} 480 -20
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=0.5e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=p11 lab=vb_cg}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=p12 lab=gate}
-T {gate decoupling 5.5 pF in four 30 um units: 6.4 ohm at 4.5 GHz, small next to 1/gm = 50 ohm} 480 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -60 0 0 {name=C1[3:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {gate decoupling 2.4 pF in four 20 um units: 19 ohm at 3.5 GHz, small next to 1/gm = 50 ohm} 480 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -60 0 0 {name=C1[3:0] model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=p13 lab=gate}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=p14 lab=vss}
 T {monitor isolation 20 kohm: the bus sees the load drop, the RF node sees no bus} 480 80 0 0 0.2 0.2 {}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lna_cs: cascoded common-source cancelling stage} 0 -420 0 0 0.4 0.4 {}
-T {C_in 6.9 pF, six 27.5 um units: k_in = 0.88 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[5:0] model=cap_cmim w=27.5e-6 l=27.5e-6 m=1 spiceprefix=X}
+T {C_in 4.6 pF, four 27.5 um units as drawn: k_in = 0.83 into the CS gate at 3.5 GHz} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[3:0] model=cap_cmim w=27.5e-6 l=27.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=p1 lab=rfin}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=p2 lab=gate}
 T {gate bias 10 kohm: its noise current is shunted by C_in into the port} 480 -300 0 0 0.2 0.2 {}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} -220 -160 0 0 {name=p17 lab=cas_gate}
 C {devices/lab_pin.sym} -180 -190 0 0 {name=p18 lab=cs_out}
 C {devices/lab_pin.sym} -180 -130 0 0 {name=p19 lab=mid}
 C {devices/lab_pin.sym} -180 -160 0 0 {name=p20 lab=vss}
-T {cascode gate feed 5 kohm and 4.6 pF local decoupling in four 27.5 um units. The gate must be
-an AC ground up to 4.5 GHz: 0.6 pF there left 59 ohm and cost 0.2 dB of NF at slow_hot.} 480 -160 0 0 0.2 0.2 {}
+T {cascode gate feed 5 kohm and 4.6 pF of decoupling in four 27.5 um units, drawn beside the
+stage. The gate must be an AC ground up to 4.5 GHz: 0.6 pF there left 59 ohm and cost 0.2 dB of NF at slow_hot.} 480 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -160 0 0 {name=R2 w=0.5e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -190 0 0 {name=p21 lab=vb_cas}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=p22 lab=cas_gate}
