@@ -552,8 +552,8 @@ extracted core, and the design notes give the attempts behind them.
        which the fits over the band showed were missing, and the noise terms
        the CG's back conductance on ``rfin``.
      - ``model`` bench at every corner: ``model_band_agreement`` (our own
-       row, at most 1 dB) reads 0.17 to 0.20 dB, and ``model_agreement``
-       (3.5 GHz) reads 0.001 to 0.014 dB. The planted slip of a halved load
+       row, at most 1 dB) reads 0.15 to 0.18 dB, and ``model_agreement``
+       (3.5 GHz) reads 0.005 to 0.028 dB in the CI run of commit 8be2e47. The planted slip of a halved load
        time constant in the model's stages fails both rows on a copy (2.39
        and 1.91 dB at typical).
    * - R26

@@ -70,6 +70,16 @@ proc core::stage {cell proc} {
     save $cell
 }
 
+# One kit device from its generator, held in a cell of its own
+proc core::part {name device args} {
+    load core_part_$name
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    return [lindex [cellname list children core_part_$name] 0]
+}
+
+set cas_decap [core::part cas_decap cap_cmim w 27.5 l 27.5 guard 0]
+
 core::stage cs_stage draw_cs_stage
 core::stage cg_stage draw_cg_stage
 core::stage load_row draw_load_row
@@ -84,6 +94,10 @@ core::place cs_stage 0 0
 core::place cg_stage 44 71
 core::place load_row 100 136
 core::place buffer_stage 146 66
+
+# the CS stage's cas_gate pin on TopMetal1 at its right edge
+set cas_gate_low 44.0
+set cas_gate_high 48.0
 
 set left -14.0
 set bottom -8.0
@@ -266,6 +280,20 @@ core::rect m4 111.6 4.0 147.5 4.6
 core::corner 111.6 4.0
 core::drop 111.6 4.0
 core::pin mon_buf m2 111.6 $bottom 112.2 [expr {$bottom + 0.6}]
+
+# Cascode gate decoupling C2 of the CS stage: four 27.5 um units below the
+# buffer, bottom plates joined on Metal5 down to the vss strap, top plates
+# joined on TopMetal1 and run to the stage's cas_gate pin
+foreach cx {176.0 207.0} {
+    foreach cy {17.0 48.0} {
+        box values [core::um $cx] [core::um $cy] [core::um $cx] [core::um $cy]
+        getcell $cas_decap child 0 0
+    }
+}
+core::rect m5 161.65 $bottom 221.35 62.35
+core::stack 3 5 161.85 [expr {$bottom + 0.2}] 221.15 [expr {$bottom + 3.8}]
+core::rect m6 162.45 3.45 220.55 61.55
+core::rect m6 96.0 $cas_gate_low 162.45 $cas_gate_high
 
 route::write lna_core_routes.spice lna_core_routes.txt
 
