@@ -489,6 +489,82 @@ core. Its netlist kept Magic's own net names, and the ``noise`` post step
 stopped with "no MOS with drain cg_out and source rfin". The same layout with
 the label on TopMetal1 simulated as usual.
 
+**CS stage at 7.1 mA.** The CS stage now holds four cascode rows of eight
+units (M3 and M4[6:0], 160 fingers) over the five CS rows, and C2 has left the
+stage for a cell of the level above. Its corner carries the cascode gate up
+from the spine onto TopMetal1 above the output bus and out to the ``cas_gate``
+pin at the right edge. The fourth row raises the ring's top edge to 40.64 um,
+so the ``cs_out`` bus now runs from 41.0 to 46.5 um and turns down the right
+edge (x from 90 um) to the ``cs_out`` pin, which stays at 38 to 43 um.
+
+The vss return was 0.32 ohm, most of it in two Via3 and three Via2 a unit.
+Neighbouring columns face each other with their source side, so each pair of
+columns now shares one Metal3 strap a row, 2.2 um tall, one Metal4 line
+2.02 um wide and a Metal2 bridge between the two edge strips. The strap's Via3
+are laid in rows 0.29 um apart and 0.22 um along a row, which meets the
+large-array via spacing in one direction as the kit allows and fits five cuts
+across where a filled region gives four. The plate over the rail reaches up to
+the ring, and a TopMetal1 plate carries the return from it over the CS rows,
+where TopVia1 and rows of Via4 drop onto the Metal4 lines. The load row takes
+the sixth R_CS unit as D S S S G S S S D and is 45.2 um wide, so the level
+above must feed its vdd rail from 100.2 to 145 um.
+
+.. list-table:: ``vss_cs`` at the kit's target values, from ``make layout``
+   :header-rows: 1
+
+   * - piece
+     - size or cuts
+     - ohm
+   * - Metal3 rail, 28.3 um wide
+     - 4 um
+     - 0.012
+   * - Via3 and Via4 of the rail plate
+     - 1180 each
+     - 0.015
+   * - TopVia1 of the rail plate, TopMetal1, TopVia1 over the rows
+     - 352, 10.4 um, 576
+     - 0.017
+   * - Via4 rows onto the Metal4 lines
+     - 680
+     - 0.013
+   * - Via3 of the straps, 12.5 a unit
+     - 500
+     - 0.018
+   * - Via2, ten a unit
+     - 400
+     - 0.023
+   * - the unit's Via1 and contacts
+     - 480, 720
+     - 0.042
+   * - Metal straps and lines
+     -
+     - 0.005
+   * - total
+     -
+     - 0.145 (0.272 at the maxima)
+
+With the top level's 0.012 ohm the CS return reads 0.158 ohm. The unit's own
+Via1 and contacts hold 0.042 ohm of it, which no drawing outside the unit can
+lower. ``cs_out_stage`` reads 0.67 ohm in the CS stage, where the 32 cascode
+units keep two Via3 and three Via2 each, because a wider cs_out strap would
+face ``mid`` on the A strips.
+
+At 7.9 mA the tightest pieces are the Metal4 exit at the ``cs_out`` pin (5 um,
+1.58 mA/um) and the cascode column lines (0.71 um, 1.39 mA/um). The bus is
+5.5 um wide (1.44 mA/um), each vss line of a pair carries at most 0.98 mA/um,
+a strap's Via3 carries 0.016 mA, and each R_CS head's eleven contacts carry
+0.12 mA a contact.
+
+With a scratch top level that places C2 as four 27.5 um units below the
+buffer (top plates on TopMetal1 from ``cas_gate``, bottom plates down to the
+vss strap) and stubs for the buffer's route pieces, ``signoff run
+signoff/core.toml --only drc,lvs,pex`` passes drc, lvs and pex. NF at
+slow_hot reads 4.402 dB (``signoff sim signoff/lna.toml noise --corner
+slow_hot -j 1 --samples 0``), and at typical the lowest gain reads 11.97 dB,
+S11 -10.82 dB and mu 1.205 (``sparam --corner typical``). The route
+resistance at ``vss`` in those runs is the buffer stub's 0.314 ohm, not the CS
+return.
+
 .. list-table:: Pins of the stage cells (cell coordinates, um)
    :header-rows: 1
 
@@ -545,12 +621,17 @@ the label on TopMetal1 simulated as usual.
    * -
      - ``cs_out``
      - Metal4
-     - 95 to 96
+     - 95 to 96 (metal from 90)
      - 38 to 43
-   * - ``load_row``, 40.2 by 22.9
+   * -
+     - ``cas_gate``
+     - TopMetal1
+     - 95 to 96 (metal from 87.2)
+     - 46.8 to 51.2
+   * - ``load_row``, 45.2 by 22.9
      - ``vdd``
      - Metal3
-     - 0 to 40.2, fed along the top edge
+     - 0 to 45.2, fed along the top edge
      - 14.9 to 22.9
    * -
      - ``cs_out``

@@ -293,13 +293,15 @@ proc cg_layout::stage {} {
     pin vss m3 0 0 45.5 6.0
 }
 
-# Cell load_row: R_CG and the five units of R_CS interleaved, with a dummy
-# at each end (D S S S G S S D)
+# Cell load_row: R_CG and the six units of R_CS interleaved, with a dummy
+# at each end (D S S S G S S S D)
 proc cg_layout::load_row {} {
     set load [device load sg13g2::rppd w 4 l 5.88 bar 0 guard 0]
-    set width 40.2
+    set width 45.2
     set row_y 12.0
-    set order {dummy cs cs cs cg cs cs dummy}
+    set order {dummy cs cs cs cg cs cs cs dummy}
+    set last [expr {[llength $order] - 1}]
+    set cs_count [llength [lsearch -all $order cs]]
 
     # A head's Metal2 bar holds nine Via1 cuts of the generator's. We add
     # Metal1 and Metal2 beyond the head with a further Via1 array, kept 0.29 um
@@ -309,7 +311,7 @@ proc cg_layout::load_row {} {
     set head_cuts(via1) [expr {9 + [route::fill via1 3.7 [expr {$pad_reach - 0.1 - $via1_start}]]}]
     set head_cuts(via2) [route::fill via2 3.7 [expr {$pad_reach - 0.1 - 3.08}]]
 
-    for {set index 0} {$index < 8} {incr index} {
+    for {set index 0} {$index <= $last} {incr index} {
         set x [expr {2.6 + 5.0 * $index}]
         place $load $x $row_y
         set kind [lindex $order $index]
@@ -352,18 +354,19 @@ proc cg_layout::load_row {} {
     rect m3 0 $rail_low $width $rail_high
     pin vdd m3 0 $rail_low $width $rail_high
     route::wire vdd_load m3 $width [expr {$rail_high - $row_y - ($pad_reach + 3.08) / 2.0}]
-    route::cuts vdd_load via2 [expr {6 * $head_cuts(via2)}]
-    route::wire vdd_load m2 [expr {6 * 3.86}] 0.5
-    route::cuts vdd_load via1 [expr {6 * $head_cuts(via1)}]
+    set heads [expr {$cs_count + 1}]
+    route::cuts vdd_load via2 [expr {$heads * $head_cuts(via2)}]
+    route::wire vdd_load m2 [expr {$heads * 3.86}] 0.5
+    route::cuts vdd_load via1 [expr {$heads * $head_cuts(via1)}]
 
     # cs_out: a Metal3 pad under each R_CS head, all joined by one Metal4
     # band across the row, which passes over the cg_out drop. The pin comes
-    # down from the band between the first R_CS units and R_CG, so the far
-    # units are as close to it as the near ones.
+    # down from the band left of R_CG, clear of the cg_out rise.
     set band_low [expr {$row_y - 7.0}]
     set band_high [expr {$row_y - 2.9}]
-    rect m4 5.6 $band_low 34.6 $band_high
-    foreach index {1 2 3 5 6} {
+    set far_x [expr {2.6 + 5.0 * ($last - 1)}]
+    rect m4 5.6 $band_low [expr {$far_x + 2.0}] $band_high
+    foreach index [lsearch -all $order cs] {
         set x [expr {2.6 + 5.0 * $index}]
         rect m3 [expr {$x - 1.93}] $band_low [expr {$x + 1.93}] $band_high
         rect via3 [expr {$x - 1.85}] [expr {$band_low + 0.1}] [expr {$x + 1.85}] [expr {$band_high - 0.1}]
@@ -374,14 +377,14 @@ proc cg_layout::load_row {} {
     rect m4 $pin_x0 0 $pin_x1 $band_low
     pin cs_out m4 $pin_x0 0 $pin_x1 0.6
 
-    # cs_out from the pin to the R_CS heads, along the band to the far pair,
-    # which is the longest way
+    # cs_out from the pin to the R_CS heads, along the band to the far
+    # units, which is the longest way
     route::wire cs_out_stage m4 [expr {$pin_x1 - $pin_x0}] $band_low
-    route::wire cs_out_stage m4 [expr {$band_high - $band_low}] [expr {32.6 - $pin_x1}]
-    route::cuts cs_out_stage via3 [expr {5 * $pad_cuts}]
-    route::cuts cs_out_stage via2 [expr {5 * $head_cuts(via2)}]
-    route::wire cs_out_stage m2 [expr {5 * 3.86}] 0.5
-    route::cuts cs_out_stage via1 [expr {5 * $head_cuts(via1)}]
+    route::wire cs_out_stage m4 [expr {$band_high - $band_low}] [expr {$far_x - $pin_x1}]
+    route::cuts cs_out_stage via3 [expr {$cs_count * $pad_cuts}]
+    route::cuts cs_out_stage via2 [expr {$cs_count * $head_cuts(via2)}]
+    route::wire cs_out_stage m2 [expr {$cs_count * 3.86}] 0.5
+    route::cuts cs_out_stage via1 [expr {$cs_count * $head_cuts(via1)}]
 
     # cg_out drops on Metal2 under the Metal4 band
     set drop_top [expr {$row_y - 2.995}]

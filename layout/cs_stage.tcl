@@ -81,7 +81,6 @@ proc draw_cs_stage {} {
     set stage [cellname list window]
     set unit [core_unit rf]
     set cin [cs_stage_part c1 cap_cmim w 27.5 l 27.5 nx 2 ny 2 guard 0]
-    set cdec [cs_stage_part c2 cap_cmim w 20 l 20 guard 0]
     set rgate [cs_stage_part r1 rppd w 0.5 l 19 bar 0 guard 0]
     set rcas [cs_stage_part r2 rppd w 0.5 l 9 bar 0 guard 0]
     set rmon [cs_stage_part r4 rppd w 0.5 l 38 bar 0 guard 0]
@@ -102,7 +101,7 @@ proc draw_cs_stage {} {
     set columns 8
     set row_pitch 2.92
     set cs_rows 5
-    set cascode_rows 3
+    set cascode_rows 4
     set group_pitch 4.0
     set cs_y0 [expr {$ring_y0 + $ring_width + 2.2}]
     set cascode_y0 [expr {$cs_y0 + ($cs_rows - 1) * $row_pitch + $group_pitch}]
@@ -112,8 +111,10 @@ proc draw_cs_stage {} {
     set ring_y1 [expr {$cascode_top + 2.2 + $ring_width}]
     set column_x1 [expr {$column_x0 + ($columns - 1) * $column_pitch}]
 
-    set bus_y0 38.0
-    set bus_y1 43.0
+    set bus_y0 [expr {$ring_y1 + 0.36}]
+    set bus_y1 [expr {$bus_y0 + 5.5}]
+    set pin_y0 38.0
+    set pin_y1 43.0
 
     # Inner edges of the ring
     set inner_x0 [expr {$ring_x0 + $ring_width}]
@@ -166,25 +167,51 @@ proc draw_cs_stage {} {
     foreach x $columns_x side $columns_side {
         foreach y [concat $cs_rows_y $cascode_rows_y] {
             cs_stage_side metal3 $x $side -1.375 [expr {$y - 0.865}] 0.865 [expr {$y - 0.565}]
-            cs_stage_side metal3 $x $side -0.865 [expr {$y + 0.565}] 1.375 [expr {$y + 0.865}]
             foreach offset $side_a {
                 cs_stage_side via2 $x $side [expr {$offset - 0.1}] [expr {$y - 0.815}] [expr {$offset + 0.1}] [expr {$y - 0.615}]
             }
+            cs_stage_side via3 $x $side -1.2 [expr {$y - 0.815}] -0.59 [expr {$y - 0.615}]
+        }
+        foreach y $cascode_rows_y {
+            cs_stage_side metal3 $x $side -0.865 [expr {$y + 0.565}] 1.375 [expr {$y + 0.865}]
             foreach offset $side_b {
                 cs_stage_side via2 $x $side [expr {$offset - 0.1}] [expr {$y + 0.615}] [expr {$offset + 0.1}] [expr {$y + 0.815}]
             }
-            cs_stage_side via3 $x $side -1.2 [expr {$y - 0.815}] -0.59 [expr {$y - 0.615}]
             cs_stage_side via3 $x $side 0.59 [expr {$y + 0.615}] 1.2 [expr {$y + 0.815}]
         }
         cs_stage_side metal4 $x $side -1.25 [expr {$cs_y0 - 0.9}] -0.54 [expr {$cascode_top + 0.9}]
-        cs_stage_side metal4 $x $side 0.54 0.5 1.25 [expr {$cs_top + 0.9}]
         cs_stage_side metal4 $x $side 0.54 [expr {$cascode_y0 - 0.9}] 1.25 $bus_y0
     }
 
-    # Mid comb between the CS and cascode rows
-    set mid_y [expr {$cs_top + $group_pitch / 2.0}]
-    cs_stage_paint metal4 [expr {$column_x0 - 1.2}] [expr {$mid_y - 0.5}] \
-        [expr {$column_x1 + 1.2}] [expr {$mid_y + 0.5}]
+    # vss straps of the CS rows. Neighbouring columns share their source
+    # side, so each pair gets one strap, one Metal4 line 2.02 um wide and a
+    # Metal2 bridge between the two edge strips. The strap runs from above the
+    # mid strap to 0.24 um below the next row's, and its cuts are laid in rows
+    # 0.29 um apart (0.22 um along a row), which keeps the large-array via
+    # spacing satisfied in one direction only and fits a quarter more cuts.
+    set pair_half [expr {$column_pitch / 2.0}]
+    set vss_top [expr {$cs_top + 1.815}]
+    set band_pitch 0.48
+    foreach x $columns_x side $columns_side {
+        foreach y $cs_rows_y {
+            cs_stage_side metal3 $x $side -0.865 [expr {$y - 0.325}] $pair_half [expr {$y + 1.815}]
+            cs_stage_side metal3 $x $side 1.075 [expr {$y - 0.865}] $pair_half [expr {$y - 0.325}]
+            cs_stage_side metal2 $x $side 1.175 [expr {$y - 0.865}] $pair_half [expr {$y + 0.865}]
+            foreach offset [lrange $side_b 0 1] {
+                cs_stage_side via2 $x $side [expr {$offset - 0.1}] [expr {$y - 0.305}] [expr {$offset + 0.1}] [expr {$y + 0.815}]
+            }
+            cs_stage_side via2 $x $side 1.225 [expr {$y - 0.815}] $pair_half [expr {$y + 0.815}]
+            for {set band 0} {$band < 5} {incr band} {
+                set low [expr {$y - 0.32 + $band * $band_pitch}]
+                cs_stage_side via3 $x $side 0.59 $low $pair_half [expr {$low + 0.2}]
+            }
+        }
+        cs_stage_side metal4 $x $side 0.54 0.5 $pair_half $vss_top
+    }
+
+    # Mid comb between the CS and cascode rows, clear of the vss lines
+    cs_stage_paint metal4 [expr {$column_x0 - 1.2}] [expr {$vss_top + 0.245}] \
+        [expr {$column_x1 + 1.2}] [expr {$cascode_y0 - 1.11}]
 
     # Gate lines: each runs along the gate contacts of one row boundary, so
     # every unit is strapped from above and below
@@ -231,39 +258,62 @@ proc draw_cs_stage {} {
         cs_stage_stack [expr {$line - 0.355}] [expr {$ring_y0 + 0.05}] [expr {$line + 0.355}] [expr {$ring_y0 + 0.55}] 1 4
     }
 
-    # Ground rail, with a Metal4 and Metal5 plate over it under the array.
-    # The Metal5 plate reaches up over the CS rows, where it takes every
-    # source line, and carries C2's bottom plate down the right side.
+    # Ground rail, with a Metal3 to TopMetal1 plate over it under the array,
+    # reaching up to the substrate ring. Metal5 and TopMetal1 go on over the
+    # CS rows, where TopVia1 and Via4 rows drop onto the vss lines.
     set plate_x0 [expr {$column_x0 - 1.2}]
     set plate_x1 [expr {$inner_x1 + 2.6}]
-    set strip_x0 [expr {$inner_x1 + 0.4}]
-    set strip_x1 [expr {$strip_x0 + 0.8}]
+    set plate_top 10.4
     cs_stage_paint metal3 0 0 $rail_end $rail_top
-    cs_stage_stack $plate_x0 0.5 $plate_x1 [expr {$rail_top - 0.5}] 3 5
-    cs_stage_paint metal5 $plate_x0 0.5 $plate_x1 [expr {$cs_top + 0.9}]
-    foreach x $columns_x side $columns_side {
-        cs_stage_side via4 $x $side 0.59 $rail_top 1.2 [expr {$cs_top + 0.8}]
+    cs_stage_stack $plate_x0 0.5 $plate_x1 $plate_top 3 6
+    cs_stage_paint metal5 $plate_x0 0.5 $plate_x1 $vss_top
+    cs_stage_paint metal6 $plate_x0 0.5 $plate_x1 $vss_top
+    set taps_y0 [expr {$plate_top + 0.42}]
+    set taps_y1 [expr {$vss_top - 0.42}]
+    cs_stage_paint via5 [expr {$plate_x0 + 0.42}] $taps_y0 [expr {$plate_x1 - 0.42}] $taps_y1
+    set tap_bands 0
+    for {set low [expr {$plate_top + 0.25}]} {$low + 0.25 <= $vss_top} {set low [expr {$low + $band_pitch}]} {
+        foreach x [lrange $columns_x 0 end] side $columns_side {
+            cs_stage_side via4 $x $side 0.59 $low $pair_half [expr {$low + 0.2}]
+        }
+        incr tap_bands
     }
 
-    # vss return, fed from below the rail under the array. The plate is
-    # tapped evenly from the rail up to the last CS row.
+    # vss return, fed from below the rail under the array
+    set pairs [expr {$columns / 2}]
+    set units [expr {$columns * $cs_rows}]
     set plate_width [expr {$plate_x1 - $plate_x0}]
-    set plate_cuts [route::fill via3 [expr {$plate_width - 0.12}] [expr {$rail_top - 1.12}]]
-    set taps_height [expr {$cs_top + 0.8 - $rail_top}]
+    set plate_height [expr {$plate_top - 0.5}]
+    set taps_height [expr {$vss_top - $plate_top}]
+    set band_width [expr {2 * ($pair_half - 0.59)}]
     route::wire vss_cs m3 $plate_width [expr {$rail_top / 2.0}]
-    route::cuts vss_cs via3 $plate_cuts
+    route::cuts vss_cs via3 [route::fill via3 [expr {$plate_width - 0.12}] [expr {$plate_height - 0.12}]]
     route::wire vss_cs m4 $plate_width 0.5
-    route::cuts vss_cs via4 $plate_cuts
-    route::wire vss_cs m5 $plate_width [expr {$rail_top / 2.0 + $taps_height / 3.0}]
-    route::cuts vss_cs via4 [expr {$columns * [route::fill via4 0.61 $taps_height]}]
-    cs_stage_route_unit vss_cs [expr {$columns * $cs_rows}]
+    route::cuts vss_cs via4 [route::fill via4 [expr {$plate_width - 0.12}] [expr {$plate_height - 0.12}]]
+    route::cuts vss_cs via5 [route::fill via5 [expr {$plate_width - 0.84}] [expr {$plate_height - 0.84}]]
+    route::wire vss_cs m6 $plate_width [expr {$plate_top - 0.5 - $plate_height / 2.0 + $taps_height / 3.0}]
+    route::cuts vss_cs via5 [route::fill via5 [expr {$plate_width - 0.84}] [expr {$taps_y1 - $taps_y0}]]
+    route::wire vss_cs m5 [expr {2 * $pairs * $taps_height}] 1.0
+    route::cuts vss_cs via4 [expr {$pairs * $tap_bands * [route::fill via4 $band_width 0.2]}]
+    route::wire vss_cs m4 [expr {2 * $pair_half - 1.08}] 0.5 [expr {$pairs * $cs_rows}]
+    route::cuts vss_cs via3 [expr {$pairs * $cs_rows * 5 * [route::fill via3 $band_width 0.2]}]
+    route::wire vss_cs m3 2.2 1.5 $units
+    set edge_cuts [route::fill via2 [expr {2 * ($pair_half - 1.225)}] 1.63]
+    route::cuts vss_cs via2 [expr {$pairs * $cs_rows * (4 * [route::fill via2 0.2 1.12] + $edge_cuts)}]
+    route::cuts vss_cs via1 [expr {12 * $units}]
+    route::cuts vss_cs contact [expr {18 * $units}]
 
-    # Output bus to the right edge on Metal4, where the cs_out lines end
+    # Output bus over the ring on Metal4, where the cs_out lines end, and
+    # down the right edge to the pin
+    set drop_x0 90.0
     cs_stage_paint metal4 [expr {$column_x0 - 1.2}] $bus_y0 $width $bus_y1
+    cs_stage_paint metal4 $drop_x0 $pin_y0 $width $bus_y1
     cs_stage_route_unit cs_out_stage [expr {$columns * $cascode_rows}]
     route::wire cs_out_stage m4 0.71 [expr {$bus_y0 - [lindex $cascode_rows_y 1]}] $columns
     route::wire cs_out_stage m4 [expr {$bus_y1 - $bus_y0}] \
-        [expr {$width - $column_x1 - 0.8 + ($column_x1 - $column_x0) / 3.0}]
+        [expr {$drop_x0 - $column_x1 + ($column_x1 - $column_x0) / 3.0}]
+    route::wire cs_out_stage m4 [expr {$width - $drop_x0}] \
+        [expr {($bus_y0 + $bus_y1 - $pin_y0 - $pin_y1) / 2.0}]
 
     # Input capacitor: 2 x 2 units, top plates to rfin at the left edge and
     # joined on TopMetal1 across the middle, bottom plates joined on Metal5
@@ -302,24 +352,16 @@ proc draw_cs_stage {} {
     cs_stage_stack $vb_cs_x0 [expr {$r1_y - 0.3}] $vb_cs_x1 [expr {$r1_y + 0.3}] 2 3
     cs_stage_paint metal3 $vb_cs_x0 0 $vb_cs_x1 [expr {$r1_y + 0.3}]
 
-    # Cascode gate decoupling above the output bus, top plate to the cascode spine
-    set c2_x 75.0
-    set c2_y 54.5
-    cs_stage_place $cdec "" $c2_x $c2_y
-    set tab_y0 [expr {$c2_y - 9.8}]
-    set tab_y1 [expr {$tab_y0 + 2.0}]
+    # Cascode gate up from its spine to TopMetal1 above the output bus and
+    # out to the right edge, where the decoupling capacitors of the level
+    # above connect
+    set tab_y0 [expr {$bus_y1 + 0.3}]
+    set tab_y1 [expr {$tab_y0 + 4.4}]
+    set tab_x0 [expr {$cas_spine_x0 - 0.65}]
     set tab_x1 [expr {$cas_spine_x1 + 0.6}]
     cs_stage_paint metal2 $cas_spine_x0 [expr {[lindex $cascode_rows_y 0] - 1.845}] $cas_spine_x1 $tab_y1
-    cs_stage_stack [expr {$cas_spine_x0 - 0.25}] [expr {$tab_y0 + 0.1}] [expr {$cas_spine_x1 + 0.25}] \
-        [expr {$tab_y1 - 0.1}] 2 5
-    cs_stage_paint metal6 [expr {$c2_x + 9.0}] $tab_y0 $tab_x1 $tab_y1
-    cs_stage_paint via5 [expr {$cas_spine_x0 - 0.23}] [expr {$tab_y0 + 0.42}] \
-        [expr {$tab_x1 - 0.42}] [expr {$tab_y1 - 0.42}]
-
-    # Bottom plate of C2 down the right side to the rail, narrow where it
-    # crosses the output bus
-    cs_stage_paint metal5 $strip_x0 0.5 $strip_x1 [expr {$c2_y + 9.2}]
-    cs_stage_paint metal5 [expr {$c2_x + 10.0}] [expr {$c2_y + 6.7}] $strip_x1 [expr {$c2_y + 9.2}]
+    cs_stage_stack $tab_x0 $tab_y0 $tab_x1 $tab_y1 2 6
+    cs_stage_paint metal6 $tab_x0 $tab_y0 $width $tab_y1
 
     # Cascode gate feed right of the ring
     set r2_x 90.7
@@ -356,6 +398,7 @@ proc draw_cs_stage {} {
     cs_stage_pin rfin metal6 0 $rfin_y0 1.0 $rfin_y1
     cs_stage_pin vb_cs metal3 $vb_cs_x0 0 $vb_cs_x1 1.0
     cs_stage_pin vb_cas metal3 $vb_cas_x0 0 $vb_cas_x1 1.0
-    cs_stage_pin cs_out metal4 [expr {$width - 1.0}] $bus_y0 $width $bus_y1
+    cs_stage_pin cs_out metal4 [expr {$width - 1.0}] $pin_y0 $width $pin_y1
+    cs_stage_pin cas_gate metal6 [expr {$width - 1.0}] $tab_y0 $width $tab_y1
     cs_stage_pin mon_cs metal3 [expr {$r4_x - 0.3}] 0 [expr {$r4_x + 0.3}] [expr {$r4_bottom + 0.3}]
 }
