@@ -70,16 +70,6 @@ proc core::stage {cell proc} {
     save $cell
 }
 
-# One kit device from its generator, held in a cell of its own
-proc core::part {name device args} {
-    load core_part_$name
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    return [lindex [cellname list children core_part_$name] 0]
-}
-
-set cas_decap [core::part cas_decap cap_cmim w 27.5 l 27.5 guard 0]
-
 core::stage cs_stage draw_cs_stage
 core::stage cg_stage draw_cg_stage
 core::stage load_row draw_load_row
@@ -94,10 +84,6 @@ core::place cs_stage 0 0
 core::place cg_stage 44 71
 core::place load_row 100 136
 core::place buffer_stage 146 66
-
-# the CS stage's cas_gate pin on TopMetal1 at its right edge
-set cas_gate_low 44.0
-set cas_gate_high 48.0
 
 set left -14.0
 set bottom -8.0
@@ -199,10 +185,10 @@ core::vias 3 4 143.2 93.5 145.8 95.5
 # vdd: a TopMetal1 strap along the top edge over the load row's and the
 # buffer's rails, and the guard tied to both rails on Metal3
 core::rect m6 100.0 151.0 247.5 $top
-core::stack 3 6 100.2 151.1 140.0 158.7 vdd_top_load
+core::stack 3 6 100.2 151.1 145.0 158.7 vdd_top_load
 core::stack 3 6 146.2 151.1 247.3 156.3 vdd_top_buffer
 core::pin vdd m6 100.0 [expr {$top - 1.0}] 247.5 $top
-foreach {x1 x2 low} {100.2 140.0 158.9 146.2 247.3 156.5} {
+foreach {x1 x2 low} {100.2 145.0 158.9 146.2 247.3 156.5} {
     core::rect m3 $x1 $low $x2 [expr {$gy2 - 0.75}]
     core::stack 1 3 $x1 [expr {$gy2 - 1.75}] $x2 [expr {$gy2 - 0.75}]
 }
@@ -282,18 +268,23 @@ core::drop 111.6 4.0
 core::pin mon_buf m2 111.6 $bottom 112.2 [expr {$bottom + 0.6}]
 
 # Cascode gate decoupling C2 of the CS stage: four 27.5 um units below the
-# buffer, bottom plates joined on Metal5 down to the vss strap, top plates
-# joined on TopMetal1 and run to the stage's cas_gate pin
-foreach cx {176.0 207.0} {
-    foreach cy {17.0 48.0} {
-        box values [core::um $cx] [core::um $cy] [core::um $cx] [core::um $cy]
-        getcell $cas_decap child 0 0
-    }
+# buffer, top plates on TopMetal1 from the stage's cas_gate pin, bottom plates
+# down to the vss strap
+load core_c2
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim c2 w 27.5 l 27.5 nx 2 ny 2 guard 0
+load lna_core
+set c2_cell [lindex [cellname list children core_c2] 0]
+set c2_x 195.0
+set c2_y 31.0
+core::place $c2_cell $c2_x $c2_y
+core::rect m6 96.0 46.8 [expr {$c2_x - 27.0}] 51.2
+foreach y [list [expr {$c2_y - 14.0}] [expr {$c2_y + 14.0}]] {
+    core::rect m6 [expr {$c2_x - 1.5}] [expr {$y - 2.0}] [expr {$c2_x + 1.5}] [expr {$y + 2.0}]
 }
-core::rect m5 161.65 $bottom 221.35 62.35
-core::stack 3 5 161.85 [expr {$bottom + 0.2}] 221.15 [expr {$bottom + 3.8}]
-core::rect m6 162.45 3.45 220.55 61.55
-core::rect m6 96.0 $cas_gate_low 162.45 $cas_gate_high
+core::rect m5 [expr {$c2_x - 0.3}] [expr {$c2_y + 2.0}] [expr {$c2_x + 0.3}] [expr {$c2_y + 4.0}]
+core::rect m5 [expr {$c2_x - 25.0}] [expr {$bottom + 0.2}] [expr {$c2_x - 5.0}] [expr {$c2_y - 28.0}]
+core::stack 3 5 [expr {$c2_x - 25.0}] [expr {$bottom + 0.2}] [expr {$c2_x - 5.0}] [expr {$bottom + 3.8}]
 
 route::write lna_core_routes.spice lna_core_routes.txt
 
