@@ -270,6 +270,264 @@ an extra AC run (33 s a cancellation sample). With the tone on, the transient
 still costs about 1.9 s per ns, so the function bench keeps the tone to its
 last 200 ns (see Test-bus reads).
 
+Buffer drawing
+--------------
+
+The buffer cell is 110 um by 57 um. C1 and C2 lie side by side across the top
+left with R1, R2 and R5 under them, and the followers sit over the tails on
+the right, both arrays centred on x = 84.83 um. The outputs leave on the right
+edge between vss pieces, and the bias and monitor pins leave on the bottom
+edge, where the vss rail starts between ``mon_buf`` and the two bias pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - metal
+     - edge
+     - position in the cell (um, origin at the lower left corner)
+   * - ``inp``
+     - Metal3
+     - left
+     - y 23.70 to 25.16
+   * - ``inn``
+     - Metal3
+     - left
+     - y 8.00 to 9.46
+   * - ``outp``
+     - Metal4
+     - right
+     - y 27.595 to 29.045
+   * - ``outn``
+     - Metal4
+     - right
+     - y 24.155 to 25.605
+   * - ``vss`` beside the outputs
+     - Metal3 and Metal4
+     - right
+     - y 21.20 to 23.355 and 29.845 to 32.10, a 0.3 um Metal4 shield at
+       y 26.45 to 26.75 between the outputs, and Metal1 to Metal3 from y 0
+       to 22.45 below them
+   * - ``vdd``
+     - Metal3
+     - top
+     - x 65.80 to 88.945 and 89.805 to 105.43
+   * - ``vss``
+     - Metal3
+     - bottom
+     - x 3.0 to 110, y 0 to 2.0
+   * - ``vb_tail``
+     - Metal2, under the vss rail
+     - bottom
+     - x 17.5 to 18.1
+   * - ``vb_fol``
+     - Metal2, under the vss rail
+     - bottom
+     - x 14.7 to 15.3
+   * - ``mon_buf``
+     - Metal2
+     - bottom
+     - x 0.7 to 1.3
+
+**Matching.** Both pairs are cross-coupled quads, so each side's centroid is
+the middle of its array in x and in y. The followers are two rows of two
+five-unit quarters, with ``outp`` (gate_p) in the bottom left and top right
+quarters, a dummy unit at each row end and one in the middle, where the two
+outputs cross. The tails are six rows of four units in quarters of two
+columns by three rows, ``outp`` in the top left and bottom right, with a
+dummy unit at each row end. R3 and R4 are each drawn as two 7.5 um halves in
+parallel, one beside each quarter it serves, so that a quarter's source
+current reaches its resistor within 23 um. LVS merges the halves, and the
+simulation sees two halves of the same total width. The halves of one
+resistor share their tail node through a thin link under the array, which
+carries only the mismatch between the quarters.
+
+**Routes.** The follower current a side is 3.84 mA at fast_cold, 4.34 mA at
+ff, 1.08 V, 85 C with bcs passives and 3.30 mA at slow_hot. We read it as the
+current through the degeneration resistors at the operating point of the
+margins bench's deck on the extracted core, run by hand with a 0 V source in
+series with each resistor. The layout script books every piece at 4.34 mA a
+side, checks it against 80% of the kit's limit at 105 C, and prints the table
+below into ``build/layout/magic.log`` (``make layout``). It stops with an
+error if a piece exceeds its limit or a supply return drops more than 5 mV.
+A piece that carries one of several equal paths is booked with their count
+as its parallel count, so that ``route::ohm`` times the whole current gives
+the drop of the worst path. A route ends where the generator's own metal starts (the Metal2 of the
+unit fingers and the Metal1 of the resistor heads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece
+     - width or cuts
+     - current, mA
+     - density
+   * - output quarter bands, Metal3
+     - 1.45 um, 2 a side
+     - 4.34
+     - 1.50 mA/um
+   * - follower source cuts, Via2
+     - 30 a side
+     - 4.34
+     - 0.145 mA a cut
+   * - trunks to the tails, Metal4
+     - 2.90 um
+     - 4.34
+     - 1.50 mA/um
+   * - trunk crossing, Metal4 and Metal5
+     - 1.50 and 1.60 um
+     - 2.17
+     - 1.45 and 1.36 mA/um
+   * - trunk and crossing cuts, Via3 and Via4
+     - at least 9 an array
+     - 2.17
+     - 0.241 mA a cut at most
+   * - tail drain straps, Metal3
+     - 0.70 um, 3 a quarter
+     - 2.17
+     - 1.03 mA/um
+   * - vdd risers and strap under the bottom row, Metal3
+     - 1.80 and 1.74 um
+     - 2.17
+     - 1.21 and 1.24 mA/um
+   * - follower drain cuts, Via2
+     - 120
+     - 8.68
+     - 0.072 mA a cut
+   * - tail source cuts, Via2
+     - 288
+     - 8.68
+     - 0.030 mA a cut
+   * - resistor pads, Via1 and Via2
+     - 288 and 224
+     - 8.68
+     - 0.039 mA a cut at most
+   * - left vss spine, Metal3
+     - 3.71 um
+     - 4.34
+     - 1.17 mA/um
+
+The limits are 1.6 mA/um on Metal2 to Metal5, 0.8 mA/um on Metal1 and
+0.32 mA a Via1 to Via4 cut. With the kit's maximum sheet and cut resistances
+at slow_hot currents the vdd return drops 4.19 mV (0.635 ohm) and the vss
+return 4.05 mV (0.614 ohm) on its worse, left path. The right path, with
+fewer cuts at the outer resistor heads but no spine, is 0.590 ohm, and the
+script fails if it ever becomes the worse one. The vss return counts the
+tails' own source wiring up to R3 and R4 as well, because a drop there moves
+the tail current exactly as one in the rail does. Most of the drop is in the
+cuts around the resistor halves and in the vdd strap under the bottom row.
+
+**Outputs.** Summing the capacitors on each output in
+``build/extracted/lna_core.spice`` (``signoff extract signoff/core.toml
+lna_core``) gave 136.7 fF on ``outp`` and 134.9 fF on ``outn`` for the
+previous drawing, and 130.1 and 126.1 fF now. The core figures of this section
+come from a copy of the project whose top level places the cell at
+(145.05, 107) and wires its new pins, because the top level in this commit
+still wires the old ones. The aim of 80 fF is missed. Most of an output's
+capacitance is inside the shared units: a Magic extraction of one tail unit and
+one follower unit with short straps gives 5.6 fF a tail unit (4.0 fF drain to
+source, 1.4 fF drain to gate) and 3.8 fF a follower unit, about 105 fF for the
+12 tail and 10 follower units of a side. It comes from the full-height Metal1
+and Metal2 fingers and via stacks that the generator draws with 100% via
+coverage, so only shorter source and drain vias in the units could reach
+80 fF. Attempts, each measured as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - ``outp``, fF
+     - ``outn``, fF
+   * - quads with two cuts a finger half and straps 0.31 um from the facing
+       source straps, vdd metal and shield
+     - 150.1
+     - 145.1
+   * - drain cuts of the tails and source cuts of the followers at the far
+       end of each finger, so that output metal keeps 0.7 um from the
+       facing straps and vdd metal, and the shield 0.85 um
+     - 129.7
+     - 125.6
+   * - tail drain straps split so that they leave the gate bands between the
+       rows uncovered
+     - 129.7
+     - 125.7
+   * - the same after the gate-node changes below
+     - 130.1
+     - 126.1
+
+Magic counts 0.14 fF/um between Metal3 lines 0.31 um apart, so the long
+parallel edges cost more than any overlap in the first attempt.
+
+**The first drawing raised the noise figure to 4.50 dB.** With the outputs
+already lighter, the noise bench read 4.502 dB at slow_hot against 4.469 dB
+for the previous drawing, and the lowest gain fell from 12.20 to 11.93 dB at
+typical. We added capacitance by hand to the extracted core in a copy of the
+noise deck at slow_hot to find out which nodes matter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitance added
+     - NF at slow_hot, dB
+   * - none
+     - 4.5023
+   * - 5 fF from each output to vss
+     - 4.5020
+   * - 5 fF from ``cs_out`` to vss
+     - 4.5104
+   * - 5 fF from ``cg_out`` to vss
+     - 4.5233
+   * - 5 fF from each follower gate to vss
+     - 4.5334
+   * - 2 fF between ``cg_out`` and ``cs_out``
+     - 4.5257
+
+The outputs hardly matter, because the followers drive them from a low
+impedance. The follower gates load ``cg_out`` through C1, and any coupling
+between the two antiphase inputs counts about twice. That drawing had
+8.2 and 3.5 fF more on the gates (55.0 and 50.1 fF, from the far gate feeds
+over the vdd metal and the gate_p riser under C2), 3.6 fF more between
+``cg_out`` and ``cs_out`` (the capacitor plates 0.7 um apart and the ``inn``
+run close under C1) and 6.2 fF more on ``cs_out``. C2 now sits 2.3 um further
+right, the ``inn`` run lies 16 um below C1, the
+gate_p riser crosses the channel clear of C2, the gate lines join the bars on
+Metal1, and the vdd plate and strap have slots over the gate bars, bridged
+between the units. The gates now carry 48.1 and 46.1 fF against 46.8 and
+46.6 fF before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - previous drawing
+     - this drawing
+     - command
+   * - NF, highest over the band, slow_hot
+     - 4.469 dB
+     - 4.469 dB
+     - ``signoff sim signoff/lna.toml noise --corner slow_hot -j 1 --samples 0``
+   * - gain, lowest from 2.4 to 4.5 GHz, typical
+     - 12.20 dB
+     - 12.29 dB
+     - ``signoff sim signoff/lna.toml sparam --corner typical -j 1 --samples 0``
+   * - gain at 3.5 GHz, typical
+     - 13.69 dB
+     - 13.76 dB
+     - the same
+   * - S11, highest over the band, typical
+     - -10.14 dB
+     - -10.14 dB
+     - the same
+   * - mu, lowest, typical
+     - 1.198
+     - 1.212
+     - the same
+
+The copy with the rewired top level passes DRC, LVS and extraction
+(``signoff run signoff/core.toml --only drc,lvs,pex``), both planted layout
+faults still fail there (``--only faults``), and the farthest N+ point from a
+tie stays 12.97 um, outside the buffer (``scripts/tie_distance.py``).
+
 Benches
 -------
 

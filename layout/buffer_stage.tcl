@@ -12,10 +12,9 @@ proc buffer_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Rectangle in the frame of a unit centred at (x, y), mirrored in y when flip is -1
-proc buffer_local {layer x y flip x1 y1 x2 y2} {
-    buffer_rect $layer [expr {$x + $x1}] [expr {$y + $flip * $y1}] \
-        [expr {$x + $x2}] [expr {$y + $flip * $y2}]
+proc buffer_clear {layer x1 y1 x2 y2} {
+    box values [buffer_um $x1] [buffer_um $y1] [buffer_um $x2] [buffer_um $y2]
+    erase $layer
 }
 
 proc buffer_place {cell name x y {orient 0}} {
@@ -23,9 +22,6 @@ proc buffer_place {cell name x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [buffer_um $x] [buffer_um $y]
     identify $name
 }
-
-# Degeneration resistor length (um); its head bars sit 0.28 um beyond the body
-set buffer_degeneration_l 0.7
 
 # Kit devices besides the shared units, generated once into holder cells
 proc buffer_device {kind} {
@@ -37,11 +33,10 @@ proc buffer_device {kind} {
     select clear
     load buffer_device_$kind
     box 0 0 0 0
-    global buffer_degeneration_l
     switch $kind {
         coupling { magic::gencell sg13g2::cap_cmim coupling_cap w 30 l 30 guard 0 }
-        bias { magic::gencell sg13g2::rppd bias_res w 0.5 l 38 bar 0 }
-        degeneration { magic::gencell sg13g2::rppd degeneration_res w 15 l $buffer_degeneration_l bar 0 }
+        bias { magic::gencell sg13g2::rppd bias_res w 0.5 l 38 guard 0 bar 0 }
+        half { magic::gencell sg13g2::rppd degeneration_half w 7.5 l 0.7 guard 0 bar 0 vias 0 }
     }
     select clear
     load $here
@@ -63,92 +58,58 @@ proc buffer_tie {x1 y1 x2 y2} {
     if {$x2 - $x1 >= $y2 - $y1} {
         set yc [expr {($y1 + $y2) / 2.0}]
         buffer_rect psc [expr {$x1 + 0.17}] [expr {$yc - 0.08}] [expr {$x2 - 0.17}] [expr {$yc + 0.08}]
-        buffer_rect m1 [expr {$x1 + 0.1}] [expr {$yc - 0.15}] [expr {$x2 - 0.1}] [expr {$yc + 0.15}]
+        buffer_rect m1 [expr {$x1 + 0.1}] [expr {$yc - 0.2}] [expr {$x2 - 0.1}] [expr {$yc + 0.2}]
     } else {
         set xc [expr {($x1 + $x2) / 2.0}]
         buffer_rect psc [expr {$xc - 0.08}] [expr {$y1 + 0.17}] [expr {$xc + 0.08}] [expr {$y2 - 0.17}]
-        buffer_rect m1 [expr {$xc - 0.15}] [expr {$y1 + 0.1}] [expr {$xc + 0.15}] [expr {$y2 - 0.1}]
+        buffer_rect m1 [expr {$xc - 0.2}] [expr {$y1 + 0.1}] [expr {$xc + 0.2}] [expr {$y2 - 0.1}]
     }
 }
 
-# Via stack, one cut per level
-proc buffer_stack {x y from to} {
-    set vias {m1 via1 m2 via2 m3 via3 m4 via4 m5}
-    set first [lsearch $vias $from]
-    set last [lsearch $vias $to]
-    for {set i $first} {$i <= $last} {incr i} {
-        set layer [lindex $vias $i]
-        if {[string match via* $layer]} {
-            buffer_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        } else {
-            buffer_rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        }
+# Via region with its cut count as the kit's GDS output fills it
+proc buffer_via {layer x1 y1 x2 y2} {
+    buffer_rect $layer $x1 $y1 $x2 $y2
+    return [route::fill $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]]
+}
+
+# Stacked pads and via regions from metal low to metal high
+proc buffer_stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        buffer_rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        buffer_rect via$level $x1 $y1 $x2 $y2
     }
 }
 
-# Follower source to its output bus, in the unit's own frame (drains above,
-# sources below, fingers 0.51 apart). The near bus lies over the source pad.
-# The far bus lies past the channel centre and is reached by a metal3 tongue,
-# narrow under the near bus, on the left of the unit for the row above the
-# channel and on the right for the row below, so that the two units of a
-# column never meet.
-proc buffer_follower_source {x y flip row reach side} {
-    foreach xs {-0.765 0.255 1.275} {
-        buffer_local via2 $x $y $flip [expr {$xs - 0.1}] -0.5 [expr {$xs + 0.1}] -0.715
-    }
-    buffer_local m3 $x $y $flip -0.915 -0.45 1.425 -0.865
-    if {$reach eq "near"} {
-        buffer_local via3 $x $y $flip -0.865 -0.545 1.375 -0.76
-        return
-    }
-    set tx [expr {$side eq "left" ? -0.875 : 0.875}]
-    buffer_local m3 $x $y $flip [expr {$tx - 0.225}] -0.45 [expr {$tx + 0.225}] [expr {-$row - 1.05}]
-    buffer_local m3 $x $y $flip [expr {$tx - 0.4}] [expr {-$row - 1.05}] [expr {$tx + 0.4}] [expr {-$row - 1.75}]
-    buffer_local via3 $x $y $flip [expr {$tx - 0.35}] [expr {-$row - 1.1}] [expr {$tx + 0.35}] [expr {-$row - 1.7}]
-}
-
-proc buffer_follower_drain {x y flip} {
-    foreach xs {-1.275 -0.255 0.765} {
-        buffer_local via2 $x $y $flip [expr {$xs - 0.1}] 0.105 [expr {$xs + 0.1}] 0.715
+# Route book entries, each held to 80% of the kit's current limit at the
+# current it carries (mA, through all its parallel pieces or cuts together)
+proc buffer_wire {name layer width length parallel current} {
+    global buffer_density
+    route::wire $name $layer $width $length $parallel
+    set limit [expr {0.8 * [lindex [dict get $route::sheet $layer] 2]}]
+    set density [expr {$current / $parallel / $width}]
+    lappend buffer_density [list $name $layer [format "%.2f um x %d" $width $parallel] [format %.2f $current] [format "%.2f mA/um" $density] [format %.2f $limit]]
+    if {$density > $limit} {
+        error "buffer route $name: $layer at $density mA/um, over $limit"
     }
 }
 
-# Follower gate: metal2 to the near gate bus, metal1 under it to the far one
-proc buffer_follower_gate {x y flip row reach side} {
-    if {$reach eq "near"} {
-        buffer_local m2 $x $y $flip -0.6 -1.2 0.6 [expr {-$row + 0.65}]
-        return
-    }
-    set jx [expr {$side eq "left" ? -1.0 : 0.62}]
-    buffer_local m1 $x $y $flip $jx -1.2 [expr {$jx + 0.38}] [expr {-$row - 0.94}]
-    buffer_local via1 $x $y $flip [expr {$jx + 0.09}] [expr {-$row - 0.67}] [expr {$jx + 0.29}] [expr {-$row - 0.87}]
-}
-
-# Tail finger vias to the row straps
-proc buffer_tail_vias {x y flip} {
-    for {set k 0} {$k <= 10} {incr k} {
-        set xs [expr {-3.2 + 0.64 * $k}]
-        set s [expr {$k % 2 == 0 ? 1 : -1}]
-        buffer_local via2 $x $y $flip [expr {$xs - 0.1}] [expr {$s * 0.5}] [expr {$xs + 0.1}] [expr {$s * 0.715}]
+proc buffer_cuts {name layer count current} {
+    global buffer_density
+    route::cuts $name $layer $count
+    set limit [expr {0.8 * [lindex [dict get $route::cut $layer] 2]}]
+    set density [expr {$current / double($count)}]
+    lappend buffer_density [list $name $layer "$count cuts" [format %.2f $current] [format "%.3f mA/cut" $density] [format %.2f $limit]]
+    if {$density > $limit} {
+        error "buffer route $name: $layer at $density mA a cut, over $limit"
     }
 }
 
-# Dummy with every terminal on the ring beside it
-proc buffer_dummy {x y half_width ring_x} {
-    set hw [expr {$half_width - 0.02}]
-    buffer_rect m1 [expr {$x - $hw}] [expr {$y - 1.325}] [expr {$x + $hw}] [expr {$y + 1.325}]
-    buffer_rect m1 $ring_x [expr {$y - 0.4}] $x [expr {$y + 0.4}]
-}
-
-# Substrate ties down to the vss rail
-proc buffer_rail_tie {x top} {
-    buffer_rect m1 [expr {$x - 0.4}] 6.8 [expr {$x + 0.4}] $top
-    buffer_rect m2 [expr {$x - 0.4}] 6.8 [expr {$x + 0.4}] 7.8
-    buffer_rect via1 [expr {$x - 0.3}] 6.9 [expr {$x + 0.3}] 7.7
-    buffer_rect via2 [expr {$x - 0.3}] 6.9 [expr {$x + 0.3}] 7.7
-}
 
 proc draw_buffer_stage {} {
+    global buffer_density
+    set buffer_density {}
     set here [cellname list window]
 
     # Device cells. core_unit finds its caller's cell with 'cellname list
@@ -162,300 +123,619 @@ proc draw_buffer_stage {} {
     load $here
     set coupling [buffer_device coupling]
     set bias [buffer_device bias]
-    set degeneration [buffer_device degeneration]
+    set half [buffer_device half]
 
-    # Floorplan
-    set width 101.5
-    set height 90.5
-    set rail 8.0
-    set vdd_bottom [expr {$height - $rail}]
-    set channel 47.3
-    set left 43.0
-    set cap_x 23.6
-    set cap_low [expr {$channel - 18.8}]
-    set cap_high [expr {$channel + 18.8}]
-    set cap_edge [expr {$cap_x + 15.6}]
-    set res_y 11.0
+    # Follower current a side in mA, from the degeneration drops at the
+    # operating point of the extracted core. The larger of fast_cold (3.84)
+    # and ff, 1.08 V, 85 C with bcs passives (4.34) sizes the wires, and
+    # slow_hot (3.30) gives the drops.
+    set side 4.34
+    set side_slow_hot 3.30
 
-    set rf_row 3.0
-    set rf_pitch 3.2
-    set rf_x0 [expr {$left + 2.425}]
-    set rf_last [expr {$rf_x0 + 11 * $rf_pitch}]
-    set rf_right [expr {$rf_last + 2.425}]
-    set top_row [expr {$channel + $rf_row}]
-    set bottom_row [expr {$channel - $rf_row}]
+    # Floor plan: capacitors across the top left, resistors R1, R2 and R5
+    # under them, followers over the tails on the right about x = xc
+    set width 110.0
+    set height 57.0
+    set xc 84.83
+    set rail 2.0
 
-    set tail_row 2.6
-    set tail_pitch 7.05
-    set tail_x0 [expr {$left + 4.35}]
-    set tail_x1 [expr {$tail_x0 + $tail_pitch}]
-    set tail_x6 [expr {$tail_x0 + 6 * $tail_pitch}]
-    set tail_last [expr {$tail_x0 + 7 * $tail_pitch}]
-    set tail_right [expr {$tail_last + 4.35}]
-    set s4 15.2
-    set d34 [expr {$s4 + 2 * $tail_row}]
-    set s23 [expr {$d34 + 2 * $tail_row}]
-    set d12 [expr {$s23 + 2 * $tail_row}]
-    set s0 [expr {$d12 + 2 * $tail_row}]
+    # Coupling capacitors, top plates on TopMetal1, bottom plates on the gates
+    set cap_y [expr {$height - 15.8}]
+    buffer_place $coupling C1 15.8 $cap_y
+    buffer_place $coupling C2 50.0 $cap_y
+    set cap_bottom [expr {$cap_y - 15.6}]
+    set plate_bottom [expr {$cap_y - 14.8}]
 
-    set spine_p {93.4 95.4}
-    set spine_n {98.0 100.0}
+    # inp: Metal3 pin, stack to TopMetal1 and into the top plate of C1
+    set y1 23.7
+    set y2 [expr {$y1 + 1.46}]
+    buffer_rect m3 0 $y1 1.86 $y2
+    set n3 [buffer_via via3 0.4 $y1 1.86 $y2]
+    set n4 [buffer_via via4 0.4 $y1 1.86 $y2]
+    set n5 [buffer_via via5 0.4 $y1 1.86 $y2]
+    buffer_rect m6 0.08 [expr {$y1 - 0.32}] 2.18 [expr {$plate_bottom + 1.7}]
+    buffer_wire cg_out_stage m3 1.46 1.86 1 0
+    buffer_cuts cg_out_stage via3 $n3 0
+    buffer_cuts cg_out_stage via4 $n4 0
+    buffer_cuts cg_out_stage via5 $n5 0
+    buffer_wire cg_out_stage m6 2.1 [expr {$plate_bottom - $y1}] 1 0
 
-    # Coupling capacitors, bottom plates on the gates
-    buffer_place $coupling C1 $cap_x $cap_high
-    buffer_place $coupling C2 $cap_x $cap_low
+    # inn: the same stack low on the left edge, then TopMetal1 under C1 and
+    # up into C2, well clear of C1 and of inp
+    set y1 8.0
+    set y2 [expr {$y1 + 1.46}]
+    set sx 4.3
+    set inn_x 36.0
+    buffer_rect m3 0 $y1 [expr {$sx + 1.46}] $y2
+    set n3 [buffer_via via3 $sx $y1 [expr {$sx + 1.46}] $y2]
+    set n4 [buffer_via via4 $sx $y1 [expr {$sx + 1.46}] $y2]
+    set n5 [buffer_via via5 $sx $y1 [expr {$sx + 1.46}] $y2]
+    set run1 [expr {$y1 - 0.32}]
+    set run2 [expr {$run1 + 1.64}]
+    buffer_rect m6 [expr {$sx - 0.32}] $run1 [expr {$sx + 1.78}] [expr {$y2 + 0.32}]
+    buffer_rect m6 [expr {$sx - 0.32}] $run1 [expr {$inn_x + 1.64}] $run2
+    buffer_rect m6 $inn_x $run1 [expr {$inn_x + 1.64}] [expr {$plate_bottom + 0.2}]
+    buffer_wire cs_out_stage m3 1.46 [expr {$sx + 1.46}] 1 0
+    buffer_cuts cs_out_stage via3 $n3 0
+    buffer_cuts cs_out_stage via4 $n4 0
+    buffer_cuts cs_out_stage via5 $n5 0
+    buffer_wire cs_out_stage m6 1.64 [expr {$inn_x - $sx + $plate_bottom - $run1}] 1 0
 
-    # Gate bias resistors
-    set bias_x 22.3
-    buffer_place $bias R1 $bias_x [expr {$channel + 1.6}] 90
-    buffer_place $bias R2 $bias_x [expr {$channel - 1.6}] 90
-    set bias_outer [expr {$bias_x - 19.24}]
-    set bias_inner [expr {$bias_x + 19.24}]
+    # R1, R2 and R5 along x under the capacitors, the gate and output heads
+    # to the right
+    set head 19.24
+    set r1_y 15.0
+    set r2_y 17.3
+    set r5_y 19.55
+    set r1_head 55.0
+    set r2_head 53.5
+    set r5_head 56.74
+    buffer_place $bias R1 [expr {$r1_head - $head}] $r1_y 90
+    buffer_place $bias R2 [expr {$r2_head - $head}] $r2_y 90
+    buffer_place $bias R5 [expr {$r5_head - $head}] $r5_y 90
+    set r1_far [expr {$r1_head - 2 * $head}]
+    set r2_far [expr {$r2_head - 2 * $head}]
+    set r5_far [expr {$r5_head - 2 * $head}]
 
-    # Monitor and degeneration resistors
-    set monitor_x 22.2
-    buffer_place $bias R5 $monitor_x $res_y 90
-    set monitor_left [expr {$monitor_x - 19.24}]
-    set monitor_right [expr {$monitor_x + 19.24}]
-    set r3_x 52.32
-    set r4_x [expr {$left + $tail_right - $r3_x}]
-    buffer_place $degeneration R3 $r3_x $res_y
-    buffer_place $degeneration R4 $r4_x $res_y
+    # gate_p: Metal5 from the bottom of C1 under C2 to the followers, with R1
+    set gp_y1 21.6
+    set gp_y2 22.0
+    buffer_rect m5 29.0 $gp_y1 31.0 [expr {$cap_bottom + 0.1}]
+    buffer_rect m5 29.0 $gp_y1 64.0 $gp_y2
+    buffer_stack 2 4 [expr {$r1_head - 0.2}] [expr {$r1_y - 0.2}] [expr {$r1_head + 0.2}] [expr {$r1_y + 0.2}]
+    buffer_rect m4 [expr {$r1_head - 0.2}] $r1_y [expr {$r1_head + 0.2}] $gp_y2
+    buffer_rect via4 [expr {$r1_head - 0.2}] $gp_y1 [expr {$r1_head + 0.2}] $gp_y2
 
-    # Followers, two rows cross-coupled (A for outp, B for outn), the bottom
-    # row mirrored so that both face the channel with sources and gates
-    set follower_top {A B B A A B B A A B}
-    set follower_bottom {B A A B B A A B B A}
-    for {set col 0} {$col < 12} {incr col} {
-        set x [expr {$rf_x0 + $col * $rf_pitch}]
-        buffer_place $rf_unit follower_top_$col $x $top_row
-        buffer_place $rf_unit follower_bottom_$col $x $bottom_row v
-    }
-    for {set col 1} {$col <= 10} {incr col} {
-        set x [expr {$rf_x0 + $col * $rf_pitch}]
-        set top [expr {[lindex $follower_top [expr {$col - 1}]] eq "A" ? "near" : "far"}]
-        set bottom [expr {[lindex $follower_bottom [expr {$col - 1}]] eq "B" ? "near" : "far"}]
-        buffer_follower_source $x $top_row 1 $rf_row $top left
-        buffer_follower_source $x $bottom_row -1 $rf_row $bottom right
-        buffer_follower_gate $x $top_row 1 $rf_row $top left
-        buffer_follower_gate $x $bottom_row -1 $rf_row $bottom right
-        buffer_follower_drain $x $top_row 1
-        buffer_follower_drain $x $bottom_row -1
-    }
-    foreach col {0 11} ring [list $left [expr {$rf_right - 0.25}]] {
-        set x [expr {$rf_x0 + $col * $rf_pitch}]
-        buffer_dummy $x $top_row 1.425 $ring
-        buffer_dummy $x $bottom_row 1.425 $ring
-    }
+    # gate_n: R2 up to the bottom rim of C2
+    buffer_stack 2 4 [expr {$r2_head - 0.2}] [expr {$r2_y - 0.2}] [expr {$r2_head + 0.2}] [expr {$r2_y + 0.2}]
+    buffer_rect m4 [expr {$r2_head - 0.2}] $r2_y [expr {$r2_head + 0.2}] [expr {$cap_bottom + 0.45}]
+    buffer_rect via4 [expr {$r2_head - 0.2}] [expr {$cap_bottom + 0.05}] [expr {$r2_head + 0.2}] [expr {$cap_bottom + 0.45}]
 
-    # Follower gate and output buses
-    set gate_left 39.6
-    set gate_right [expr {$rf_x0 + 10 * $rf_pitch + 1.275}]
-    set bus_left [expr {$rf_x0 + $rf_pitch - 1.5}]
-    foreach sign {1 -1} {
-        buffer_rect m2 $gate_left [expr {$channel + $sign * 0.65}] $gate_right [expr {$channel + $sign * 0.89}]
-        buffer_rect m4 $bus_left [expr {$channel + $sign * 0.8}] [expr {$width - 2.0}] [expr {$channel + $sign * ($rf_row - 0.45)}]
-        buffer_rect m4 [expr {$width - 2.0}] [expr {$channel + $sign * 0.8}] $width [expr {$channel + $sign * 4.0}]
-    }
+    # vb_fol to the far heads of R1 and R2
+    set fol_x 15.0
+    buffer_rect m2 [expr {$fol_x - 0.3}] 0 [expr {$fol_x + 0.3}] [expr {$r2_y + 0.2}]
+    buffer_rect m2 [expr {$fol_x - 0.3}] [expr {$r2_y - 0.2}] [expr {$r2_far + 0.2}] [expr {$r2_y + 0.2}]
+    buffer_rect m2 [expr {$fol_x - 0.3}] [expr {$r1_y - 0.2}] [expr {$r1_far + 0.2}] [expr {$r1_y + 0.2}]
 
-    # Follower drains to vdd, the bottom row through risers over the dummies.
-    # The plate is split in two because metal3 wider than 30 um needs slits.
-    set strap_left [expr {$rf_x0 - 1.4}]
-    set strap_right [expr {$rf_last + 1.4}]
-    set plate_gap [expr {($strap_left + $strap_right) / 2.0}]
-    buffer_rect m3 $strap_left [expr {$top_row + 0.1}] $strap_right [expr {$top_row + 1.5}]
-    buffer_rect m3 $strap_left [expr {$top_row + 1.5}] [expr {$plate_gap - 1.0}] $vdd_bottom
-    buffer_rect m3 [expr {$plate_gap + 1.0}] [expr {$top_row + 1.5}] $strap_right $vdd_bottom
-    buffer_rect m3 $strap_left [expr {$bottom_row - 0.1}] $strap_right [expr {$bottom_row - 2.3}]
-    foreach x [list $rf_x0 $rf_last] {
-        buffer_rect m3 [expr {$x - 1.4}] [expr {$bottom_row - 2.3}] [expr {$x + 1.4}] [expr {$top_row + 0.2}]
-    }
+    # mon_buf from the far head of R5 to the lower left corner
+    buffer_rect m2 0.7 [expr {$r5_y - 0.2}] [expr {$r5_far + 0.2}] [expr {$r5_y + 0.2}]
+    buffer_rect m2 0.7 0 1.3 [expr {$r5_y + 0.2}]
 
-    # Follower substrate ring
-    set ring_top [expr {$top_row + 1.87}]
-    set ring_bottom [expr {$bottom_row - 2.37}]
-    buffer_tie $left $ring_top $rf_right [expr {$ring_top + 0.5}]
-    buffer_tie $left $ring_bottom $rf_right [expr {$ring_bottom + 0.5}]
-    buffer_tie $left $ring_bottom [expr {$left + 0.5}] [expr {$ring_top + 0.5}]
-    buffer_tie [expr {$rf_right - 0.5}] $ring_bottom $rf_right [expr {$ring_top + 0.5}]
+    draw_buffer_followers $rf_unit $xc $side
+    draw_buffer_tails $tail_unit $half $xc $side $r5_head $r5_y
 
-    # Tails as rows A B B A, rows 1 and 3 mirrored so that drains face drains
-    # and sources face sources
-    set tail_rows [list \
-        [list 1 [expr {$s0 - $tail_row}] -1 A] \
-        [list 2 [expr {$d12 - $tail_row}] 1 B] \
-        [list 3 [expr {$s23 - $tail_row}] -1 B] \
-        [list 4 [expr {$d34 - $tail_row}] 1 A]]
-    foreach tail $tail_rows {
-        lassign $tail index y flip side
-        set orient [expr {$flip == 1 ? 0 : "v"}]
-        for {set col 0} {$col < 8} {incr col} {
-            set x [expr {$tail_x0 + $col * $tail_pitch}]
-            buffer_place $tail_unit tail_${index}_$col $x $y $orient
-            if {$col >= 1 && $col <= 6} {
-                buffer_tail_vias $x $y $flip
-            }
-        }
-        buffer_dummy $tail_x0 $y 3.35 $left
-        buffer_dummy $tail_last $y 3.35 [expr {$tail_right - 0.25}]
-
-        # Drain strap to its output spine, 2 um clear of the facing strap
-        set spine [expr {$side eq "A" ? [lindex $spine_p 1] : [lindex $spine_n 1]}]
-        buffer_local m3 0 $y $flip [expr {$tail_x1 - 3.35}] 0.45 $spine [expr {$tail_row - 1.0}]
-
-        # Source strap, merged across the middle channel for tail_n
-        if {$side eq "A"} {
-            buffer_local m3 0 $y $flip [expr {$tail_x0 - 3.0}] -0.45 [expr {$tail_x6 + 3.35}] [expr {0.5 - $tail_row}]
-        } else {
-            buffer_local m3 0 $y $flip [expr {$tail_x1 - 3.35}] -0.45 [expr {$tail_x6 + 3.35}] [expr {-$tail_row}]
-        }
-    }
-
-    # tail_p over the left dummy column to R3
-    global buffer_degeneration_l
-    set head [expr {$buffer_degeneration_l / 2.0 + 0.28}]
-    set feed_left [expr {$tail_x0 - 3.0}]
-    set feed_right [expr {$tail_x0 + 3.0}]
-    set bar_top [expr {$res_y + $head}]
-    buffer_rect m3 $feed_left [expr {$bar_top - 0.18}] $feed_right [expr {$s0 - 0.5}]
-    buffer_rect via2 [expr {$feed_left + 0.6}] [expr {$bar_top - 0.1}] [expr {$feed_right - 0.1}] [expr {$bar_top + 0.1}]
-
-    # tail_n on metal4 to R4
-    set n_left [expr {$tail_x6 - 1.3}]
-    set n_right [expr {$tail_x6 + 1.3}]
-    buffer_rect m4 $n_left [expr {$res_y + 0.8}] $n_right [expr {$s23 + 1.6}]
-    buffer_rect via3 [expr {$n_left + 0.1}] [expr {$s23 - 1.5}] [expr {$n_right - 0.1}] [expr {$s23 + 1.5}]
-    buffer_rect m3 [expr {$r4_x - 6.5}] [expr {$bar_top - 0.18}] $n_right [expr {$res_y + 2.2}]
-    buffer_rect via3 [expr {$n_left + 0.1}] [expr {$res_y + 1.9}] [expr {$n_right - 0.1}] [expr {$res_y + 2.1}]
-    buffer_rect via3 [expr {$n_left + 0.1}] [expr {$res_y + 1.45}] [expr {$n_right - 0.1}] [expr {$res_y + 1.65}]
-    buffer_rect via2 [expr {$r4_x - 6.4}] [expr {$bar_top - 0.1}] [expr {$n_right - 0.1}] [expr {$bar_top + 0.1}]
-
-    # R3 and R4 to the vss rail
-    set bar_bottom [expr {$res_y - $head}]
-    foreach x [list $r3_x $r4_x] {
-        buffer_rect m3 [expr {$x - 7.43}] $rail [expr {$x + 7.43}] [expr {$bar_bottom + 0.3}]
-        buffer_rect via2 [expr {$x - 7.3}] [expr {$bar_bottom - 0.1}] [expr {$x + 7.3}] [expr {$bar_bottom + 0.1}]
-    }
-
-    # Tail gates: plates over the gate bars of the source channels, joined at
-    # the left edge. Drain-side bars connect through the gate fingers, which
-    # keeps vb_tail metal out from under the outputs.
-    set plate_left [expr {$tail_x1 - 3.2}]
-    set plate_right [expr {$tail_x6 + 3.2}]
-    set bars [expr {$tail_row - 1.1}]
-    buffer_rect m2 $plate_left [expr {$s0 - $bars}] $plate_right [expr {$s0 + 0.2}]
-    buffer_rect m2 $plate_left [expr {$s23 - $bars}] $plate_right [expr {$s23 + $bars}]
-    buffer_rect m2 $plate_left [expr {$s4 - 0.2}] $plate_right [expr {$s4 + $bars}]
-    set spine_x [expr {$left + 0.1}]
-    foreach yc [list $s0 $s23 $s4] {
-        buffer_rect m2 $spine_x [expr {$yc - 0.2}] $plate_left [expr {$yc + 0.2}]
-    }
-    buffer_rect m2 $spine_x 2.0 [expr {$spine_x + 0.4}] [expr {$s0 + 0.2}]
-
-    # Tail substrate ring, joined to the other rings
-    set tail_ring_bottom [expr {$s4 - 1.25}]
-    set tail_ring_top [expr {$s0 + 0.75}]
-    buffer_tie $left $tail_ring_bottom $tail_right [expr {$tail_ring_bottom + 0.5}]
-    buffer_tie $left $tail_ring_top $tail_right [expr {$tail_ring_top + 0.5}]
-    buffer_tie $left 9.6 [expr {$left + 0.5}] $ring_bottom
-    buffer_tie [expr {$tail_right - 0.5}] $tail_ring_bottom $tail_right [expr {$tail_ring_top + 0.5}]
-    buffer_rect m1 [expr {$rf_right - 0.4}] [expr {$tail_ring_top + 0.35}] [expr {$rf_right - 0.1}] [expr {$ring_bottom + 0.35}]
-    foreach x [list [expr {$r3_x - 6.0}] [expr {$r3_x + 6.0}] [expr {$r4_x - 7.0}] [expr {$r4_x + 6.0}]] {
-        buffer_rect m1 [expr {$x - 0.3}] [expr {$res_y + $head + 0.67}] [expr {$x + 0.3}] [expr {$tail_ring_bottom + 0.35}]
-    }
-    foreach x [list $bias_x $bias_x $monitor_x] y [list [expr {$channel + 1.6}] [expr {$channel - 1.6}] $res_y] {
-        buffer_rect m1 [expr {$x + 19.95}] [expr {$y - 0.2}] [expr {$left + 0.4}] [expr {$y + 0.2}]
-    }
-
-    # Rings to the vss rail
-    buffer_rail_tie [expr {$r3_x + 10.0}] [expr {$tail_ring_bottom + 0.35}]
-    buffer_rail_tie [expr {$r4_x - 10.0}] [expr {$tail_ring_bottom + 0.35}]
-    buffer_rail_tie 20.0 [expr {$res_y - 0.75}]
-
-    # Output spines from the tail drain straps to the follower outputs
-    lassign $spine_p px1 px2
-    lassign $spine_n nx1 nx2
-    set t1 [expr {$s0 - $tail_row}]
-    set t2 [expr {$d12 - $tail_row}]
-    set t3 [expr {$s23 - $tail_row}]
-    set t4 [expr {$d34 - $tail_row}]
-    buffer_rect m5 $px1 [expr {$t4 + 0.45}] $px2 [expr {$channel + $rf_row - 0.45}]
-    buffer_rect m5 $nx1 [expr {$t3 - $tail_row + 1.0}] $nx2 [expr {$channel - 0.8}]
-    foreach {x1 x2 y1 y2} [list $px1 $px2 [expr {$t1 - $tail_row + 1.0}] [expr {$t1 - 0.45}] \
-                               $px1 $px2 [expr {$t4 + 0.45}] [expr {$t4 + $tail_row - 1.0}] \
-                               $nx1 $nx2 [expr {$t2 + 0.45}] [expr {$t2 + $tail_row - 1.0}] \
-                               $nx1 $nx2 [expr {$t3 - $tail_row + 1.0}] [expr {$t3 - 0.45}]] {
-        buffer_rect m4 $x1 $y1 $x2 $y2
-        buffer_rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        buffer_rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-    buffer_rect via4 [expr {$px1 + 0.1}] [expr {$channel + 0.9}] [expr {$px2 - 0.1}] [expr {$channel + $rf_row - 0.55}]
-    buffer_rect via4 [expr {$nx1 + 0.1}] [expr {$channel - $rf_row + 0.55}] [expr {$nx2 - 0.1}] [expr {$channel - 0.9}]
-
-    # Monitor tap from the lowest outp strap to R5
-    set tap_y1 [expr {$t4 + 0.45}]
-    set tap_y2 [expr {$t4 + $tail_row - 1.0}]
-    buffer_rect m4 41.0 $tap_y1 [expr {$tail_x1 - 2.5}] $tap_y2
-    buffer_rect via3 [expr {$tail_x1 - 3.25}] [expr {$tap_y1 + 0.1}] [expr {$tail_x1 - 2.6}] [expr {$tap_y2 - 0.1}]
-    buffer_rect m4 41.0 [expr {$res_y - 0.5}] 42.0 $tap_y2
-    buffer_rect m3 41.0 [expr {$res_y - 0.5}] 42.0 [expr {$res_y + 0.5}]
-    buffer_rect via3 41.2 [expr {$res_y - 0.3}] 41.8 [expr {$res_y + 0.3}]
-    buffer_rect m2 [expr {$monitor_right - 0.3}] [expr {$res_y - 0.3}] [expr {$monitor_right + 0.3}] [expr {$res_y + 0.3}]
-    buffer_rect via2 [expr {$monitor_right - 0.1}] [expr {$res_y - 0.1}] [expr {$monitor_right + 0.1}] [expr {$res_y + 0.1}]
-
-    # Gate feeds
-    foreach sign {1 -1} {
-        set plate [expr {$channel + $sign * 3.2}]
-        set tap [expr {$plate + $sign * 0.8}]
-        buffer_rect m5 [expr {$cap_edge - 0.2}] $plate 41.0 [expr {$plate + $sign * 1.6}]
-        buffer_stack 40.1 $tap m2 m5
-        buffer_rect m2 39.6 [expr {$tap + $sign * 0.3}] 40.6 [expr {$channel + $sign * 0.65}]
-        buffer_rect m2 40.6 [expr {$channel + $sign * 0.65}] [expr {$bias_inner + 0.19}] [expr {$channel + $sign * 0.89}]
-        buffer_rect m2 [expr {$bias_inner - 0.19}] [expr {$channel + $sign * 0.65}] [expr {$bias_inner + 0.19}] [expr {$channel + $sign * 1.79}]
-    }
-
-    # vb_fol down the left side
-    buffer_rect m2 [expr {$bias_outer - 0.19}] 13.4 [expr {$bias_outer + 0.19}] [expr {$channel + 1.79}]
-    buffer_rect m3 [expr {$bias_outer - 0.5}] 0 [expr {$bias_outer + 0.5}] 14.0
-    buffer_rect via2 [expr {$bias_outer - 0.1}] 13.5 [expr {$bias_outer + 0.1}] 13.9
-
-    # mon_buf
-    buffer_rect m2 0.6 [expr {$res_y - 0.19}] [expr {$monitor_left + 0.19}] [expr {$res_y + 0.19}]
-    buffer_rect m3 0.5 0 1.5 [expr {$res_y + 0.5}]
-    buffer_rect via2 0.9 [expr {$res_y - 0.1}] 1.1 [expr {$res_y + 0.1}]
-
-    # vb_tail along the bottom, under the vss rail
-    buffer_rect m2 6.0 2.0 [expr {$spine_x + 0.4}] 2.6
-    buffer_rect m3 6.0 0 7.0 3.0
-    buffer_rect via2 6.2 2.1 6.8 2.5
-
-    # Inputs to the top plates on TopMetal1
-    foreach y [list $cap_high $cap_low] {
-        buffer_rect m3 0 [expr {$y - 1.0}] 5.7 [expr {$y + 1.0}]
-        buffer_stack 5.0 $y m3 m5
-        buffer_rect m5 4.3 [expr {$y - 0.7}] 5.7 [expr {$y + 0.7}]
-        buffer_rect via5 4.69 [expr {$y - 0.31}] 5.31 [expr {$y + 0.31}]
-        buffer_rect m6 4.0 [expr {$y - 1.0}] [expr {$cap_x - 13.6}] [expr {$y + 1.0}]
-    }
-
-    # Output pins
-    foreach sign {1 -1} {
-        buffer_rect m3 [expr {$width - 2.0}] [expr {$channel + $sign * 0.8}] $width [expr {$channel + $sign * 4.0}]
-        buffer_rect via3 [expr {$width - 1.9}] [expr {$channel + $sign * 0.9}] [expr {$width - 0.1}] [expr {$channel + $sign * 3.9}]
-    }
-
-    # Supply rails
-    buffer_rect m3 0 $vdd_bottom $width $height
-    buffer_rect m3 8.5 0 $width $rail
+    # Bottom rail, clear of mon_buf, with vb_fol and vb_tail under it
+    buffer_rect m3 3.0 0 $width $rail
 
     # Ports
-    buffer_pin inp m3 0 [expr {$cap_high - 1.0}] 1.0 [expr {$cap_high + 1.0}]
-    buffer_pin inn m3 0 [expr {$cap_low - 1.0}] 1.0 [expr {$cap_low + 1.0}]
-    buffer_pin outp m3 [expr {$width - 1.0}] [expr {$channel + 0.8}] $width [expr {$channel + 4.0}]
-    buffer_pin outn m3 [expr {$width - 1.0}] [expr {$channel - 4.0}] $width [expr {$channel - 0.8}]
-    buffer_pin vb_tail m3 6.0 0 7.0 1.0
-    buffer_pin vb_fol m3 [expr {$bias_outer - 0.5}] 0 [expr {$bias_outer + 0.5}] 1.0
-    buffer_pin mon_buf m3 0.5 0 1.5 1.0
-    buffer_pin vdd m3 0 $vdd_bottom $width $height
-    buffer_pin vss m3 8.5 0 $width $rail
+    buffer_pin inp m3 0 23.7 0.6 25.16
+    buffer_pin inn m3 0 8.0 0.6 9.46
+    buffer_pin vb_tail m2 17.5 0 18.1 0.6
+    buffer_pin vb_fol m2 [expr {$fol_x - 0.3}] 0 [expr {$fol_x + 0.3}] 0.6
+    buffer_pin mon_buf m2 0.7 0 1.3 0.6
+    buffer_pin vdd m3 [expr {$xc - 19.03}] [expr {$height - 0.6}] [expr {$xc + 4.115}] $height
+    buffer_pin vss m3 3.0 0 $width 0.6
+
+    # Supply return drops at slow_hot, with the kit's maximum sheet and cut
+    # resistances. Each route is booked as its worst path.
+    set slow_hot [expr {2.0 * $side_slow_hot}]
+    foreach name {vdd_buffer vss_buffer} {
+        set drop [expr {[route::ohm $name 1] * $slow_hot}]
+        puts [format "buffer route %s: %.3f ohm, %.2f mV at %.2f mA" $name [route::ohm $name 1] $drop $slow_hot]
+        if {$drop > 5.0} {
+            error "buffer route $name drops $drop mV, over 5 mV"
+        }
+    }
+    foreach row $buffer_density {
+        puts "buffer density [join $row { | }]"
+    }
+}
+
+# Followers: two rows of two five-unit quarters, cross-coupled (bottom left
+# and top right drive outp from gate_p), with dummies at the row ends and
+# at the middle, where the outputs cross. Sources face the channel between
+# the rows; the drains go to the vdd plate above and the strap below. The
+# source cuts sit at the far end of each finger, so that the output bands
+# keep 0.7 um from the vdd metal.
+proc draw_buffer_followers {unit xc side} {
+    set pitch 3.2
+    set bottom 23.6
+    set top 29.6
+    set quarter [expr {$side / 2.0}]
+    set sources {-0.765 0.255 1.275}
+    set drains {-1.275 -0.255 0.765}
+    for {set j -6} {$j <= 6} {incr j} {
+        set x [expr {$xc + $j * $pitch}]
+        buffer_place $unit follower_bottom_[expr {$j + 6}] $x $bottom
+        buffer_place $unit follower_top_[expr {$j + 6}] $x $top
+        if {$j % 6 == 0} {
+            foreach y [list $bottom $top] {
+                buffer_rect m1 [expr {$x - 1.405}] [expr {$y - 1.325}] [expr {$x + 1.405}] [expr {$y + 1.325}]
+            }
+            continue
+        }
+        foreach xs $sources {
+            buffer_rect via2 [expr {$x + $xs - 0.1}] [expr {$bottom + 0.605}] [expr {$x + $xs + 0.1}] [expr {$bottom + 0.815}]
+            buffer_rect via2 [expr {$x + $xs - 0.1}] [expr {$top - 0.815}] [expr {$x + $xs + 0.1}] [expr {$top - 0.605}]
+        }
+        foreach xs $drains {
+            buffer_rect via2 [expr {$x + $xs - 0.1}] [expr {$bottom - 0.815}] [expr {$x + $xs + 0.1}] [expr {$bottom - 0.205}]
+            buffer_rect via2 [expr {$x + $xs - 0.1}] [expr {$top + 0.205}] [expr {$x + $xs + 0.1}] [expr {$top + 0.815}]
+        }
+    }
+    set source_cuts [route::fill via2 0.2 0.21]
+    set drain_cuts [route::fill via2 0.2 0.61]
+
+    # Gate lines: the outer bars of each quarter joined on Metal1, which
+    # couples less to the vdd metal above than Metal2 would
+    foreach y [list [expr {$bottom - 1.22}] [expr {$top + 1.22}]] {
+        foreach j {-5 -4 -3 -2 1 2 3 4} {
+            set x1 [expr {$xc + $j * $pitch + 1.275}]
+            buffer_rect m1 $x1 [expr {$y - 0.105}] [expr {$x1 + 0.65}] [expr {$y + 0.105}]
+        }
+    }
+    foreach {j y} [list -5 [expr {$bottom - 1.22}] -5 [expr {$top + 1.22}] 1 [expr {$top + 1.22}] 2 [expr {$bottom - 1.22}]] {
+        set x1 [expr {$xc + $j * $pitch + 1.275}]
+        buffer_rect m2 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.65}] [expr {$y + 0.1}]
+    }
+
+    # Channel: bottom-row sources in the lower band, top-row sources in the
+    # upper band, a vss shield midway
+    set band 1.45
+    set low1 [expr {$bottom + 0.555}]
+    set low2 [expr {$low1 + $band}]
+    set up2 [expr {$top - 0.555}]
+    set up1 [expr {$up2 - $band}]
+    set strap1 [expr {$xc - 5 * $pitch - 0.765 - 0.15}]
+    set strap2 [expr {$xc + 5 * $pitch + 1.275 + 0.15}]
+    buffer_rect m3 $strap1 $low1 [expr {$xc + 0.85}] $low2
+    buffer_rect m3 [expr {$xc + 1.1}] $low1 $strap2 $low2
+    buffer_rect m3 $strap1 $up1 [expr {$xc - 1.1}] $up2
+    buffer_rect m3 [expr {$xc - 0.85}] $up1 $strap2 $up2
+    set middle [expr {($low2 + $up1) / 2.0}]
+    set shield1 [expr {$middle - 0.15}]
+    set shield2 [expr {$middle + 0.15}]
+    buffer_rect m3 $strap1 $shield1 $strap2 $shield2
+
+    # Crossing at the middle dummy: outp joins its upper and lower quarters
+    # on Metal4, outn climbs to Metal5 over it
+    set trunk_p1 [expr {$xc - 4.0}]
+    set trunk_p2 [expr {$xc - 1.1}]
+    set trunk_n1 [expr {$xc + 1.1}]
+    set trunk_n2 [expr {$xc + 4.0}]
+    buffer_rect m4 [expr {$xc - 0.8}] $low1 [expr {$xc + 0.8}] $up2
+    buffer_rect m4 $trunk_p2 $low1 [expr {$xc - 0.8}] $low2
+    set link_low [buffer_via via3 [expr {$xc - 0.7}] [expr {$low1 + 0.05}] [expr {$xc + 0.7}] [expr {$low2 - 0.05}]]
+    set link_up [buffer_via via3 [expr {$xc - 0.7}] [expr {$up1 + 0.05}] [expr {$xc + 0.7}] [expr {$up2 - 0.05}]]
+    buffer_rect m4 [expr {$xc - 2.63}] $up1 $trunk_p2 $up2
+    set cross3 [buffer_via via3 [expr {$xc - 2.53}] [expr {$up1 + 0.05}] [expr {$trunk_p2 - 0.1}] [expr {$up2 - 0.05}]]
+    set cross4 [buffer_via via4 [expr {$xc - 2.53}] [expr {$up1 + 0.05}] [expr {$trunk_p2 - 0.1}] [expr {$up2 - 0.05}]]
+    buffer_rect m5 [expr {$xc - 2.63}] $up1 [expr {$xc + 3.07}] $up2
+    buffer_rect m5 [expr {$xc + 1.47}] $low1 [expr {$xc + 3.07}] $up2
+    set cross_down [buffer_via via4 [expr {$xc + 1.57}] [expr {$low1 + 0.05}] [expr {$xc + 2.97}] [expr {$low2 - 0.05}]]
+
+    # Trunks from the lower band down to the tails
+    set trunk_bottom_p [buffer_via via3 [expr {$trunk_p1 + 0.1}] [expr {$low1 + 0.05}] [expr {$trunk_p2 - 0.1}] [expr {$low2 - 0.05}]]
+    set trunk_bottom_n [buffer_via via3 [expr {$trunk_n1 + 0.1}] [expr {$low1 + 0.05}] [expr {$trunk_n2 - 0.1}] [expr {$low2 - 0.05}]]
+    buffer_rect m4 $trunk_p1 11.3 $trunk_p2 $low2
+    buffer_rect m4 $trunk_n1 13.05 $trunk_n2 $low2
+
+    # Outputs leave the right end on Metal4, over the right vdd riser, with
+    # vss between and beside them
+    set exit1 98.5
+    set exit2 [expr {$strap2 - 0.1}]
+    buffer_rect m4 $exit1 $up1 110.0 $up2
+    buffer_rect m4 $exit1 $low1 110.0 $low2
+    buffer_rect m4 $exit1 $shield1 110.0 $shield2
+    set exit_cuts [buffer_via via3 [expr {$exit1 + 0.1}] [expr {$up1 + 0.05}] $exit2 [expr {$up2 - 0.05}]]
+    buffer_via via3 [expr {$exit1 + 0.1}] [expr {$low1 + 0.05}] $exit2 [expr {$low2 - 0.05}]
+    buffer_via via3 [expr {$exit1 + 0.1}] [expr {$shield1 + 0.05}] $exit2 [expr {$shield2 - 0.05}]
+
+    # Output routes: pin, exit, channel quarters and the sources; then the
+    # crossing and the trunk towards the tails, which carries the follower
+    # current a side (both outputs are drawn alike)
+    set strap_length [expr {5 * $pitch}]
+    foreach name {outp_stage outn_stage} {
+        buffer_wire $name m4 $band [expr {110.0 - $exit1}] 1 0
+        buffer_cuts $name via3 $exit_cuts 0
+        buffer_wire $name m3 $band $strap_length 2 $side
+        buffer_cuts $name via2 [expr {10 * 3 * $source_cuts}] $side
+    }
+    buffer_cuts outp_stage via3 $link_up $quarter
+    buffer_wire outp_stage m4 1.6 [expr {$up2 - $low1}] 1 $quarter
+    buffer_cuts outp_stage via3 [expr {$trunk_bottom_p + $link_low}] $side
+    buffer_cuts outn_stage via3 $cross3 $quarter
+    buffer_cuts outn_stage via4 $cross4 $quarter
+    buffer_wire outn_stage m5 1.6 [expr {5.7 + $up2 - $low1}] 1 $quarter
+    buffer_cuts outn_stage via4 $cross_down $quarter
+    buffer_cuts outn_stage via3 $trunk_bottom_n $quarter
+
+    # vdd: plate over the top row up to the top edge, split where gate_p
+    # drops to the top right quarter, and a strap under the bottom row fed by
+    # risers over the end dummies
+    set strap_low 21.1
+    set strap_high [expr {$bottom - 0.155}]
+    set plate_low [expr {$top + 0.155}]
+    set riser_left1 [expr {$xc - 6 * $pitch + 0.17}]
+    set riser_left2 [expr {$xc - 6 * $pitch + 1.97}]
+    set riser_right1 [expr {$xc + 6 * $pitch - 1.4}]
+    set riser_right2 [expr {$xc + 6 * $pitch + 1.4}]
+    set slit1 [expr {$xc + $pitch + 0.765 + 0.15}]
+    set slit2 [expr {$xc + 2 * $pitch - 1.275 - 0.15}]
+    buffer_rect m3 $riser_left1 $strap_low $riser_right2 $strap_high
+    buffer_rect m3 $riser_left1 $strap_low $riser_left2 $plate_low
+    buffer_rect m3 $riser_right1 $strap_low $riser_right2 $plate_low
+    buffer_rect m3 $riser_left1 $plate_low $slit1 57.0
+    buffer_rect m3 $slit2 $plate_low $riser_right2 57.0
+
+    # Slots in the vdd metal over the gate bars of the active units, bridged
+    # between units, to keep the gates light
+    foreach j {-5 -4 -3 -2 -1 1 2 3 4 5} {
+        set x [expr {$xc + $j * $pitch}]
+        buffer_clear m3 [expr {$x - 1.43}] [expr {$top + 0.95}] [expr {$x + 1.43}] [expr {$top + 1.55}]
+        buffer_clear m3 [expr {$x - 1.43}] [expr {$bottom - 1.55}] [expr {$x + 1.43}] [expr {$bottom - 0.95}]
+    }
+
+    # Gate feeds. Each quarter's line takes its gate between two units, in a
+    # notch of the vdd metal: near quarters from the left on Metal4, the far
+    # ones on Metal4 along the top and Metal5 along the bottom.
+    set slot1 [expr {$xc - 5 * $pitch + 0.765 + 0.15}]
+    set slot2 [expr {$xc - 4 * $pitch - 1.275 - 0.15}]
+    set feed_x [expr {($slot1 + $slot2) / 2.0}]
+    set top_bar [expr {$top + 1.22}]
+    set bottom_bar [expr {$bottom - 1.22}]
+    buffer_clear m3 $slot1 $plate_low $slot2 [expr {$top_bar + 0.44}]
+    buffer_clear m3 $slot1 [expr {$bottom_bar - 0.44}] $slot2 [expr {$bottom_bar + 0.44}]
+    foreach y [list $top_bar $bottom_bar] {
+        buffer_rect m3 [expr {$feed_x - 0.19}] [expr {$y - 0.2}] [expr {$feed_x + 0.19}] [expr {$y + 0.2}]
+        buffer_rect m4 [expr {$feed_x - 0.19}] [expr {$y - 0.2}] [expr {$feed_x + 0.19}] [expr {$y + 0.2}]
+        buffer_rect via2 [expr {$feed_x - 0.1}] [expr {$y - 0.1}] [expr {$feed_x + 0.1}] [expr {$y + 0.1}]
+        buffer_rect via3 [expr {$feed_x - 0.1}] [expr {$y - 0.1}] [expr {$feed_x + 0.1}] [expr {$y + 0.1}]
+    }
+
+    # gate_n: a Metal5 riser under the right rim of C2, the top left quarter
+    # on Metal4, and a Metal5 run along the bottom to the bottom right
+    set gn_x1 65.0
+    set gn_x2 65.4
+    buffer_rect m4 $gn_x1 [expr {$top_bar - 0.2}] [expr {$feed_x + 0.19}] [expr {$top_bar + 0.2}]
+    buffer_rect via4 $gn_x1 [expr {$top_bar - 0.2}] $gn_x2 [expr {$top_bar + 0.2}]
+    set run_y [expr {$bottom_bar - 0.8}]
+    set notch1 [expr {$xc + 2 * $pitch + 0.765 + 0.15}]
+    set notch2 [expr {$xc + 3 * $pitch - 1.275 - 0.15}]
+    set drop_x [expr {($notch1 + $notch2) / 2.0}]
+    buffer_rect m5 $gn_x1 [expr {$run_y - 0.2}] $gn_x2 [expr {$top_bar + 0.2}]
+    buffer_rect m5 $gn_x1 [expr {$run_y - 0.15}] [expr {$drop_x + 0.19}] [expr {$run_y + 0.15}]
+    buffer_clear m3 $notch1 $strap_low $notch2 [expr {$bottom - 0.95}]
+    set stub [expr {$xc + 2.5 * $pitch}]
+    buffer_rect m2 [expr {$drop_x - 0.1}] [expr {$run_y - 0.2}] [expr {$stub + 0.1}] [expr {$run_y + 0.1}]
+    buffer_rect m2 [expr {$stub - 0.1}] [expr {$run_y - 0.2}] [expr {$stub + 0.1}] [expr {$bottom_bar + 0.1}]
+    buffer_stack 3 5 [expr {$drop_x - 0.19}] [expr {$run_y - 0.2}] [expr {$drop_x + 0.19}] [expr {$run_y + 0.2}]
+    buffer_rect via2 [expr {$drop_x - 0.1}] [expr {$run_y - 0.15}] [expr {$drop_x + 0.1}] [expr {$run_y + 0.05}]
+
+    # gate_p: from the Metal5 run to the bottom left quarter on Metal4, and
+    # up across the channel and along the top to the top right. The riser
+    # stays clear of C2, whose bottom plate is gate_n.
+    set gp_x1 63.6
+    set gp_x2 64.0
+    set far_y [expr {$top_bar + 0.68}]
+    set tr_x [expr {($slit1 + $slit2) / 2.0}]
+    set up_x [expr {$xc - 3.5 * $pitch}]
+    buffer_rect m4 $gp_x1 21.6 $gp_x2 [expr {$bottom_bar + 0.2}]
+    buffer_rect via4 $gp_x1 21.6 $gp_x2 22.0
+    buffer_rect m4 $gp_x1 [expr {$bottom_bar - 0.2}] [expr {$up_x + 0.15}] [expr {$bottom_bar + 0.2}]
+    buffer_rect m4 [expr {$up_x - 0.15}] [expr {$bottom_bar - 0.2}] [expr {$up_x + 0.15}] [expr {$far_y + 0.15}]
+    buffer_rect m4 [expr {$up_x - 0.15}] [expr {$far_y - 0.15}] [expr {$tr_x + 0.19}] [expr {$far_y + 0.15}]
+    buffer_rect m4 [expr {$tr_x - 0.19}] [expr {$top_bar - 0.2}] [expr {$tr_x + 0.19}] [expr {$far_y + 0.2}]
+    buffer_rect m3 [expr {$tr_x - 0.19}] [expr {$top_bar - 0.2}] [expr {$tr_x + 0.19}] [expr {$top_bar + 0.2}]
+    buffer_rect via2 [expr {$tr_x - 0.1}] [expr {$top_bar - 0.1}] [expr {$tr_x + 0.1}] [expr {$top_bar + 0.1}]
+    buffer_rect via3 [expr {$tr_x - 0.1}] [expr {$top_bar - 0.1}] [expr {$tr_x + 0.1}] [expr {$top_bar + 0.1}]
+
+    # vdd route: plate to the top edge, then for the bottom row the risers
+    # and the strap out to the middle (two paths, each for half the current)
+    set plate_width [expr {$riser_right2 - $slit2}]
+    buffer_wire vdd_buffer m3 $plate_width [expr {57.0 - $plate_low}] 2 [expr {2 * $side}]
+    buffer_wire vdd_buffer m3 [expr {$riser_left2 - $riser_left1}] [expr {$plate_low - $strap_low}] 4 [expr {2 * $side}]
+    buffer_wire vdd_buffer m3 [expr {$strap_high - $strap_low - 0.6}] [expr {$xc - $riser_left2}] 4 [expr {2 * $side}]
+    buffer_cuts vdd_buffer via2 [expr {2 * 10 * 3 * $drain_cuts}] [expr {2 * $side}]
+
+    # Substrate ring and the dummies on it
+    buffer_tie 63.33 [expr {$top + 1.9}] 106.33 [expr {$top + 2.5}]
+    buffer_tie 63.33 20.5 63.93 [expr {$top + 2.5}]
+    buffer_tie 105.73 20.5 106.33 [expr {$top + 2.5}]
+    foreach y [list $bottom $top] {
+        buffer_rect m1 63.73 [expr {$y - 0.4}] 64.3 [expr {$y + 0.4}]
+        buffer_rect m1 105.36 [expr {$y - 0.4}] 105.93 [expr {$y + 0.4}]
+    }
+    buffer_rect m1 [expr {$xc - 0.3}] 20.6 [expr {$xc + 0.3}] [expr {$bottom - 1.2}]
+    buffer_rect m1 [expr {$xc - 0.3}] [expr {$top + 1.2}] [expr {$xc + 0.3}] [expr {$top + 2.1}]
+
+    # Channel shield to the ring at the right, and vss beside the outputs
+    buffer_stack 1 4 105.83 [expr {$shield1 - 0.05}] 106.23 [expr {$shield2 + 0.05}]
+    buffer_rect m4 105.83 $shield1 110.0 $shield2
+    set below [expr {$low1 - 0.8}]
+    set above [expr {$up2 + 0.8}]
+    buffer_rect m3 105.8 21.2 110.0 $below
+    buffer_rect m4 106.6 21.2 110.0 $below
+    buffer_via via3 106.7 21.25 109.9 [expr {$below - 0.05}]
+    buffer_rect m3 105.8 $above 110.0 [expr {$top + 2.5}]
+    buffer_rect m4 106.6 $above 110.0 [expr {$top + 2.5}]
+    buffer_via via3 106.7 [expr {$above + 0.05}] 109.9 [expr {$top + 2.45}]
+    buffer_stack 1 3 105.83 [expr {$above + 0.1}] 106.23 [expr {$top + 2.4}]
+    buffer_stack 1 3 105.83 21.3 106.23 [expr {$below - 0.1}]
+
+    buffer_pin outp m4 109.4 $up1 110.0 $up2
+    buffer_pin outn m4 109.4 $low1 110.0 $low2
+    box values [buffer_um 109.4] [buffer_um 21.2] [buffer_um 110.0] [buffer_um $below]
+    label vss c m4
+    box values [buffer_um 109.4] [buffer_um $above] [buffer_um 110.0] [buffer_um [expr {$top + 2.5}]]
+    label vss c m4
+}
+
+# Tails: six rows of four units, cross-coupled by quarters of two columns
+# and three rows (bottom left and top right on outn), with a dummy at each
+# row end. Neighbouring rows share their drain or source channels. R3 and R4
+# are each drawn as two 7.5 um halves in parallel beside the quarters they
+# serve, so that the source current has a short way to its resistor.
+proc draw_buffer_tails {unit half xc side r5_head r5_y} {
+    set pitch 6.91
+    set rows {4.0 6.96 9.92 12.88 15.84 18.80}
+    set roles {{S D} {D S} {S D} {S D} {D S} {S D}}
+    set quarter [expr {$side / 2.0}]
+    set both [expr {2.0 * $side}]
+    for {set k 0} {$k < 6} {incr k} {
+        lappend columns [expr {$xc + ($k - 2.5) * $pitch}]
+    }
+    lassign $rows r1 r2 r3 r4 r5 r6
+    set c1 [lindex $columns 1]
+    set c4 [lindex $columns 4]
+
+    # Units, dummies shorted to the ring, and the cuts to the straps
+    foreach x $columns k {0 1 2 3 4 5} {
+        foreach y $rows role $roles i {0 1 2 3 4 5} {
+            buffer_place $unit tail_${i}_$k $x $y
+            if {$k == 0 || $k == 5} {
+                continue
+            }
+            for {set c 0} {$c <= 10} {incr c} {
+                set xs [expr {$x - 3.2 + 0.64 * $c}]
+                set kind [expr {$c % 2 ? "D" : "S"}]
+                set near [expr {$kind eq "D" ? 0.605 : 0.205}]
+                if {[lindex $role 0] eq $kind} {
+                    buffer_rect via2 [expr {$xs - 0.1}] [expr {$y - 0.815}] [expr {$xs + 0.1}] [expr {$y - $near}]
+                } else {
+                    buffer_rect via2 [expr {$xs - 0.1}] [expr {$y + $near}] [expr {$xs + 0.1}] [expr {$y + 0.815}]
+                }
+            }
+        }
+    }
+    foreach k {0 5} {
+        set x [lindex $columns $k]
+        buffer_rect m1 [expr {$x - 3.33}] 1.7 [expr {$x + 3.33}] 21.0
+    }
+    set finger [route::fill via2 0.2 0.61]
+    set drain_cuts [route::fill via2 0.2 0.21]
+
+    # Gates: the bars of neighbouring rows merged into bands across the four
+    # active columns
+    set g1 [expr {$c1 - 3.2}]
+    set g2 [expr {$c4 + 3.2}]
+    buffer_rect m2 $g1 [expr {$r1 - 1.32}] $g2 [expr {$r1 - 1.12}]
+    buffer_rect m1 $g1 [expr {$r1 - 1.325}] $g2 [expr {$r1 - 1.115}]
+    buffer_rect m2 $g1 [expr {$r6 + 1.12}] $g2 [expr {$r6 + 1.32}]
+    buffer_rect m1 $g1 [expr {$r6 + 1.115}] $g2 [expr {$r6 + 1.325}]
+    foreach y [lrange $rows 0 4] y_next [lrange $rows 1 5] {
+        buffer_rect m2 $g1 [expr {$y + 1.12}] $g2 [expr {$y_next - 1.12}]
+        buffer_rect m1 $g1 [expr {$y + 1.115}] $g2 [expr {$y_next - 1.115}]
+    }
+
+    # vb_tail from its pin under the rail to the lowest band
+    buffer_rect m2 17.5 0 18.1 1.0
+    buffer_rect m2 17.5 0.6 [expr {$c1 + 0.5}] 1.0
+    buffer_rect m2 [expr {$c1 - 0.5}] 0.6 [expr {$c1 + 0.5}] [expr {$r1 - 1.12}]
+
+    # Straps: sources out to the resistor halves, drains in to the trunks
+    set pad_left1 [expr {$xc - 23.27 + 0.55}]
+    set pad_left2 [expr {[lindex $columns 0] - 3.33 - 0.25}]
+    set pad_right1 [expr {[lindex $columns 5] + 3.33 + 0.25}]
+    set pad_right2 [expr {$xc + 23.27 - 0.55}]
+    set split [expr {$r3 + 1.255}]
+    set gap 0.75
+    set source_channels [list 2.6 [expr {$r1 - 0.155}] [expr {$r2 + 0.155}] [expr {$r3 - 0.155}] \
+                             [expr {$split + $gap}] [expr {$r4 - 0.155}] [expr {$r5 + 0.155}] [expr {$r6 - 0.155}]]
+    set drain_channels {}
+    foreach y $rows sign {1 -1 1 1 -1 1} {
+        set near [expr {$y + $sign * 0.555}]
+        lappend drain_channels [expr {min($near, $near + $sign * 0.7)}] [expr {max($near, $near + $sign * 0.7)}]
+    }
+    foreach {y1 y2} $source_channels {
+        buffer_rect m3 $pad_left1 $y1 [expr {$xc - 0.155}] $y2
+        buffer_rect m3 [expr {$xc + 0.155}] $y1 $pad_right2 $y2
+    }
+    set drain1 [expr {$c1 - 2.71}]
+    set drain2 [expr {$c4 + 2.71}]
+    foreach {y1 y2} $drain_channels {
+        buffer_rect m3 $drain1 $y1 [expr {$xc - 0.745}] $y2
+        buffer_rect m3 [expr {$xc + 0.745}] $y1 $drain2 $y2
+    }
+
+    # Trunks. The top quarters meet the follower trunks (outp left, outn
+    # right); the bottom ones are the other way round, so outp jogs right on
+    # Metal4 between them and outn jogs left on Metal5.
+    set p1 [expr {$xc - 4.0}]
+    set p2 [expr {$xc - 1.1}]
+    set n1 [expr {$xc + 1.1}]
+    set n2 [expr {$xc + 4.0}]
+    set bp1 [expr {$xc + 5.0}]
+    set bp2 [expr {$xc + 6.6}]
+    set bn1 [expr {$xc - 6.6}]
+    set bn2 [expr {$xc - 5.0}]
+    set low [expr {$r1 + 0.155}]
+    buffer_rect m4 $p1 11.3 $bp2 12.8
+    buffer_rect m4 $bp1 $low $bp2 12.8
+    buffer_rect m4 $bn1 $low $bn2 12.6
+    buffer_rect m5 $bn1 13.05 $n2 14.65
+    buffer_rect m5 $bn1 11.0 $bn2 14.65
+    set jog_top [buffer_via via4 [expr {$n1 + 0.1}] 13.1 [expr {$n2 - 0.1}] 14.6]
+    set jog_bottom [buffer_via via4 [expr {$bn1 + 0.1}] 11.1 [expr {$bn2 - 0.1}] 12.5]
+    set top_left 0
+    set top_right 0
+    set bottom_left 0
+    set bottom_right 0
+    foreach {y1 y2} [lrange $drain_channels 6 end] {
+        set y1 [expr {$y1 + 0.05}]
+        set y2 [expr {$y2 - 0.05}]
+        incr top_left [buffer_via via3 [expr {$p1 + 0.1}] $y1 [expr {$p2 - 0.1}] $y2]
+        incr top_right [buffer_via via3 [expr {$n1 + 0.1}] [expr {max($y1, 13.1)}] [expr {$n2 - 0.1}] $y2]
+    }
+    foreach {y1 y2} [lrange $drain_channels 0 5] {
+        set y1 [expr {$y1 + 0.05}]
+        set y2 [expr {$y2 - 0.05}]
+        incr bottom_right [buffer_via via3 [expr {$bp1 + 0.1}] $y1 [expr {$bp2 - 0.1}] $y2]
+        incr bottom_left [buffer_via via3 [expr {$bn1 + 0.1}] $y1 [expr {$bn2 - 0.1}] $y2]
+    }
+
+    # vss between the two trunks, tied to the ring through a notch in the
+    # follower drain strap
+    buffer_rect m4 [expr {$xc - 0.1}] 13.05 [expr {$xc + 0.1}] 23.9
+    buffer_clear m3 [expr {$xc - 0.5}] 20.45 [expr {$xc + 0.5}] 21.24
+    buffer_stack 1 4 [expr {$xc - 0.2}] 20.6 [expr {$xc + 0.2}] 21.0
+
+    # Resistor halves: R4 beside the bottom left and top right quarters, R3
+    # beside the others. The inner head sits on a pad of Metal1 and Metal2
+    # under the source collector, the outer one on the vss spine.
+    set left_x [expr {$xc - 23.27}]
+    set right_x [expr {$xc + 23.27}]
+    buffer_place $half R4a $left_x $r2 90
+    buffer_place $half R3a $left_x $r5 90
+    buffer_place $half R3b $right_x $r2 90
+    buffer_place $half R4b $right_x $r5 90
+    set pads [list 2.4 11.3 11.6 20.3]
+    set collectors [list 2.6 [expr {$r3 - 0.155}] [expr {$split + $gap}] [expr {$r6 - 0.155}]]
+    set inner {}
+    set outer_left {}
+    set outer_right {}
+    foreach {y1 y2} $pads {c1y c2y} $collectors {
+        foreach {x1 x2} [list $pad_left1 $pad_left2 $pad_right1 $pad_right2] {
+            buffer_rect m1 $x1 $y1 $x2 $y2
+            buffer_rect m3 $x1 $c1y $x2 $c2y
+            set n1cut [buffer_via via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]]
+            set n2cut [buffer_via via2 [expr {$x1 + 0.05}] [expr {max($y1, $c1y) + 0.05}] [expr {$x2 - 0.05}] [expr {min($y2, $c2y) - 0.05}]]
+            lappend inner [list $n1cut $n2cut]
+        }
+        set top_cut [expr {min($y2, 19.1)}]
+        lappend outer_left [buffer_via via1 57.35 [expr {$y1 + 0.05}] [expr {$left_x - 0.6}] $top_cut]
+        buffer_via via2 57.35 [expr {$y1 + 0.05}] [expr {$left_x - 0.6}] $top_cut
+        lappend outer_right [buffer_via via1 [expr {$right_x + 0.6}] [expr {$y1 + 0.05}] 109.95 $top_cut]
+        buffer_via via2 [expr {$right_x + 0.6}] [expr {$y1 + 0.05}] 109.95 $top_cut
+    }
+
+    # Each resistor's two halves share their tail node through a thin link
+    # under the tails, which carries only the mismatch between the quarters
+    # (tail_p on Metal4, tail_n on Metal5)
+    set link_y 0.3
+    buffer_rect m4 62.2 $link_y 62.6 12.5
+    buffer_rect via3 62.2 12.0 62.6 12.5
+    buffer_rect m4 62.2 $link_y 106.5 [expr {$link_y + 0.4}]
+    buffer_rect m4 106.1 $link_y 106.5 3.5
+    buffer_rect via3 106.1 3.0 106.5 3.5
+    buffer_stack 3 5 63.2 3.0 63.6 3.5
+    buffer_rect m5 63.2 0.9 63.6 3.5
+    buffer_rect m5 63.2 0.9 107.3 1.3
+    buffer_rect m5 106.9 0.9 107.3 12.5
+    buffer_stack 3 5 106.9 12.0 107.3 12.5
+
+    # vss spines: the left one down to the rail, the right one on the edge
+    buffer_rect m1 57.3 1.7 [expr {$left_x - 0.55}] 21.0
+    buffer_rect m2 57.3 1.3 [expr {$left_x - 0.55}] 19.1
+    buffer_rect m3 57.3 0 [expr {$left_x - 0.55}] 19.1
+    buffer_rect m1 [expr {$right_x + 0.55}] 1.7 110.0 21.0
+    buffer_rect m2 [expr {$right_x + 0.55}] 0 110.0 22.45
+    buffer_rect m3 [expr {$right_x + 0.55}] 0 110.0 22.45
+
+    # Substrate ring, its top side shared with the followers
+    buffer_tie 59.66 1.6 109.95 2.2
+    buffer_tie 59.66 20.5 109.95 21.1
+    buffer_tie 59.66 1.6 60.26 21.1
+    buffer_tie 109.35 1.6 109.95 21.1
+
+    # outp to R5 over the left dummy and spine
+    buffer_rect m3 [expr {$r5_head - 0.2}] [expr {$r5_y - 0.2}] [expr {$drain1 + 0.2}] [expr {$r5_y + 0.2}]
+    buffer_rect m2 [expr {$r5_head - 0.2}] [expr {$r5_y - 0.2}] [expr {$r5_head + 0.2}] [expr {$r5_y + 0.2}]
+    buffer_rect via2 [expr {$r5_head - 0.1}] [expr {$r5_y - 0.1}] [expr {$r5_head + 0.1}] [expr {$r5_y + 0.1}]
+
+    # vss route, booked as the worse left path. Four equal quarter paths
+    # (tail cuts, a quarter's two source straps side by side, pad cuts and
+    # heads) feed the spine, which carries the top quarter alone down to the
+    # bottom half and both quarters below it.
+    set min_inner1 [tcl::mathfunc::min {*}[lmap pair $inner {lindex $pair 0}]]
+    set min_inner2 [tcl::mathfunc::min {*}[lmap pair $inner {lindex $pair 1}]]
+    set min_left [tcl::mathfunc::min {*}$outer_left]
+    set min_right [tcl::mathfunc::min {*}$outer_right]
+    set strap_width [expr {($r4 - 0.155 - $split - $gap) + ($r6 - 0.155) - ($r5 + 0.155)}]
+    set strap_length [expr {$xc - 0.155 - $pad_left1}]
+    buffer_cuts vss_buffer via2 [expr {24 * 6 * $finger}] $both
+    buffer_wire vss_buffer m3 $strap_width $strap_length 4 $both
+    buffer_cuts vss_buffer via2 [expr {4 * $min_inner2}] $both
+    buffer_cuts vss_buffer via1 [expr {4 * $min_inner1}] $both
+    buffer_wire vss_buffer m1 7.46 [expr {$pad_left2 - $pad_left1}] 4 $both
+    buffer_cuts vss_buffer via1 [expr {4 * $min_left}] $both
+    buffer_cuts vss_buffer via2 [expr {4 * $min_left}] $both
+    set spine_width [expr {$left_x - 0.55 - 57.3}]
+    buffer_wire vss_buffer m3 $spine_width [expr {$r5 - $r2}] 4 $both
+    buffer_wire vss_buffer m3 $spine_width [expr {$r2 - 2.0}] 2 $both
+
+    # Output routes on the tail side, drawn alike for both outputs
+    buffer_wire outp_stage m4 2.9 [expr {25.6 - 11.3}] 1 $side
+    buffer_wire outn_stage m4 2.9 [expr {25.6 - 13.05}] 1 $side
+    buffer_cuts outp_stage via3 $top_left $quarter
+    buffer_cuts outn_stage via3 $top_right $quarter
+    buffer_wire outp_stage m4 1.5 [expr {$bp2 - $p1}] 1 $quarter
+    buffer_wire outp_stage m4 1.6 [expr {12.8 - $low}] 1 $quarter
+    buffer_cuts outn_stage via4 $jog_top $quarter
+    buffer_wire outn_stage m5 1.6 [expr {$n2 - $bn1}] 1 $quarter
+    buffer_cuts outn_stage via4 $jog_bottom $quarter
+    buffer_wire outn_stage m4 1.6 [expr {12.6 - $low}] 1 $quarter
+    buffer_cuts outp_stage via3 $bottom_right $quarter
+    buffer_cuts outn_stage via3 $bottom_left $quarter
+    foreach name {outp_stage outn_stage} {
+        buffer_wire $name m3 0.7 [expr {$xc - $drain1}] 3 $quarter
+        buffer_cuts $name via2 [expr {12 * 5 * $drain_cuts}] $side
+    }
+
+    # The right quarters' path has fewer outer cuts but no spine; it must
+    # stay the better one for the booking above to hold
+    set right 0.0
+    foreach piece [list [list right cuts via2 [expr {24 * 6 * $finger}] 0 1] \
+                       [list right wire m3 $strap_width $strap_length 4] \
+                       [list right cuts via2 [expr {4 * $min_inner2}] 0 1] \
+                       [list right cuts via1 [expr {4 * $min_inner1}] 0 1] \
+                       [list right wire m1 7.46 [expr {$pad_right2 - $pad_right1}] 4] \
+                       [list right cuts via1 [expr {4 * $min_right}] 0 1] \
+                       [list right cuts via2 [expr {4 * $min_right}] 0 1]] {
+        set right [expr {$right + [route::piece_ohm $piece 1]}]
+    }
+    puts [format "buffer route vss_buffer, right side: %.3f ohm" $right]
+    if {$right > [route::ohm vss_buffer 1]} {
+        error "buffer route vss_buffer: the right side ($right ohm) is worse than the booked left side"
+    }
 }
