@@ -351,9 +351,9 @@ proc draw_buffer_followers {unit xc side} {
     buffer_via via3 [expr {$exit1 + 0.1}] [expr {$low1 + 0.05}] $exit2 [expr {$low2 - 0.05}]
     buffer_via via3 [expr {$exit1 + 0.1}] [expr {$shield1 + 0.05}] $exit2 [expr {$shield2 - 0.05}]
 
-    # Output routes: pin, exit, channel quarters and the sources; then the
-    # crossing and the trunk towards the tails, which carries the follower
-    # current a side (both outputs are drawn alike)
+    # Output routes: pin, exit, channel quarters and the sources (outp_stage,
+    # outn_stage); then the crossing and the trunk towards the tails, which
+    # carries the follower current a side (outp_tail, outn_tail)
     set strap_length [expr {5 * $pitch}]
     foreach name {outp_stage outn_stage} {
         buffer_wire $name m4 $band [expr {110.0 - $exit1}] 1 0
@@ -361,14 +361,14 @@ proc draw_buffer_followers {unit xc side} {
         buffer_wire $name m3 $band $strap_length 2 $side
         buffer_cuts $name via2 [expr {10 * 3 * $source_cuts}] $side
     }
-    buffer_cuts outp_stage via3 $link_up $quarter
-    buffer_wire outp_stage m4 1.6 [expr {$up2 - $low1}] 1 $quarter
-    buffer_cuts outp_stage via3 [expr {$trunk_bottom_p + $link_low}] $side
-    buffer_cuts outn_stage via3 $cross3 $quarter
-    buffer_cuts outn_stage via4 $cross4 $quarter
-    buffer_wire outn_stage m5 1.6 [expr {5.7 + $up2 - $low1}] 1 $quarter
-    buffer_cuts outn_stage via4 $cross_down $quarter
-    buffer_cuts outn_stage via3 $trunk_bottom_n $quarter
+    buffer_cuts outp_tail via3 $link_up $quarter
+    buffer_wire outp_tail m4 1.6 [expr {$up2 - $low1}] 1 $quarter
+    buffer_cuts outp_tail via3 [expr {$trunk_bottom_p + $link_low}] $side
+    buffer_cuts outn_tail via3 $cross3 $quarter
+    buffer_cuts outn_tail via4 $cross4 $quarter
+    buffer_wire outn_tail m5 1.6 [expr {5.7 + $up2 - $low1}] 1 $quarter
+    buffer_cuts outn_tail via4 $cross_down $quarter
+    buffer_cuts outn_tail via3 $trunk_bottom_n $quarter
 
     # vdd: plate over the top row up to the top edge, split where gate_p
     # drops to the top right quarter, and a strap under the bottom row fed by
@@ -705,19 +705,19 @@ proc draw_buffer_tails {unit half xc side r5_head r5_y} {
     buffer_wire vss_buffer m3 $spine_width [expr {$r2 - 2.0}] 2 $both
 
     # Output routes on the tail side, drawn alike for both outputs
-    buffer_wire outp_stage m4 2.9 [expr {25.6 - 11.3}] 1 $side
-    buffer_wire outn_stage m4 2.9 [expr {25.6 - 13.05}] 1 $side
-    buffer_cuts outp_stage via3 $top_left $quarter
-    buffer_cuts outn_stage via3 $top_right $quarter
-    buffer_wire outp_stage m4 1.5 [expr {$bp2 - $p1}] 1 $quarter
-    buffer_wire outp_stage m4 1.6 [expr {12.8 - $low}] 1 $quarter
-    buffer_cuts outn_stage via4 $jog_top $quarter
-    buffer_wire outn_stage m5 1.6 [expr {$n2 - $bn1}] 1 $quarter
-    buffer_cuts outn_stage via4 $jog_bottom $quarter
-    buffer_wire outn_stage m4 1.6 [expr {12.6 - $low}] 1 $quarter
-    buffer_cuts outp_stage via3 $bottom_right $quarter
-    buffer_cuts outn_stage via3 $bottom_left $quarter
-    foreach name {outp_stage outn_stage} {
+    buffer_wire outp_tail m4 2.9 [expr {25.6 - 11.3}] 1 $side
+    buffer_wire outn_tail m4 2.9 [expr {25.6 - 13.05}] 1 $side
+    buffer_cuts outp_tail via3 $top_left $quarter
+    buffer_cuts outn_tail via3 $top_right $quarter
+    buffer_wire outp_tail m4 1.5 [expr {$bp2 - $p1}] 1 $quarter
+    buffer_wire outp_tail m4 1.6 [expr {12.8 - $low}] 1 $quarter
+    buffer_cuts outn_tail via4 $jog_top $quarter
+    buffer_wire outn_tail m5 1.6 [expr {$n2 - $bn1}] 1 $quarter
+    buffer_cuts outn_tail via4 $jog_bottom $quarter
+    buffer_wire outn_tail m4 1.6 [expr {12.6 - $low}] 1 $quarter
+    buffer_cuts outp_tail via3 $bottom_right $quarter
+    buffer_cuts outn_tail via3 $bottom_left $quarter
+    foreach name {outp_tail outn_tail} {
         buffer_wire $name m3 0.7 [expr {$xc - $drain1}] 3 $quarter
         buffer_cuts $name via2 [expr {12 * 5 * $drain_cuts}] $side
     }

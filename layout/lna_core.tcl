@@ -78,12 +78,15 @@ core::stage buffer_stage draw_buffer_stage
 load lna_core
 
 # Floor plan: lower-left corners of the cells (um). The CG stage sits over the
-# CS stage, the load row beside the CG output, and the buffer's inp pin level
-# with cg_out, so the high-impedance cg_out runs straight.
+# CS stage, the load row beside the CG output, and the buffer under the load
+# row at the right edge, as high as the load row leaves it, so that cg_out
+# drops only 30 um to the buffer's inp.
+set buffer_x 140.0
+set buffer_y 78.0
 core::place cs_stage 0 0
 core::place cg_stage 44 71
 core::place load_row 100 136
-core::place buffer_stage 146 66
+core::place buffer_stage $buffer_x $buffer_y
 
 set left -14.0
 set bottom -8.0
@@ -116,28 +119,29 @@ foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1 + 2.5}] \
 }
 
 # vss: Metal3 straps over the ring at the left, bottom and right, joined to
-# the stage rails, with via arrays down to the ring. The right strap stops
-# below the outputs.
+# the stage rails, with via arrays down to the ring
 core::rect m3 $left $bottom [expr {$left + 4.0}] $top
 core::rect m3 $left $bottom $right [expr {$bottom + 4.0}]
-core::rect m3 [expr {$right - 4.0}] $bottom $right 107.5
+core::rect m3 [expr {$right - 4.0}] $bottom $right 112.0
 core::rect m3 $left 0 0 8.0
 core::rect m3 $left 71.0 44.0 77.0
 core::vias 1 3 [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$left + 0.8}] [expr {$top - 0.2}]
 foreach {x1 x2} [list [expr {$left + 0.2}] 91.0 115.0 [expr {$right - 0.2}]] {
     core::vias 1 3 $x1 [expr {$bottom + 0.2}] $x2 [expr {$bottom + 0.8}]
 }
-core::vias 1 3 [expr {$right - 0.8}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] 107.3
+core::vias 1 3 [expr {$right - 0.8}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] 111.8
 
 # CS return: straight down from the stage's rail to its pin on the strap
 core::rect m3 63.0 [expr {$bottom + 4.0}] 91.6 0.0
 route::wire vss_top_cs m3 28.6 4.0
 core::pin vss m3 63.0 $bottom 91.6 [expr {$bottom + 1.0}]
 
-# buffer return: its rail to a pin at the right edge
-core::rect m3 247.0 66.0 $right 74.0
-route::wire vss_top_buffer m3 8.0 [expr {$right - 247.5}]
-core::pin vss m3 [expr {$right - 1.0}] 66.0 $right 74.0
+# buffer return: its right-hand spine (cell y 0 to 22.45) across the guard to
+# the strap and a pin at the right edge
+set spine_high [expr {$buffer_y + 22.45}]
+core::rect m3 [expr {$buffer_x + 109.0}] $buffer_y $right $spine_high
+route::wire vss_top_buffer m3 22.45 [expr {$right - $buffer_x - 110.0}]
+core::pin vss m3 [expr {$right - 1.0}] $buffer_y $right $spine_high
 
 # rfin: ground-signal-ground on TopMetal2 at the left edge, level with the CG
 # stage. The feed runs over the CG stage's TopMetal1 input and drops onto it
@@ -162,9 +166,13 @@ foreach {low high} {113.0 119.0 145.0 151.0} {
     core::pin vss m7 $left $low [expr {$left + 1.0}] $high
 }
 
-# cg_out: CG drain to the buffer's inp, with a rise into R_CG in the load row
-core::rect m3 95.4 131.07 147.0 133.07
+# cg_out: CG drain to R_CG in the load row, and down to the buffer's inp
+set inp_low [expr {$buffer_y + 23.7}]
+set inp_high [expr {$buffer_y + 25.16}]
+core::rect m3 95.4 131.07 128.0 133.07
 core::rect m3 121.35 131.07 123.85 136.6
+core::rect m3 126.0 $inp_low 128.0 133.07
+core::rect m3 126.0 $inp_low [expr {$buffer_x + 0.6}] $inp_high
 route::wire cg_out_top m3 2.0 [expr {122.6 - 96.0}]
 route::wire cg_out_top m3 2.5 [expr {136.0 - 133.07}]
 
@@ -178,34 +186,47 @@ core::rect via4 112.06 128.7 118.94 133.54
 route::wire cs_out_top m4 5.0 [expr {112.0 - 96.0}]
 route::wire cs_out_top m4 7.0 [expr {136.0 - 40.5}] 2
 route::cuts cs_out_top via4 [route::fill via4 6.88 4.84]
-core::rect m4 119.0 93.5 145.8 95.5
-core::rect m3 143.0 93.5 147.0 95.5
-core::vias 3 4 143.2 93.5 145.8 95.5
+set inn_low [expr {$buffer_y + 8.0}]
+set inn_high [expr {$buffer_y + 9.46}]
+core::rect m4 119.0 $inn_low 139.4 $inn_high
+core::vias 3 4 137.4 $inn_low 139.4 $inn_high
+core::rect m3 137.4 $inn_low [expr {$buffer_x + 0.6}] $inn_high
 
-# vdd: a TopMetal1 strap along the top edge over the load row's and the
-# buffer's rails, and the guard tied to both rails on Metal3
+# vdd: a TopMetal1 strap along the top edge over the load row's rail, and a
+# TopMetal1 drop onto the buffer's two vdd straps (cell x 65.8 to 105.43 at
+# its top edge). The guard is tied to the load row's rail on Metal3.
 core::rect m6 100.0 151.0 247.5 $top
 core::stack 3 6 100.2 151.1 145.0 158.7 vdd_top_load
-core::stack 3 6 146.2 151.1 247.3 156.3 vdd_top_buffer
+set rail_low [expr {$buffer_y + 50.0}]
+set rail_high [expr {$buffer_y + 56.9}]
+core::stack 3 6 [expr {$buffer_x + 66.5}] $rail_low [expr {$buffer_x + 88.2}] $rail_high vdd_top_buffer
+core::stack 3 6 [expr {$buffer_x + 90.5}] $rail_low [expr {$buffer_x + 104.7}] $rail_high vdd_top_buffer
+# two drops with a slit between, because TopMetal1 wider than 30 um needs one
+core::rect m6 [expr {$buffer_x + 66.5}] $rail_low [expr {$buffer_x + 84.5}] 151.0
+core::rect m6 [expr {$buffer_x + 86.5}] $rail_low [expr {$buffer_x + 104.7}] 151.0
+route::wire vdd_top_buffer m6 18.0 [expr {151.0 - $rail_high}] 2
 core::pin vdd m6 100.0 [expr {$top - 1.0}] 247.5 $top
-foreach {x1 x2 low} {100.2 145.0 158.9 146.2 247.3 156.5} {
-    core::rect m3 $x1 $low $x2 [expr {$gy2 - 0.75}]
-    core::stack 1 3 $x1 [expr {$gy2 - 1.75}] $x2 [expr {$gy2 - 0.75}]
-}
+core::rect m3 100.2 158.9 145.0 [expr {$gy2 - 0.75}]
+core::stack 1 3 100.2 [expr {$gy2 - 1.75}] 145.0 [expr {$gy2 - 0.75}]
 
-# outputs to the right edge as a pair between vss pins; the upper pin is tied
-# down to the ring
-core::rect m3 247.0 114.1 $right 117.3
-core::rect m3 247.0 109.3 $right 112.5
-route::wire outp_top m3 3.2 [expr {$right - 247.5}]
-route::wire outn_top m3 3.2 [expr {$right - 247.5}]
-core::pin outp m3 [expr {$right - 1.0}] 114.1 $right 117.3
-core::pin outn m3 [expr {$right - 1.0}] 109.3 $right 112.5
-core::rect m3 247.0 104.0 $right 107.5
-core::pin vss m3 [expr {$right - 1.0}] 104.0 $right 107.5
-core::rect m3 247.0 119.0 $right 122.5
-core::vias 1 3 [expr {$right - 0.8}] 119.2 [expr {$right - 0.2}] 122.3
-core::pin vss m3 [expr {$right - 1.0}] 119.0 $right 122.5
+# outputs to the right edge on Metal4 as a pair between vss pieces, with the
+# buffer's thin shield between them carried along; the vss pieces drop onto
+# the strap
+foreach {name low high} {outn 24.155 25.605 outp 27.595 29.045} {
+    set y1 [expr {$buffer_y + $low}]
+    set y2 [expr {$buffer_y + $high}]
+    core::rect m4 [expr {$buffer_x + 109.4}] $y1 $right $y2
+    route::wire ${name}_top m4 [expr {$high - $low}] [expr {$right - $buffer_x - 110.0}]
+    core::pin $name m4 [expr {$right - 1.0}] $y1 $right $y2
+}
+core::rect m4 [expr {$buffer_x + 109.4}] [expr {$buffer_y + 26.45}] $right [expr {$buffer_y + 26.75}]
+foreach {low high} {21.2 23.355 29.845 32.1} {
+    set y1 [expr {$buffer_y + $low}]
+    set y2 [expr {$buffer_y + $high}]
+    core::rect m4 [expr {$buffer_x + 109.4}] $y1 $right $y2
+    core::vias 3 4 [expr {$right - 3.8}] $y1 [expr {$right - 0.2}] $y2
+    core::pin vss m4 [expr {$right - 1.0}] $y1 $right $y2
+}
 
 # Bias and monitor pins on the bottom edge, on Metal2 under the vss strap:
 # the six bias pins together, a vss pin, then the three monitor pins.
@@ -238,9 +259,10 @@ foreach {name x1 level down_x} {vb_cg 90.3 67.7 99.8 cg_dc 92.3 68.6 101.2 mon_c
 }
 
 # The buffer's bias pins turn left on Metal4 to join the group.
-foreach {name pin_x1 pin_x2 level down_x} {vb_fol 148.56 149.56 -2.4 102.6 vb_tail 152.0 153.0 -1.2 104.0} {
-    core::vias 2 3 $pin_x1 66.0 $pin_x2 66.8
-    core::rect m2 $pin_x1 $level $pin_x2 66.8
+foreach {name cell_x1 level down_x} {vb_fol 14.7 -2.4 102.6 vb_tail 17.5 -1.2 104.0} {
+    set pin_x1 [expr {$buffer_x + $cell_x1}]
+    set pin_x2 [expr {$pin_x1 + 0.6}]
+    core::rect m2 $pin_x1 $level $pin_x2 [expr {$buffer_y + 0.6}]
     core::vias 2 4 $pin_x1 $level $pin_x2 [expr {$level + 0.6}]
     core::rect m4 $down_x $level $pin_x2 [expr {$level + 0.6}]
     core::corner $down_x $level
@@ -259,10 +281,10 @@ core::corner 108.4 -3.5
 core::drop 108.4 -3.5
 core::pin mon_cs m2 108.4 $bottom 109.0 [expr {$bottom + 0.6}]
 
-core::vias 2 3 146.5 66.0 147.5 66.8
-core::rect m2 146.5 4.0 147.5 66.8
-core::vias 2 4 146.5 4.0 147.5 4.6
-core::rect m4 111.6 4.0 147.5 4.6
+set mon_x1 [expr {$buffer_x + 0.7}]
+core::rect m2 $mon_x1 4.0 [expr {$mon_x1 + 0.6}] [expr {$buffer_y + 0.6}]
+core::vias 2 4 $mon_x1 4.0 [expr {$mon_x1 + 0.6}] 4.6
+core::rect m4 111.6 4.0 [expr {$mon_x1 + 0.6}] 4.6
 core::corner 111.6 4.0
 core::drop 111.6 4.0
 core::pin mon_buf m2 111.6 $bottom 112.2 [expr {$bottom + 0.6}]

@@ -29,6 +29,7 @@ ROUTE_CURRENT = {
     "cs_out_top": "cs", "cs_out_stage": "cs",
     "outp_top": "none", "outn_top": "none",
     "outp_stage": "follower", "outn_stage": "follower",
+    "outp_tail": "follower", "outn_tail": "follower",
     "vdd_top_load": "load", "vdd_load": "load",
     "vdd_top_buffer": "followers", "vdd_buffer": "followers",
     "vss_top_cs": "cs", "vss_cs": "cs",
