@@ -54,6 +54,7 @@ route-check: build/layout/lna_core.gds build/lna_core.spice
 	  '[[cell]]' 'name = "lna_core"' 'parasitics = "rc"' > build/route_check.toml
 	signoff extract build/route_check.toml lna_core
 	$(PYTHON) scripts/net_resistance.py build/extracted/lna_core.spice rfin outp outn vdd vss
+	@echo "rfin to the CG sources alone:"; $(PYTHON) scripts/net_resistance.py build/extracted/lna_core.spice rfin --model nmos
 	@grep '^# lumped target' build/layout/lna_core_routes.txt
 
 # the datasheet's curves, committed with their generators (they need matplotlib)

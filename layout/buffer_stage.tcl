@@ -84,9 +84,17 @@ proc buffer_stack {low high x1 y1 x2 y2} {
 
 # Route book entries, each held to 80% of the kit's current limit at the
 # current it carries (mA, through all its parallel pieces or cuts together)
+# The route book takes each piece's share of its route's current: a side's
+# follower current for an output route, both sides' for a supply return.
+proc buffer_share {name current} {
+    global buffer_side_current
+    set full [expr {$name in {vdd_buffer vss_buffer} ? 2.0 * $buffer_side_current : $buffer_side_current}]
+    return [expr {$current / $full}]
+}
+
 proc buffer_wire {name layer width length parallel current} {
     global buffer_density
-    route::wire $name $layer $width $length $parallel
+    route::wire $name $layer $width $length $parallel [buffer_share $name $current]
     set limit [expr {0.8 * [lindex [dict get $route::sheet $layer] 2]}]
     set density [expr {$current / $parallel / $width}]
     lappend buffer_density [list $name $layer [format "%.2f um x %d" $width $parallel] [format %.2f $current] [format "%.2f mA/um" $density] [format %.2f $limit]]
@@ -97,7 +105,7 @@ proc buffer_wire {name layer width length parallel current} {
 
 proc buffer_cuts {name layer count current} {
     global buffer_density
-    route::cuts $name $layer $count
+    route::cuts $name $layer $count [buffer_share $name $current]
     set limit [expr {0.8 * [lindex [dict get $route::cut $layer] 2]}]
     set density [expr {$current / double($count)}]
     lappend buffer_density [list $name $layer "$count cuts" [format %.2f $current] [format "%.3f mA/cut" $density] [format %.2f $limit]]
@@ -130,6 +138,7 @@ proc draw_buffer_stage {} {
     # and ff, 1.08 V, 85 C with bcs passives (4.34) sizes the wires, and
     # slow_hot (3.30) gives the drops.
     set side 4.34
+    set ::buffer_side_current $side
     set side_slow_hot 3.30
 
     # Floor plan: capacitors across the top left, resistors R1, R2 and R5
@@ -454,8 +463,10 @@ proc draw_buffer_followers {unit xc side} {
     # and the strap out to the middle (two paths, each for half the current)
     set plate_width [expr {$riser_right2 - $slit2}]
     buffer_wire vdd_buffer m3 $plate_width [expr {57.0 - $plate_low}] 2 [expr {2 * $side}]
-    buffer_wire vdd_buffer m3 [expr {$riser_left2 - $riser_left1}] [expr {$plate_low - $strap_low}] 4 [expr {2 * $side}]
-    buffer_wire vdd_buffer m3 [expr {$strap_high - $strap_low - 0.6}] [expr {$xc - $riser_left2}] 4 [expr {2 * $side}]
+    # the risers and the strap under the bottom row feed that row alone, half
+    # of the followers' fingers
+    buffer_wire vdd_buffer m3 [expr {$riser_left2 - $riser_left1}] [expr {$plate_low - $strap_low}] 4 $side
+    buffer_wire vdd_buffer m3 [expr {$strap_high - $strap_low - 0.6}] [expr {$xc - $riser_left2}] 4 $side
     buffer_cuts vdd_buffer via2 [expr {2 * 10 * 3 * $drain_cuts}] [expr {2 * $side}]
 
     # Substrate ring and the dummies on it

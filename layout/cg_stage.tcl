@@ -380,7 +380,8 @@ proc cg_layout::load_row {} {
     # cs_out from the pin to the R_CS heads, along the band to the far
     # units, which is the longest way
     route::wire cs_out_stage m4 [expr {$pin_x1 - $pin_x0}] $band_low
-    route::wire cs_out_stage m4 [expr {$band_high - $band_low}] [expr {$far_x - $pin_x1}]
+    # the band right of the pin feeds the three R_CS units beyond R_CG
+    route::wire cs_out_stage m4 [expr {$band_high - $band_low}] [expr {$far_x - $pin_x1}] 1 0.5
     route::cuts cs_out_stage via3 [expr {$cs_count * $pad_cuts}]
     route::cuts cs_out_stage via2 [expr {$cs_count * $head_cuts(via2)}]
     route::wire cs_out_stage m2 [expr {$cs_count * 3.86}] 0.5

@@ -179,11 +179,12 @@ route::wire cg_out_top m3 2.5 [expr {136.0 - 133.07}]
 # cs_out: right from the CS stage, up a Metal4 and Metal5 trunk to the R_CS
 # band of the load row, with the buffer's inn tapped off the trunk
 core::rect m4 95.0 38.0 119.0 43.0
+core::rect m4 96.0 37.0 119.0 43.0
 core::rect m4 112.0 38.0 119.0 136.6
 core::rect m5 112.0 38.0 119.0 133.6
 core::rect via4 112.06 38.06 118.94 42.94
 core::rect via4 112.06 128.7 118.94 133.54
-route::wire cs_out_top m4 5.0 [expr {112.0 - 96.0}]
+route::wire cs_out_top m4 6.0 [expr {112.0 - 96.0}]
 route::wire cs_out_top m4 7.0 [expr {136.0 - 40.5}] 2
 route::cuts cs_out_top via4 [route::fill via4 6.88 4.84]
 set inn_low [expr {$buffer_y + 8.0}]
@@ -199,8 +200,15 @@ core::rect m6 100.0 151.0 247.5 $top
 core::stack 3 6 100.2 151.1 145.0 158.7 vdd_top_load
 set rail_low [expr {$buffer_y + 50.0}]
 set rail_high [expr {$buffer_y + 56.9}]
-core::stack 3 6 [expr {$buffer_x + 66.5}] $rail_low [expr {$buffer_x + 88.2}] $rail_high vdd_top_buffer
-core::stack 3 6 [expr {$buffer_x + 90.5}] $rail_low [expr {$buffer_x + 104.7}] $rail_high vdd_top_buffer
+# the two stacks sit side by side, so their cuts are booked as one array
+core::stack 3 6 [expr {$buffer_x + 66.5}] $rail_low [expr {$buffer_x + 88.2}] $rail_high
+core::stack 3 6 [expr {$buffer_x + 90.5}] $rail_low [expr {$buffer_x + 104.7}] $rail_high
+foreach level {3 4 5} {
+    set inset [expr {$level == 5 ? 0.42 : 0.06}]
+    set height [expr {$rail_high - $rail_low - 2 * $inset}]
+    route::cuts vdd_top_buffer via$level [expr {[route::fill via$level [expr {88.2 - 66.5 - 2 * $inset}] $height] \
+        + [route::fill via$level [expr {104.7 - 90.5 - 2 * $inset}] $height]}]
+}
 # two drops with a slit between, because TopMetal1 wider than 30 um needs one
 core::rect m6 [expr {$buffer_x + 66.5}] $rail_low [expr {$buffer_x + 84.5}] 151.0
 core::rect m6 [expr {$buffer_x + 86.5}] $rail_low [expr {$buffer_x + 104.7}] 151.0

@@ -25,19 +25,21 @@ namespace eval route {
 }
 
 # A wire piece of a route: layer (m1 to m7, m6 and m7 being TopMetal1 and 2),
-# width and length along the current in um; count of equal pieces in parallel
-proc route::wire {name layer width length {parallel 1}} {
+# width and length along the current in um; count of equal pieces in parallel;
+# the share of the route's current that the piece (all its parallel copies
+# together) carries, for the density and drop tables
+proc route::wire {name layer width length {parallel 1} {share 1.0}} {
     variable pieces
-    lappend pieces [list $name wire $layer $width $length $parallel]
+    lappend pieces [list $name wire $layer $width $length $parallel $share]
 }
 
 # The cuts of one via array in a route's path
-proc route::cuts {name layer count} {
+proc route::cuts {name layer count {share 1.0}} {
     variable pieces
     if {$count < 1} {
         error "route $name: a via array of $layer with no cut"
     }
-    lappend pieces [list $name cuts $layer $count 0 1]
+    lappend pieces [list $name cuts $layer $count 0 1 $share]
 }
 
 # Cut count of a via region as the kit's GDS output fills it (squares-grid of
@@ -64,7 +66,7 @@ proc route::fill {layer width height} {
 proc route::piece_ohm {piece column} {
     variable sheet
     variable cut
-    lassign $piece name kind layer a b parallel
+    lassign $piece name kind layer a b parallel share
     if {$kind eq "wire"} {
         set rho [lindex [dict get $sheet $layer] $column]
         return [expr {$rho * $b / $a / $parallel}]
@@ -130,11 +132,11 @@ proc route::write {spice pieces_file} {
     close $out
 
     set out [open $pieces_file w]
-    puts $out "# route kind layer width_or_cuts length parallel ohm_target ohm_max"
+    puts $out "# route kind layer width_or_cuts length parallel ohm_target ohm_max share"
     foreach piece $pieces {
-        lassign $piece name kind layer a b parallel
-        puts $out [format "%s %s %s %g %g %d %.5f %.5f" $name $kind $layer $a $b $parallel \
-            [piece_ohm $piece 0] [piece_ohm $piece 1]]
+        lassign $piece name kind layer a b parallel share
+        puts $out [format "%s %s %s %g %g %d %.5f %.5f %.4f" $name $kind $layer $a $b $parallel \
+            [piece_ohm $piece 0] [piece_ohm $piece 1] $share]
     }
     foreach column {0 1} label {target max} {
         foreach {net ohm} [lumped $column] {

@@ -41,7 +41,7 @@ def on_net(node, net):
     return node == net or node.startswith(net + "__")
 
 
-def resistance(text, net):
+def resistance(text, net, model=None):
     resistors, terminals = [], set()
     for line in logical_lines(text):
         words = line.split()
@@ -53,8 +53,10 @@ def resistance(text, net):
             elif on_net(a, net) or on_net(b, net):
                 raise NetError(f"resistor {words[0]} joins {net} to another net")
         elif first == "x":
-            plain = [word for word in words[1:] if "=" not in word][:-1]
-            terminals.update(node for node in plain if on_net(node, net))
+            plain = [word for word in words[1:] if "=" not in word]
+            if model is not None and model not in plain[-1]:
+                continue
+            terminals.update(node for node in plain[:-1] if on_net(node, net))
     nodes = sorted({node for a, b, _ in resistors for node in (a, b)} | terminals | {net})
     if net not in {node for a, b, _ in resistors for node in (a, b)} and net not in terminals:
         raise NetError(f"no piece of net {net} is named {net}")
@@ -87,11 +89,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+")
+    parser.add_argument("--model", help="count only the terminals of devices whose model name holds this")
     args = parser.parse_args(argv)
     try:
         text = open(args.netlist).read()
         for net in args.nets:
-            print(f"{net} {resistance(text, net):.4f} ohm")
+            print(f"{net} {resistance(text, net, args.model):.4f} ohm")
     except (OSError, NetError, ValueError) as error:
         print(f"net_resistance: {error}", file=sys.stderr)
         return 1

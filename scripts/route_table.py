@@ -37,6 +37,10 @@ ROUTE_CURRENT = {
 }
 RETURNS = [("vdd_top_load", "vdd_load"), ("vdd_top_buffer", "vdd_buffer"),
            ("vss_top_cs", "vss_cs"), ("vss_top_buffer", "vss_buffer")]
+# paths inside the core whose drop takes headroom from a stacked device; they
+# have no budget of their own and are printed for the design notes
+INNER = [("cg_out_top", "cg_out_stage"), ("cs_out_top", "cs_out_stage"),
+         ("outp_tail", "outp_tail"), ("outn_tail", "outn_tail")]
 NEEDED = ("i_cg", "i_cs", "i_follower", "i_core")
 
 
@@ -54,16 +58,18 @@ def read_pieces(path):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
-        if len(words) != 8 or words[1] not in ("wire", "cuts"):
+        if len(words) != 9 or words[1] not in ("wire", "cuts"):
             raise TableError(f"{path}:{number}: not a route piece: {line}")
         name, kind, layer = words[:3]
         if layer not in LIMIT:
             raise TableError(f"{path}:{number}: unknown layer {layer}")
         if name not in ROUTE_CURRENT:
             raise TableError(f"{path}:{number}: route {name} carries no known current")
-        size, length, parallel, ohm, ohm_max = (float(word) for word in words[3:])
-        pieces.append({"route": name, "kind": kind, "layer": layer, "size": size,
-                       "length": length, "parallel": int(parallel), "ohm": ohm, "ohm_max": ohm_max})
+        size, length, parallel, ohm, ohm_max, share = (float(word) for word in words[3:])
+        if not 0.0 <= share <= 1.0:
+            raise TableError(f"{path}:{number}: a share of {share} of the route's current")
+        pieces.append({"route": name, "kind": kind, "layer": layer, "size": size, "length": length,
+                       "parallel": int(parallel), "ohm": ohm, "ohm_max": ohm_max, "share": share})
     if not pieces:
         raise TableError(f"{path}: no route piece")
     return pieces
@@ -107,21 +113,26 @@ def rows(pieces, currents_by_corner):
     for piece in pieces:
         key = ROUTE_CURRENT[piece["route"]]
         current_ma = max(abs(stage_current(key, currents)) for currents in currents_by_corner) * 1e3
+        current_ma *= piece["share"]
         value = density(piece, current_ma)
         limit = LIMIT[piece["layer"]] * SPARE
         table.append((piece, current_ma, value, limit, value <= limit))
     return table
 
 
-def drops(pieces, currents):
+def drops(pieces, currents, paths=RETURNS, required=True):
     result = []
-    for top, stage in RETURNS:
-        ohm = sum(piece["ohm_max"] for piece in pieces if piece["route"] in (top, stage))
+    for top, stage in paths:
+        path = [piece for piece in pieces if piece["route"] in (top, stage)]
         if not any(piece["route"] == stage for piece in pieces):
+            if not required:
+                continue
             raise TableError(f"route {stage} has no piece")
         current = abs(stage_current(ROUTE_CURRENT[stage], currents))
-        drop = ohm * TEMPERATURE_FACTOR * current
-        result.append((stage, ohm * TEMPERATURE_FACTOR, current * 1e3, drop, drop <= DROP_LIMIT_V))
+        # each piece drops its share of the current over its own resistance
+        drop = sum(piece["ohm_max"] * piece["share"] for piece in path) * TEMPERATURE_FACTOR * current
+        ohm = sum(piece["ohm_max"] for piece in path) * TEMPERATURE_FACTOR
+        result.append((stage, ohm, current * 1e3, drop, drop <= DROP_LIMIT_V))
     return result
 
 
@@ -136,7 +147,9 @@ def main(argv=None):
         pieces = read_pieces(args.pieces)
         corners = args.density_corners.split(",")
         table = rows(pieces, [read_currents(args.record, corner) for corner in corners])
-        drop_table = drops(pieces, read_currents(args.record, args.drop_corner))
+        drop_currents = read_currents(args.record, args.drop_corner)
+        drop_table = drops(pieces, drop_currents)
+        inner_table = drops(pieces, drop_currents, INNER, required=False)
     except TableError as error:
         print(f"route_table: {error}", file=sys.stderr)
         return 2
@@ -151,6 +164,9 @@ def main(argv=None):
     print(f"DC drop of each supply return at {args.drop_corner} (maximum sheet and cut resistance at 85 C)")
     for stage, ohm, current_ma, drop, ok in drop_table:
         print(f"{stage:16} {ohm:8.4f} ohm {current_ma:7.3f} mA {drop * 1e3:7.3f} mV{'' if ok else '  OVER'}")
+    print(f"DC drop along paths inside the core at {args.drop_corner}")
+    for stage, ohm, current_ma, drop, _ in inner_table:
+        print(f"{stage:16} {ohm:8.4f} ohm {current_ma:7.3f} mA {drop * 1e3:7.3f} mV")
     over = sum(not row[-1] for row in table) + sum(not row[-1] for row in drop_table)
     if over:
         print(f"route_table: {over} pieces or returns over their limit", file=sys.stderr)

@@ -51,3 +51,9 @@ def test_pin_cut_off_fails():
 
 def test_missing_file_fails(tmp_path):
     assert net_resistance.main([str(tmp_path / "none.spice"), "rfin"]) == 1
+
+
+def test_terminals_of_one_model_only():
+    text = NETWORK.replace("X2 out g rfin__t2 vss sg13_lv_nmos", "X2 rfin__t2 g cap_cmim")
+    # only X1's source counts: 1 + 2 ohm
+    assert net_resistance.resistance(text, "rfin", "nmos") == pytest.approx(3.0, rel=1e-9)

@@ -6,16 +6,16 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import route_table  # noqa: E402
 
-PIECES = """# route kind layer width_or_cuts length parallel ohm_target ohm_max
-vss_top_buffer wire m3 4 100 1 2.2 2.575
-vss_buffer cuts via1 50 0 1 0.18 0.4
-vdd_top_buffer wire m7 10 50 1 0.055 0.0725
-vdd_buffer wire m5 5 20 2 0.176 0.206
-vdd_top_load wire m7 10 50 1 0.055 0.0725
-vdd_load wire m5 10 10 1 0.088 0.103
-vss_top_cs wire m3 10 10 1 0.088 0.103
-vss_cs wire m3 10 10 1 0.088 0.103
-rfin_cg cuts via4 10 0 1 0.9 2.0
+PIECES = """# route kind layer width_or_cuts length parallel ohm_target ohm_max share
+vss_top_buffer wire m3 4 100 1 2.2 2.575 1
+vss_buffer cuts via1 50 0 1 0.18 0.4 1
+vdd_top_buffer wire m7 10 50 1 0.055 0.0725 1
+vdd_buffer wire m5 5 20 2 0.176 0.206 1
+vdd_top_load wire m7 10 50 1 0.055 0.0725 1
+vdd_load wire m5 10 10 1 0.088 0.103 1
+vss_top_cs wire m3 10 10 1 0.088 0.103 1
+vss_cs wire m3 10 10 1 0.088 0.103 1
+rfin_cg cuts via4 10 0 1 0.9 2.0 1
 """
 
 
@@ -82,7 +82,7 @@ def test_missing_corner_fails(tmp_path):
 
 def test_unknown_route_fails(tmp_path):
     path = tmp_path / "pieces.txt"
-    path.write_text(PIECES + "mystery wire m3 4 10 1 0.2 0.3\n")
+    path.write_text(PIECES + "mystery wire m3 4 10 1 0.2 0.3 1\n")
     with pytest.raises(route_table.TableError):
         route_table.read_pieces(path)
 
@@ -98,3 +98,20 @@ def test_main_fails_on_an_over_limit(tmp_path):
     path = tmp_path / "pieces.txt"
     path.write_text(PIECES)
     assert route_table.main([str(path), str(record(tmp_path))]) == 1
+
+
+def test_share_of_the_current(tmp_path):
+    path = tmp_path / "pieces.txt"
+    path.write_text(PIECES + "vss_buffer cuts via3 10 0 1 0.9 2.0 0.5\n")
+    table = route_table.rows(route_table.read_pieces(path),
+                             [route_table.read_currents(record(tmp_path), "fast_cold")])
+    half = [row for row in table if row[0]["route"] == "vss_buffer" and row[0]["layer"] == "via3"][0]
+    # half of both followers' 7 mA over 10 cuts
+    assert half[2] == pytest.approx(0.35, rel=1e-9)
+
+
+def test_share_outside_zero_to_one_fails(tmp_path):
+    path = tmp_path / "pieces.txt"
+    path.write_text(PIECES + "vss_cs wire m3 4 10 1 0.2 0.3 1.5\n")
+    with pytest.raises(route_table.TableError):
+        route_table.read_pieces(path)
