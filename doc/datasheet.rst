@@ -394,15 +394,72 @@ Layout
 
 .. image:: lna_core_layout.png
 
-The core (CG stage, CS stage and buffer, with their rppd resistors and
-cap_cmim capacitors) is drawn by the Magic script ``layout/lna_core.tcl`` with
-the kit's device generators, in 47,007 um^2. Every RF transistor is an
-instance of one 10 um unit of five 2 um fingers. The load resistor units are
-interdigitated, the follower pair and its tails are common-centroid with
-dummies, and a tie ring and tie rows keep every N+ area within 12.97 um of a
-substrate tie. The core is clean in the kit's DRC and matches its schematic in
-LVS (``signoff run signoff/core.toml``). The input coil, the bias, the
-detector, the test bus and the sequencer are not drawn.
+The drawn core, 270 by 174 um (47,007 um^2), rendered from its GDS by
+``make layout-png``. ``rfin`` enters on TopMetal2 at the left edge between two
+``vss`` pins, the outputs leave on Metal4 at the right edge between ``vss``
+pieces, the bias and monitor pins sit on the bottom edge with a ``vss`` pin
+between the two groups, and ``vdd`` is the TopMetal1 strap along the top. The
+CS stage is at the lower left with the CG stage over it, the load row at the
+top middle, the buffer at the right and the cascode gate's 4.6 pF below it.
+
+The core (CG stage, CS stage, load row and buffer, with their rppd resistors
+and cap_cmim capacitors) is drawn by the Magic script ``layout/lna_core.tcl``
+with the kit's device generators. Every RF transistor is an instance of one
+10 um unit of five 2 um fingers. The load resistor units are interdigitated
+with a dummy at each end, the follower pair and its tails are common-centroid
+in both directions with dummies, a substrate tie ring and tie rows keep every
+N+ area within 12.97 um of a tie, and an NWell ring on ``vdd`` inside the tie
+ring guards the core. The core is clean in the kit's DRC and matches its
+schematic in LVS (``signoff run signoff/core.toml``). The input coil, the
+bias, the detector, the test bus and the sequencer are not drawn.
+
+Pins of the core, as ``make pins`` (``layout/pins.py``) reads them from the
+GDS; positions are the pin's centre from the core's lower-left corner:
+
+=======  =========  ==========  ======  ======  ======  ====================
+net      metal      width (um)  edge    x (um)  y (um)  carries
+=======  =========  ==========  ======  ======  ======  ====================
+vss      TopMetal2  6.00        left    0.53    124.03  ground
+rfin     TopMetal2  14.00       left    0.53    140.03  RF input
+vss      TopMetal2  6.00        left    0.53    156.03  ground
+vss      Metal3     28.60       bottom  91.33   0.53    ground
+vb_cs    Metal2     0.60        bottom  106.53  0.33    DC bias
+vb_cas   Metal2     0.60        bottom  107.73  0.33    DC bias
+vb_cg    Metal2     0.60        bottom  114.13  0.33    DC bias
+cg_dc    Metal2     0.60        bottom  115.53  0.33    DC sense to the bias
+vb_fol   Metal2     0.60        bottom  116.93  0.33    DC bias
+vb_tail  Metal2     0.60        bottom  118.33  0.33    DC bias
+vss      Metal2     1.00        bottom  120.53  0.33    ground
+mon_cs   Metal2     0.60        bottom  122.73  0.33    monitor
+mon_cg   Metal2     0.60        bottom  124.33  0.33    monitor
+mon_buf  Metal2     0.60        bottom  125.93  0.33    monitor
+vss      Metal3     22.45       right   269.88  97.25   ground
+vss      Metal4     2.16        right   269.53  108.31  ground
+outn     Metal4     1.45        right   269.53  110.91  RF output
+outp     Metal4     1.45        right   269.53  114.35  RF output
+vss      Metal4     2.26        right   269.53  117.00  ground
+vdd      TopMetal1  147.50      top     187.78  173.53  supply
+=======  =========  ==========  ======  ======  ======  ====================
+
+Route resistance from each pin to the devices it feeds, summed by the layout
+script from the widths and via cuts it draws at the kit's target sheet and
+cut resistances, and put at the core's pins in every simulation:
+
+==========================  =======  ========================================
+route                       ohm      checked against a resistance extraction
+==========================  =======  ========================================
+``rfin`` to the CG sources  0.521    0.550
+``rfin`` to all terminals   0.230    0.237
+``outp``, ``outn``          2.18     2.19, 2.13
+``vdd``, worse return       0.508
+``vss``, worse return       0.424
+==========================  =======  ========================================
+
+Every wire and via is within 80% of the kit's current-density limit at 105 C
+at the larger of the fast_cold and ff, 1.08 V, 85 C currents (highest: the CS
+output bus at 0.93 of that allowance), and each supply return drops at most
+4.9 mV at slow_hot with the kit's maximum sheet and cut resistances at 85 C
+(``make route-table``; the design notes give the table).
 
 Records beyond the band
 -----------------------

@@ -1748,12 +1748,120 @@ deck, closer to 10 dB than before.
      - four 30 um units
      - ``cg_stage.tcl``, ``decap`` and its ``cx``, ``cy``
 
-The bias's MPCS and MPCSC (22 fingers) are schematic only. They must land
-with the drawn R_CS and cascode, because 7.1 mA through today's drawn
+C_in and the CG decoupling were left at four 27.5 um and four 20 um units
+when the drawing followed, because the stages' outlines could not take them
+(The core as a hard macro, below). The bias's MPCS and MPCSC (22 fingers) are
+schematic only. They must land with the drawn R_CS and cascode, because 7.1 mA through today's drawn
 80 ohm leaves ``cascode_saturation_hot_low`` at 0.240 V against its 0.24 V
 (``signoff sim signoff/lna.toml margins --corner fast_cold`` on today's
 layout). The MIM bottom plates and the extra cascode row add wiring that the
 estimate does not hold.
+
+The core as a hard macro
+------------------------
+
+The redrawn core keeps the ring of the previous drawing, 270 by 174 um
+(47,007 um^2), and the stages' places except the buffer's, which now sits
+under the load row at the right edge. The pins follow a macro's order:
+``rfin`` on TopMetal2 at the left edge between two TopMetal2 ``vss`` pins,
+``outp`` and ``outn`` on Metal4 at the right edge between ``vss`` pieces and
+with the buffer's thin shield between them, the six bias pins together on the
+bottom edge, then a ``vss`` pin, then the three monitor pins, and ``vdd`` as a
+TopMetal1 strap along the top edge. An NWell ring on ``vdd`` runs inside the
+substrate tie ring, around every device of the core. The stages' matching is
+in their own notes above: the follower pair and its tails are common-centroid
+in both directions with dummies, and the load row is interdigitated with a
+dummy at each end.
+
+**Route resistance.** Every wire and via array that the scripts draw on
+``rfin``, ``cg_out``, ``cs_out``, the outputs and the supply returns is entered
+in the route book (``layout/routes.tcl``) as it is drawn, with its share of
+the route's current, and ``make layout`` writes the sums as parameters that
+``spice/lna.spice`` and ``benches/core_sparam.sp`` put at the core's pins, so
+every bench sees them. The input's signal and the CG current pass the feed
+and the CG branch, so ``rfin`` takes those two in series (the CS branch only
+feeds C_in). A supply takes the worse of its two stage returns for the whole
+current, and an output the path from its pin to the follower sources. The
+path from the followers to the tails carries their DC current but no output
+signal, so it is booked apart (``outp_tail``, ``outn_tail``). At the kit's
+target values the sums are 0.521 ohm on ``rfin``, 2.18 ohm on each output,
+0.508 ohm on ``vdd`` and 0.424 ohm on ``vss``. ``cg_out`` and ``cs_out`` run
+between devices inside the core, where no resistor of the level above can
+stand, so their sums are only tabulated.
+
+The sums were checked once against a resistance extraction of the core read
+net by net from the pin (``make route-check``): ``rfin`` reads 0.550 ohm to
+the CG sources alone against the book's 0.521, and 0.237 ohm to every
+terminal shorted together against 0.230; ``outp`` and ``outn`` read 2.19 and
+2.13 ohm against 2.18. The supply nets of that extraction are not comparable,
+because their terminals include every device's bulk. CI keeps the
+capacitance-only extraction.
+
+**Current density and drop.** ``make route-table`` takes each piece's width
+or cuts from the book and the stage currents from ``make headroom``. At the
+larger of the fast_cold and ff, 1.08 V, 85 C currents every piece is within
+80% of the kit's limit; the tightest are the CS stage's output bus (0.93 of
+the allowance), the buffer's source straps and tail trunks (0.90) and the
+nine-cut Via3 and Via4 arrays of the buffer's common-centroid crossings
+(0.73). At slow_hot, with the kit's maximum sheet and cut resistances at
+85 C, the returns drop 1.8 mV (load row ``vdd``), 3.9 mV (buffer ``vdd``),
+2.1 mV (CS ``vss``) and 4.9 mV (buffer ``vss``), within 5 mV. Paths inside the
+core drop more, and no bench sees it: 20 mV from R_CS to the cascode's drain,
+16 mV on ``cg_out`` to the CG drain, and 21 mV and 35 mV from the followers to
+the tails of ``outp`` and ``outn``, through the crossings' nine-cut arrays.
+The last two take that much from the tails' Vds, whose margin over Vdsat on
+the schematic is 8 mV at slow_hot, so the tails of the drawn core are likely
+in triode there.
+
+**Wiring capacitance.** Extracted wiring per net, from ``signoff extract
+signoff/core.toml lna_core`` summed per net (``scripts/net_capacitance.py``),
+at commit 8be2e47 and now:
+
+==========  ======  =====  ====================================================
+net         before  now    largest parts now
+==========  ======  =====  ====================================================
+``rfin``    80.8    89.8   vss 37.6, ``cg_out`` 29.0, CS gate 11.9
+``cg_out``  54.9    57.0   ``rfin`` 29.0, vss 13.9, CG gate 7.5
+``cs_out``  155.9   188.6  cascode source 100.5, vss 43.4, cascode gate 31.7
+``outp``    136.7   131.4  tail 52.6, vdd 35.5, ``vb_tail`` 19.6
+``outn``    134.9   127.4  tail 51.5, vdd 35.2, ``vb_tail`` 19.6
+==========  ======  =====  ====================================================
+
+Most of the coupling from ``rfin`` to ``cg_out`` and of each output's wiring
+is inside the shared units, which the redrawing kept. ``rfin`` carries more
+than before because the stages' rfin plates were widened for resistance and
+the TopMetal2 feed adds about 18 fF. ``cs_out`` grew with the eighth cascode
+unit.
+
+**Attempts at the margins as drawn.** The aims are NF at most 4.2 dB at
+slow_hot and a lowest gain of 14 dB at typical, with the route resistances
+in, within 22 mW, and mu at least 1.2 at every corner. Each figure below is
+from ``signoff sim signoff/lna.toml noise --corner slow_hot --samples 0`` and
+``sparam`` at typical.
+
+1. The new top level with the circuit of the previous release: NF 4.675 dB at
+   slow_hot, over the 4.5 dB row, and 11.82 dB of gain at typical. Zeroing one
+   route at a time showed 0.11 dB from the 0.33 ohm CS return, which
+   degenerates the CS device and shifts its bias against the bias cell's
+   ground, 0.09 dB from the 0.52 ohm ``rfin`` route and nothing measurable
+   from 0.23 ohm on ``vdd``.
+2. The circuit of the margins notes above without its larger C_in and CG
+   decoupling, which the stages' outlines could not take: the CS at 7.1 mA
+   with an eight-unit cascode and six R_CS units, 4.6 pF on the cascode gate
+   drawn as a 2 by 2 array below the buffer, and the CS return redrawn to
+   0.145 ohm. With a stub for the buffer's routes NF read 4.402 dB.
+3. With the redrawn buffer and its routes: NF 4.482 dB at slow_hot (4.396 dB
+   if ``vss`` took the CS's own return), the lowest gain 11.95 dB at typical
+   and 10.96 dB at slow_hot, S11 at most -10.80 dB, mu at least 1.237 at every
+   corner and 16.4 mA at typical (``signoff sim signoff/lna.toml sparam noise
+   margins supply -j 6 --samples 0`` at the four corners, commit 13c1fe6).
+
+The mu aim is met. The NF aim of 4.2 dB and the gain aim of 14 dB are missed
+after these three attempts and stay in ``signoff/pending`` with these
+figures, and the 4.5 dB row holds with 0.018 dB to spare. The gain fell
+rather than rose: the budget of the margins notes assumed 80 fF on each
+output and no route resistance, and the drawing carries about 130 fF and the
+routes above.
 
 Settled test mode
 -----------------

@@ -565,6 +565,68 @@ extracted core, and the design notes give the attempts behind them.
      - Each figure of the datasheet, the README and the model notes names
        the run that made it and the corners it covers.
      - Reading the documents against the CI run that the README names.
+   * - R27
+     - The follower ground return carried 7.2 mA over about 330 um of 4 um
+       Metal3 (about 40 mV), and the ``cs_out`` route was about 3.5 ohm. The
+       extraction is capacitance only, so no row saw either.
+     - medium
+     - The buffer's return goes to a ``vss`` pin beside it, every return is
+       drawn wide with many cuts, and the layout script sums every route's
+       resistance into lumped resistors at the core's pins, which
+       ``spice/lna.spice`` includes, so every row simulates them.
+     - Every row of ``signoff/lna.toml`` with those resistors in, and
+       ``make route-table``: at most 4.9 mV of drop on a return at slow_hot
+       with the kit's maximum resistances at 85 C. ``cs_out`` and the paths
+       from the followers to the tails run inside the core and are tabulated
+       only (up to 35 mV, listed in ``signoff/pending``).
+   * - R28
+     - The ``rfin`` route was 2.8 to 3.9 ohm in series with the input, which
+       took NF at slow_hot past the 4.5 dB row.
+     - high
+     - ``rfin`` on TopMetal2 from a ground-signal-ground pin straight over the
+       CG stage's TopMetal1 input, with full via arrays down to the sources.
+     - ``noise`` with the route in: 4.48 dB at slow_hot (row at most 4.5).
+       The route sums to 0.521 ohm (0.550 ohm in a resistance extraction of
+       that net alone, ``make route-check``) against the plan's 0.5, and 0.31
+       ohm of it is inside the CG units; listed in ``signoff/pending``.
+   * - R29
+     - The unit strips coupled ``rfin`` to ``cg_out`` by 28.9 fF, and each
+       output carried about 135 fF of wiring, about 1 dB of gain.
+     - medium
+     - The stages' strips were trimmed and spread, the buffer's output
+       buses shortened and set between ``vss`` pieces.
+     - ``sparam`` extracted: mu at least 1.237 at every corner. The outputs
+       carry 131 and 127 fF and ``rfin`` to ``cg_out`` still 29.0 fF, most of
+       it inside the shared units, against the plan's 80 fF; listed in
+       ``signoff/pending``.
+   * - R30
+     - The output buses (2.06 mA/um) and ``cs_out`` (2.0 mA/um) sat at or
+       over the kit's current-density limit at 105 C.
+     - medium
+     - Every piece drawn for its current, with its share of the route's
+       current entered in the route book.
+     - ``make route-table``: every wire and via within 80% of the limit at
+       the fast_cold and hot-crossing currents, the CS output bus highest at
+       0.93 of that allowance (design notes, The core as a hard macro).
+   * - R31
+     - The pins were in no macro order: no ground-signal-ground at ``rfin``,
+       and bias pins interleaved with monitor pins (5.2 fF from ``mon_cg`` to
+       ``vb_cg``).
+     - medium
+     - ``rfin`` between two ``vss`` pins on TopMetal2, the outputs between
+       ``vss`` pieces on Metal4, the bias pins together on the bottom edge
+       with a ``vss`` pin before the monitor pins, ``vdd`` a TopMetal1 strap.
+     - The layout picture and the pin table of the datasheet (``make pins``),
+       read against this order. ``mon_cg`` now runs beside ``cg_dc``, not
+       ``vb_cg``.
+   * - R39
+     - Route resistance summed from widths and lengths alone leaves out the
+       via cuts, which dominate.
+     - medium
+     - The layout scripts enter each via array's cut count, counted the way
+       the kit's GDS output fills the region, in the route book.
+     - The route sums agree with a resistance extraction of ``rfin`` and the
+       outputs within 6% (``make route-check``).
    * - R32
      - On a fresh clone ``make`` netlisted the cells and then failed every
        bench but ``coil``, because it never built the core's layout, and

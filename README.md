@@ -134,6 +134,9 @@ not built yet, is listed in `signoff/pending`, which CI prints.
 | `make flow` | the test sequencer through the stock OpenROAD flow, and its slack at the slow and fast corners, into `build/flow/` |
 | `make plots` | the datasheet's curves: gain, S11 and NF at every corner, the detector readout, and the layout picture, into `doc/` |
 | `make model-records` | recorded run: the model with parameters from block runs at every corner, gain and NF from 1 to 6 GHz, 1 dB compression and IIP3, and the two-tone bench at typical, into `doc/records/model.txt` |
+| `make pins` | the core's pin table (net, metal, width, edge, position) from its GDS |
+| `make route-table` | every route piece of the drawn core with its current and density against the kit's limit, and the supply returns' drop at slow_hot; fails on a piece or return over its limit |
+| `make route-check` | one resistance extraction of the core, read net by net from the pin, beside the layout script's route sums |
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), besides ngspice 45 with its Icarus library for d_cosim,
@@ -144,16 +147,30 @@ OPEN means that everything that failed is on the pending list.
 
 ## Layout
 
-The CG stage, the CS stage and the buffer are drawn as one core, `lna_core`, by
-the Magic Tcl script `layout/lna_core.tcl` with the kit's device generators.
-Every RF transistor of the core is an instance of one 10 um unit (five 2 um
-fingers, `layout/units.tcl`). The stage subcells are drawn by
-`layout/cg_stage.tcl`, `layout/cs_stage.tcl` and `layout/buffer_stage.tcl`,
-and `layout/extblock.py` adds the EXTBlock layer over each rppd, which Magic
-does not write. `make layout` writes `build/layout/lna_core.gds`.
-`signoff/core.toml` judges the core on its own (DRC, LVS, extraction and its
-gain row), and `signoff/lna.toml` simulates every row of the whole circuit on
-the extracted core.
+The CG stage, the CS stage, the load row and the buffer are drawn as one core,
+`lna_core` (270 by 174 um, 47,007 um^2), by the Magic Tcl script
+`layout/lna_core.tcl` with the kit's device generators. Every RF transistor of
+the core is an instance of one 10 um unit (five 2 um fingers,
+`layout/units.tcl`). The stage subcells are drawn by `layout/cg_stage.tcl`,
+`layout/cs_stage.tcl` and `layout/buffer_stage.tcl`, and `layout/extblock.py`
+adds the EXTBlock layer over each rppd, which Magic does not write. `make
+layout` writes `build/layout/lna_core.gds`. `signoff/core.toml` judges the
+core on its own (DRC, LVS, extraction and its gain row), and
+`signoff/lna.toml` simulates every row of the whole circuit on the extracted
+core.
+
+The pins are in a macro's order: `rfin` on TopMetal2 at the left edge between
+two `vss` pins, `outp` and `outn` on Metal4 at the right edge between `vss`
+pieces, the bias pins together on the bottom edge, a `vss` pin, then the
+monitor pins, and `vdd` as a TopMetal1 strap along the top (pin table in the
+datasheet). The extraction is capacitance only, so each script enters every
+wire and via array it draws on the RF and supply routes in a route book
+(`layout/routes.tcl`), and `make layout` writes their sums as resistances at
+the core's pins into `build/layout/lna_core_routes.spice`, which
+`spice/lna.spice` includes. Every bench therefore sees them: 0.521 ohm on
+`rfin`, 2.18 ohm on each output, 0.508 ohm on `vdd` and 0.424 ohm on `vss`.
+Routes between devices inside the core are tabulated by `make route-table` but
+not simulated (listed in `signoff/pending`).
 
 The kit's LU.b check flags only an N+ area that touches no tie region grown by
 20 um, so `scripts/tie_distance.py` measures the farthest point of every N+
