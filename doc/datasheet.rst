@@ -495,15 +495,22 @@ Not met
 
 Every binding row of the specification is met at every corner. These are not:
 
-- The stretch gain of 14 dB at typical reads 12.19 dB. The extraction took
-  about 1 dB of it (13.17 dB on the schematic).
-- The noise figure at slow_hot reads 4.47 dB against the limit of 4.5 dB, a
-  margin of 0.03 dB. The corner work aimed at 4.2 dB, and three recorded
-  attempts did not reach it (design notes). The core's wire resistance, which
-  the capacitance-only extraction leaves out, is not simulated yet.
+- The stretch gain of 14 dB at typical reads 11.95 dB on the redrawn core
+  with its route resistances (the plan's aim), after three recorded attempts
+  (design notes, The core as a hard macro).
+- The noise figure at slow_hot reads 4.48 dB against the limit of 4.5 dB, a
+  margin of 0.02 dB, with the route resistances in. The plan aimed at 4.2 dB,
+  and three recorded attempts did not reach it.
+- The ``rfin`` route sums to 0.521 ohm against the plan's 0.5 ohm, each
+  output carries about 130 fF of extracted wiring against 80 fF, and ``rfin``
+  carries 90 fF against the previous drawing's 80.8 fF.
+- Routes between devices inside the core (``cs_out`` to the cascode, and the
+  followers to their tails) drop up to 35 mV at slow_hot by the route table,
+  and no bench simulates them. The tails' margin over Vdsat on the schematic
+  is 10 mV there.
 - At ss, 1.08 V, 85 C with best-case passives the follower loop keeps 0.053 V
-  of range against our own 0.1 V, and the follower tails sit 1 mV below Vdsat
-  (``make headroom``). In mismatch at 1.08 V the tails fall up to 7.6 mV below
+  of range against our own 0.1 V, and the follower tails keep 1 mV over Vdsat
+  (``make headroom``). In mismatch at 1.08 V the tails fall up to 19 mV below
   Vdsat in some samples.
 - The model's compression point and out-of-band figures have not been
   compared with the transistors.

@@ -988,6 +988,19 @@ with KLU at a relative pivot threshold of 1e-2 instead of the default 1e-3
 (12 s, the same ratio to 1e-7). The KLU option file now sets ``pivrel=1e-2``
 for every deck that uses it; ``signoff sim signoff/lna.toml cancel --corner
 fast_cold -j 3`` then gave all 20 samples, 4.06 to 5.30%.
+With the redrawn core, the CI run of commit c2e4bd0 lost sample 8 at
+fast_cold the same way at 1e-2. It converged at 1e-1 (and without KLU), so the
+cancellation bench alone now pivots at 1e-1, and ``signoff sim
+signoff/lna.toml cancel`` at the four corners then gave all 80 samples, 3.51
+to 6.26%, in 18.4 CPU minutes.
+
+**A planted fault that gave no value instead of a failure.** In the same CI
+run the planted tail-mirror fault left the model bench at fast_cold without a
+figure, because the bench took ngspice's "singular matrix" warning during
+gmin stepping as fatal, so ``model_gain`` never went from pass to fail. The
+bench now fails only on an error line or a missing output file, as the loop
+gain bench does. On a patched copy the fault then reads 8.17 dB at slow_hot
+(``signoff sim signoff/lna.toml model --corner fast_cold,slow_hot``).
 
 Blocks
 ------
@@ -1480,8 +1493,8 @@ bcs passives at 1.08 V and 85 C is new.
      - 21.3
      - 16.9
 
-Every binding row holds at the crossings. The follower tails sit 1 mV below
-Vdsat at ss, 1.08 V, 85 C with bcs passives, where the follower loop keeps
+Every binding row holds at the crossings. The follower tails sat 1 mV below
+Vdsat in that run at ss, 1.08 V, 85 C with bcs passives, where the follower loop keeps
 0.053 V of range (listed in ``signoff/pending``). The supply row's 3% now holds
 at every crossing, 2.5% at worst.
 
@@ -1810,8 +1823,8 @@ core drop more, and no bench sees it: 20 mV from R_CS to the cascode's drain,
 16 mV on ``cg_out`` to the CG drain, and 21 mV and 35 mV from the followers to
 the tails of ``outp`` and ``outn``, through the crossings' nine-cut arrays.
 The last two take that much from the tails' Vds, whose margin over Vdsat on
-the schematic is 8 mV at slow_hot, so the tails of the drawn core are likely
-in triode there.
+the schematic is 10 mV at slow_hot (``make headroom``), so the tails of the
+drawn core are likely in triode there.
 
 **Wiring capacitance.** Extracted wiring per net, from ``signoff extract
 signoff/core.toml lna_core`` summed per net (``scripts/net_capacitance.py``),

@@ -407,10 +407,13 @@ def run_ngspice(deck_name, text, outputs=()):
     text = read_text(log)
     if status != 0:
         raise BenchError(f"ngspice exited {status} on {deck_name}, see {log}")
+    # A singular matrix on the way through gmin stepping is only a warning; an
+    # operating point that fails for good ends in an error line, and every
+    # deck must write its outputs.
     for line in text.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "simulation(s) aborted" in low \
-                or "singular matrix" in low or "timestep too small" in low:
+                or "timestep too small" in low:
             raise BenchError(f"{deck_name}: {line.strip()}")
     for name in outputs:
         if not os.path.exists(os.path.join(folder, name)):
