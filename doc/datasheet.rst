@@ -21,7 +21,7 @@ carries the CG current to ground and tunes out the input capacitance.
 A constant-gm reference with regulated cascodes sets every current, so the
 CG gm follows the rppd resistor rather than the supply. An OTA holds the CG
 drain at a copy of its load drop, and replicas set the CS, cascode, follower
-and tail biases. The core currents move by 1.5% over 1.08 to 1.32 V at
+and tail biases. The core currents move by 1.2% over 1.08 to 1.32 V at
 typical.
 
 A square-law detector on the outputs and its zero-input replica let a
@@ -84,18 +84,16 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/lna.toml`` (and
-``signoff/core.toml`` for the core alone) in the CI run of commit 8be2e47 on a
-clean clone, 2026-12-25. The core's configuration ended SIGNOFF PASS. In the
-whole circuit's, one of the 80 ``cancel`` runs (sample 4 at fast_cold) lost its
-operating point, and the fast_cold samples of that row come from ``signoff sim
-signoff/lna.toml cancel --corner fast_cold`` after the solver fix of commit
-e28c731. The "source" column says what was simulated: "extracted" is the whole
-circuit with the core extracted from its layout (C only) and the bias,
-detector and test bus as schematics; "schematic" is a block on its own
-schematic; "model" is the real-number model with parameters from block runs
-of the extracted circuit; "logic" is the sequencer's RTL or its routed
-netlist. Typical is tt, 1.2 V, 27 C. The least and greatest are over the four
-corners (and over 20 mismatch samples where stated).
+``signoff/core.toml`` for the core alone) in the CI run of commit 6d1ecd0 on a
+clean clone, 2026-12-25, where both configurations ended SIGNOFF PASS. The
+"source" column says what was simulated: "extracted" is the whole circuit with
+the core extracted from its layout (C only) and its route resistances at its
+pins, and the bias, detector and test bus as schematics; "schematic" is a
+block on its own schematic; "model" is the real-number model with parameters
+from block runs of the extracted circuit; "logic" is the sequencer's RTL or its
+routed netlist. Typical is tt, 1.2 V, 27 C. The least and greatest are over
+the four corners (and over 20 mismatch samples where stated). The model's
+noise figure and IIP3 beside the circuit's are in the model notes.
 
 .. list-table::
    :header-rows: 1
@@ -108,69 +106,69 @@ corners (and over 20 mismatch samples where stated).
      - source
      - limit
    * - gain, lowest from 2.4 to 4.5 GHz (dB)
-     - 12.19
-     - 11.13
-     - 12.89
+     - 11.95
+     - 10.97
+     - 12.59
      - extracted
      - at least 10; stretch 14 at typical, missed
    * - noise figure, highest over the band (dB)
-     - 3.70
-     - 3.15
-     - 4.47
+     - 3.72
+     - 3.18
+     - 4.48
      - extracted
      - at most 4.5
    * - noise figure at 3.5 GHz (dB)
-     - 3.19
+     - 3.27
      -
      -
      - extracted
      - stretch: at most 3.5 at typical
    * - S11, highest over the band (dB)
-     - -10.14
-     - -10.46
-     - -9.84
+     - -10.90
+     - -10.90
+     - -10.80
      - extracted
      - at most -8
    * - stability, lowest mu from 0.1 to 20 GHz
-     - 1.198
-     - 1.179
-     - 1.214
+     - 1.257
+     - 1.237
+     - 1.274
      - extracted
      - at least 1
    * - common-mode mu, three-port, 0.1 to 20 GHz
-     - 1.254
-     - 1.225
-     - 1.280
+     - 1.312
+     - 1.283
+     - 1.338
      - extracted
      - at least 1 (own row)
    * - CG noise with the CS path over the CG path alone, 3.5 GHz, 20 samples a corner (%)
-     - 4.66 to 5.79
-     - 4.06
-     - 6.57
+     - 4.04 to 5.68
+     - 3.51
+     - 6.26
      - extracted
      - at most 30
    * - IIP3, two tones at 3.50 and 3.52 GHz (dBm)
-     - -1.0
+     - -0.9
      -
      -
      - extracted
      - at least -12, typical
    * - power, test mode on (mW)
-     - 19.15
+     - 19.66
      -
      -
      - extracted
      - at most 22, typical
    * - gain in transient at 3.5 GHz, -30 dBm, sequencer running (dB)
-     - 13.49
-     - 12.57
-     - 14.05
+     - 13.21
+     - 12.36
+     - 13.72
      - extracted
      - at least 10
    * - test-mode gain error, detector against transient (dB)
-     - 0.27
-     - 0.27
-     - 1.15
+     - 0.13
+     - 0.13
+     - 0.99
      - extracted
      - at most 2
    * - test-mode gain error, detector and bus alone, 20 samples (dB)
@@ -186,27 +184,27 @@ corners (and over 20 mismatch samples where stated).
      - schematic
      - at most 100 (own row)
    * - start-up until every stage current and bias net settles, 0.1 and 100 us ramps (us)
-     - 1.68, 2.00
-     - 1.32
-     - 2.37
+     - 1.66, 2.08
+     - 1.31
+     - 2.44
      - extracted
      - at most 10
    * - loop phase margin, servo, cascodes and bus buffers (degrees)
-     - 66.8
-     - 63.9
-     - 75.5
+     - 66.7
+     - 63.7
+     - 75.6
      - extracted
      - at least 45 (own row)
    * - core current change over 1.08 to 1.32 V (%)
-     - 1.71
+     - 1.18
      -
      -
      - extracted
      - at most 3 (own row)
    * - model gain at 3.5 GHz against the circuit's (dB)
-     - 0.007
-     - 0.005
-     - 0.028
+     - 0.022
+     - 0.012
+     - 0.041
      - model
      - at most 1
    * - model gain error over the band against the circuit's (dB)
@@ -216,31 +214,19 @@ corners (and over 20 mismatch samples where stated).
      - model
      - at most 1 (own row)
    * - model's lowest gain over the band (dB)
-     - 12.09
-     - 11.01
-     - 12.78
+     - 11.83
+     - 10.83
+     - 12.46
      - model
      - at least 10 (own row)
-   * - model noise figure at 3.5 GHz (dB), circuit's beside it
-     - 3.18 (3.19)
-     - 2.71 (2.72)
-     - 3.82 (3.83)
-     - model
-     - none
-   * - model IIP3 at 3.5 GHz (dBm)
-     - -1.5
-     - -5.0
-     - +0.1
-     - model
-     - none (two-tone -1.0 at typical)
    * - core gain alone, lowest over the band (dB)
-     - 12.27
-     - 11.22
-     - 12.95
+     - 12.04
+     - 11.06
+     - 12.66
      - extracted
      - at least 10
    * - farthest point of an N+ area from a substrate tie (um)
-     - 12.97
+     - 13.54
      -
      -
      - layout
@@ -408,7 +394,7 @@ with the kit's device generators. Every RF transistor is an instance of one
 10 um unit of five 2 um fingers. The load resistor units are interdigitated
 with a dummy at each end, the follower pair and its tails are common-centroid
 in both directions with dummies, a substrate tie ring and tie rows keep every
-N+ area within 12.97 um of a tie, and an NWell ring on ``vdd`` inside the tie
+N+ area within 13.54 um of a tie, and an NWell ring on ``vdd`` inside the tie
 ring guards the core. The core is clean in the kit's DRC and matches its
 schematic in LVS (``signoff run signoff/core.toml``). The input coil, the
 bias, the detector, the test bus and the sequencer are not drawn.

@@ -29,92 +29,84 @@ gain through an analog test bus.
 ## Results
 
 The figures below come from `signoff run` of both configurations in the CI
-run of commit 8be2e47 on a clean clone (`.ci/run`, 2026-12-25). The core's
-configuration ended SIGNOFF PASS. The whole circuit's ended SIGNOFF FAIL on
-one run: sample 4 of the `cancel` bench at fast_cold lost its operating point
-(KLU ran into NaN), so its row gave 79 of 80 values. Commit e28c731 sets KLU's
-pivot threshold for every deck, and `signoff sim signoff/lna.toml cancel
---corner fast_cold` then gave all 20 samples (the row's fast_cold figures
-below). Every row of `signoff/lna.toml` simulates the whole circuit with the
-core (`lna_core`) extracted from its layout and the bias, detector and test
-bus as schematics with estimated wire loads. The sign-off's own table calls
-these rows "on the schematic" because three of the four blocks are schematics
-(listed in `signoff/pending`). The worst corner is the worst of typical,
-slow_hot, slow_cold and fast_cold. The datasheet (`doc/datasheet.rst`) gives
-the least and greatest figure of every row.
+run of commit 6d1ecd0 on a clean clone (`.ci/run`, 2026-12-25), in which both
+ended SIGNOFF PASS. Every row of `signoff/lna.toml` simulates the whole
+circuit with the core (`lna_core`) extracted from its layout, the route
+resistances that the layout script sums put at the core's pins, and the bias,
+detector and test bus as schematics with estimated wire loads. The
+sign-off's own table calls these rows "on the schematic" because three of the
+four blocks are schematics (listed in `signoff/pending`). The worst corner is
+the worst of typical, slow_hot, slow_cold and fast_cold. The datasheet
+(`doc/datasheet.rst`) gives the least and greatest figure of every row.
 
 | figure | bench | typical | worst corner | limit (row) |
 |---|---|---|---|---|
-| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 12.19 dB | 11.13 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
-| noise figure, highest over the band | `noise` | 3.70 dB | 4.47 dB, slow_hot | at most 4.5 (`noise_figure`) |
-| noise figure at 3.5 GHz | `noise` | 3.19 dB | | stretch 3.5 at typical |
-| S11, highest over the band | `sparam` | -10.14 dB | -9.84 dB, fast_cold | at most -8 (`input_match`) |
-| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.198 | 1.179, slow_hot | at least 1 (`stability`) |
-| mu of the common mode, three-port | `sparam` | 1.254 | 1.225, slow_hot | at least 1 (`stability_common_mode`, our own row) |
-| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.66 to 5.79% | 6.57%, slow_hot | at most 30 (`noise_cancellation`) |
-| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | -1.0 dBm | | at least -12 (`iip3`) |
-| power, whole circuit, test mode on | `function` | 19.15 mW | | at most 22 (`power`) |
-| gain in transient, -30 dBm at 3.5 GHz, test bus stepped by the sequencer | `function` | 13.49 dB | 12.57 dB, slow_hot | at least 10 (`function_typical`, `function`) |
-| gain predicted by the detector against the measured gain | `function` | 0.27 dB | 1.15 dB, fast_cold | at most 2 (`test_mode`) |
+| gain, lowest from 2.4 to 4.5 GHz | `sparam` | 11.95 dB | 10.97 dB, slow_hot | at least 10 (`gain`); stretch 14 at typical, missed |
+| noise figure, highest over the band | `noise` | 3.72 dB | 4.48 dB, slow_hot | at most 4.5 (`noise_figure`) |
+| noise figure at 3.5 GHz | `noise` | 3.27 dB | | stretch 3.5 at typical |
+| S11, highest over the band | `sparam` | -10.90 dB | -10.80 dB, slow_hot | at most -8 (`input_match`) |
+| stability, lowest mu from 0.1 to 20 GHz | `sparam` | 1.257 | 1.237, slow_cold | at least 1 (`stability`) |
+| mu of the common mode, three-port | `sparam` | 1.312 | 1.283, slow_hot | at least 1 (`stability_common_mode`, our own row) |
+| CG noise with the CS path over the CG path alone, 20 mismatch samples | `cancel` | 4.04 to 5.68% | 6.26%, slow_hot | at most 30 (`noise_cancellation`) |
+| IIP3, two tones at 3.50 and 3.52 GHz, -30 dBm each | `twotone` | -0.9 dBm | | at least -12 (`iip3`) |
+| power, whole circuit, test mode on | `function` | 19.66 mW | | at most 22 (`power`) |
+| gain in transient, -30 dBm at 3.5 GHz, test bus stepped by the sequencer | `function` | 13.21 dB | 12.36 dB, slow_hot | at least 10 (`function_typical`, `function`) |
+| gain predicted by the detector against the measured gain | `function` | 0.13 dB | 0.99 dB, slow_hot | at most 2 (`test_mode`) |
 | the same, detector and bus alone, 20 mismatch samples | `detector` | 0.02 to 0.78 dB | | at most 2 (`detector_mismatch`, our own row) |
 | detector settle to 0.1 dB after the tone starts | `detector` | 40 ns | 58 ns, slow_hot | at most 100 (`detector_settle`, our own row) |
-| first-pass monitor reads against their nets; reads with `valid` low | `function` | 0.0004 mV; 0 | 0.0093 mV, slow_cold | at most 1; 0 (`bus_stepping`, `bus_valid`, our own rows) |
+| first-pass monitor reads against their nets; reads with `valid` low | `function` | 0.0003 mV; 0 | 0.0092 mV, slow_cold | at most 1; 0 (`bus_stepping`, `bus_valid`, our own rows) |
 | bus held with `ten` low and every select high | `testbus` | 0.025 mV | 0.154 mV, slow_hot | at most 1 (`testbus_off`, our own row) |
-| start-up until every stage current and bias net has settled, 0.1 and 100 us ramps | `startup` | 1.68 and 2.00 us | 2.37 us, fast_cold | at most 10 (`startup`) |
-| loop phase margin, servo, cascodes and bus buffers | `loopgain` | 66.8 deg | 63.9 deg, fast_cold | at least 45 (`loop_phase_margin`, our own row) |
-| vdd - vb_fol; cascode drain less source | `margins` | 0.249 V; 0.377 V | 0.102 V and 0.317 V, slow_hot | at least 0.1 and 0.24 (our own rows); 0.154 V and 0.296 V at ff, 1.08 V, 85 C |
-| change of the core currents over 1.08 to 1.32 V | `supply` | 1.71% | | at most 3 (`supply_sensitivity`, our own row) |
+| start-up until every stage current and bias net has settled, 0.1 and 100 us ramps | `startup` | 1.66 and 2.08 us | 2.44 us, fast_cold | at most 10 (`startup`) |
+| loop phase margin, servo, cascodes and bus buffers | `loopgain` | 66.7 deg | 63.7 deg, fast_cold | at least 45 (`loop_phase_margin`, our own row) |
+| vdd - vb_fol; cascode drain less source | `margins` | 0.249 V; 0.387 V | 0.102 V and 0.324 V, slow_hot | at least 0.1 and 0.24 (our own rows); 0.154 V and 0.303 V at ff, 1.08 V, 85 C |
+| change of the core currents over 1.08 to 1.32 V | `supply` | 1.18% | | at most 3 (`supply_sensitivity`, our own row) |
 | input coil Q, lowest from 2.4 to 4.5 GHz | `coil` | 9.31 | | at least 9.3 (`coil_q`, our own row) |
-| model gain at 3.5 GHz against the whole circuit's | `model` | 0.007 dB | 0.028 dB, slow_hot | at most 1 (`model_agreement`) |
+| model gain at 3.5 GHz against the whole circuit's | `model` | 0.022 dB | 0.041 dB, slow_hot | at most 1 (`model_agreement`) |
 | model's gain error over the band against the whole circuit's | `model` | 0.17 dB | 0.18 dB, fast_cold | at most 1 (`model_band_agreement`, our own row) |
-| model's lowest gain from 2.4 to 4.5 GHz | `model` | 12.09 dB | 11.01 dB, slow_hot | at least 10 (`model_gain`, our own row) |
+| model's lowest gain from 2.4 to 4.5 GHz | `model` | 11.83 dB | 10.83 dB, slow_hot | at least 10 (`model_gain`, our own row) |
 | sequencer testbench failures, reset unknowns | `sequencer` | 0 and 0 | | 0 (`sequencer_bench`, `sequencer_reset`) |
 | violations after detailed routing; worst slack slow and fast, 5% derate | `flow` | 0; 0.36 and 0.09 ns (hold) | | 0; at least 0 (`sequencer_routed`, `sequencer_slack_slow`, `sequencer_slack_fast`) |
-| core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.27 dB | 11.22 dB, slow_hot | at least 10 (`core_gain`) |
-| farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 12.97 um | | at most 20 (`tie_distance`, our own row) |
+| core gain, lowest from 2.4 to 4.5 GHz, core alone | `sparam` of `signoff/core.toml` | 12.04 dB | 11.06 dB, slow_hot | at least 10 (`core_gain`) |
+| farthest point of an N+ area from a substrate tie | `latchup` of `signoff/core.toml` | 13.54 um | | at most 20 (`tie_distance`, our own row) |
 
-The supply current at typical is 15.96 mA (`supply` bench, 1.2 V). The
-extraction costs the schematic's figures about 1 dB of gain (13.17 dB at
-typical on the schematic); the design notes give the cause. The noise figure
-at slow_hot keeps only 0.03 dB of margin on its row, and the core's route
-resistance, which no row sees yet, would take more than that (design review,
-R28). The model's noise figure and IIP3 are compared with the circuit's in
-`doc/model.rst` and `doc/records/model.txt`.
-
-The CS stage has since moved to 7.1 mA with R_CS of six units, a cascode of
-eight, and more local decoupling at the cascode and CG gates. These were sized
-on an estimate of the redrawn core, where they read NF 4.13 dB at slow_hot and
-a lowest gain of 13.18 dB at typical within 20.5 mW (design notes, "Margins on
-the redrawn core"). The extracted figures in this section predate them, and
-the drawn core must follow the new sizes.
+The supply current at typical is 16.38 mA (`supply` bench, 1.2 V), with
+1.78 mA in the CG device. The noise figure at slow_hot keeps 0.02 dB of margin
+on its row with the route resistances in; the plan's aims of 4.2 dB there and
+14 dB of gain at typical are missed and listed in `signoff/pending`, with the
+attempts in the design notes ("The core as a hard macro"). The model's noise
+figure and IIP3 are compared with the circuit's in `doc/model.rst` and
+`doc/records/model.txt`, whose runs predate the redrawn core and name their
+commit.
 
 Every stacked core device stays above Vdsat at every corner nominally, the
-cascode with at least 59 mV at every corner and crossing and above Vdsat in
+cascode with at least 76 mV at every corner and crossing and above Vdsat in
 every one of 20 mismatch samples at the two hot low-supply crossings. The
-follower tails keep 8 mV at slow_hot, fall up to 7.6 mV below Vdsat in some
-mismatch samples at 1.08 V, and sit 1 mV below at ss, 1.08 V, 85 C with bcs
-passives, where the follower loop keeps only 0.053 V of range (`make
-headroom`, on the schematic, recorded in `doc/records/headroom.txt`). The
-crossings of the supply and temperature ranges beyond the four corners are
-recorded in `doc/records/crossings.txt` and the design notes.
+follower tails keep 10 mV at slow_hot and 1 mV at ss, 1.08 V, 85 C with bcs
+passives, where the follower loop keeps only 0.053 V of range, and fall up to
+19 mV below Vdsat in some mismatch samples at 1.08 V (`make headroom`, on the
+schematic, recorded in `doc/records/headroom.txt`). The drawn core's inner
+routes take up to 35 mV more from the tails at slow_hot, which no bench
+simulates (design notes, "The core as a hard macro"). The crossings of the
+supply and temperature ranges beyond the four corners are recorded in
+`doc/records/crossings.txt`, from a run before the redrawn core.
 
 CPU time of each bench in that CI run, summed over its runs (each on one
 thread, eight runs sharing the machine), against the plan's budget:
 
 | bench | runs | CPU minutes | budget |
 |---|---|---|---|
-| `function` | 4 | 37.0 | 45 |
-| `cancel` | 80 | 22.1 | 25 |
-| `detector` | 24 | 18.7 | 20 |
-| `startup` | 8 | 8.3 | 15 |
-| `sparam`, `noise`, `loopgain` | 4 each | 3.8, 4.8 and 13.4 (22.0) | 20, over by 2.0 |
+| `function` | 4 | 37.6 | 45 |
+| `cancel` | 80 | 16.8 | 25 |
+| `detector` | 24 | 15.3 | 20 |
+| `startup` | 8 | 8.2 | 15 |
+| `sparam`, `noise`, `loopgain` | 4 each | 3.5, 4.3 and 12.9 (20.7) | 20, over by 0.7 |
 | `twotone`, `model` | 1 and 4 | 6.9 and 4.3 (11.2) | 15 |
-| the others (`margins`, `supply`, `testbus`, `coil`, `flow`, `sequencer`) | 13 | 3.1 | 20 |
+| the others (`margins`, `supply`, `testbus`, `coil`, `flow`, `sequencer`) | 13 | 2.9 | 20 |
 
-The spec check of `signoff/lna.toml` took 18.0 minutes of wall time and its
-planted faults 6.1 minutes; the core's configuration took under a minute. The
-whole CI run took 25.5 minutes of wall time, against the plan's 25. Its total
-CPU time was not recorded; the bench runs above add to 122 CPU minutes.
+The spec check of `signoff/lna.toml` took 16.9 minutes of wall time and its
+planted faults 5.7 minutes; the core's configuration took under a minute. The
+whole CI run took 24.1 minutes of wall time and 134 CPU minutes on 8 cores,
+within the plan's 25 minutes and 160 CPU minutes.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
