@@ -250,17 +250,17 @@ Curves
 .. image:: lna_curves.png
 
 Gain, S11 and noise figure against frequency at the four corners, extracted
-core (``make plots``: ``scripts/plot_curves.py`` runs ``signoff sim
+core with its route resistances (``make plots``: ``scripts/plot_curves.py`` runs ``signoff sim
 signoff/lna.toml sparam`` and ``noise`` at each corner).
 
 .. image:: lna_detector.png
 
 Detector readout against the output amplitude, with the input power that gives
-it at the typical gain of 13.4 dB, detector and bus alone at typical without
-mismatch (``scripts/plot_detector.py`` runs ``signoff sim signoff/lna.toml
-detector --at swing_mv=...``). The readout is within 0.25 dB from -37 to
--20 dBm and reads 1.4 dB high at -43 dBm, where the pair's offset is a larger
-part of dV. The tester applies -30 dBm.
+it at the typical transient gain of 13.2 dB, detector and bus alone at typical
+without mismatch (``scripts/plot_detector.py`` runs ``signoff sim
+signoff/lna.toml detector --at swing_mv=...``). The readout is within 0.05 dB
+from -43 to -26 dBm and reads 0.24 dB high at -19 dBm, where the pair leaves
+its square law. The tester applies -30 dBm.
 
 Test mode
 ---------

@@ -13,17 +13,25 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 SWINGS_MV = (5, 10, 15, 25, 40, 60, 80)
-# whole-circuit gain at typical (function bench), to turn amplitude into input power
-GAIN_DB = 13.39
-FIGURE = re.compile(r"^detector typical swing_mv=([0-9.]+): .*\bgain_db=([-0-9.e]+), .*\bdetector_gain_db=([-0-9.e]+)")
+# whole-circuit gain at typical (function bench, CI run of 6d1ecd0), to turn
+# amplitude into input power
+GAIN_DB = 13.21
+FIGURE = re.compile(r"^detector typical swing_mv=([0-9.]+)(?: [a-z_]+=[0-9.]+)*: .*\bgain_db=([-0-9.e]+), "
+                    r".*\bdetector_gain_db=([-0-9.e]+)")
 
 
 def run_detector():
     command = ["signoff", "sim", "signoff/lna.toml", "detector", "--corner", "typical", "--samples", "0", "-j", "2",
                "--at", "swing_mv=" + ",".join(str(swing) for swing in SWINGS_MV)]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    # The bench's rows hold one known amplitude, so swept far from it a row
+    # such as readout_constants misses (exit 1); the curve needs only the
+    # figures of every swing. Any other status is a failed run.
+    if result.returncode not in (0, 1):
         sys.exit("plot_detector: %s exited %d:\n%s" % (" ".join(command), result.returncode, result.stdout[-2000:]))
+    for line in result.stdout.splitlines():
+        if line.startswith("row ") and " missed " in line:
+            print("plot_detector: note, off the row's amplitude: " + line, file=sys.stderr)
     points = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
