@@ -106,7 +106,10 @@ thread, eight runs sharing the machine), against the plan's budget:
 The spec check of `signoff/lna.toml` took 16.9 minutes of wall time and its
 planted faults 5.7 minutes; the core's configuration took under a minute. The
 whole CI run took 24.1 minutes of wall time and 134 CPU minutes on 8 cores,
-within the plan's 25 minutes and 160 CPU minutes.
+within the plan's 25 minutes and 160 CPU minutes. A later CI run of commit
+f5f9f00, which changed only documents, the datasheet's plots, the plot script
+and `signoff/pending`, also ended SIGNOFF PASS for both configurations, in
+21.6 minutes and 121 CPU minutes.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
