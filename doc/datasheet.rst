@@ -32,7 +32,7 @@ the on-chip test sequencer.
 block                      contents
 =========================  ==============================================
 CG stage                   5 units of 10 fingers (2 um x 0.13 um), R_CG 400 ohm, 1.8 mA
-CS stage                   40 units of 5 fingers, cascode, R_CS 66.5 ohm, 7.1 mA
+CS stage                   40 units of 5 fingers, cascode, R_CS 66.5 ohm, 6.7 mA
 buffer                     two source followers of 10 units, degenerated tails
 bias                       constant gm, start-up, CG drain servo, replicas
 detector                   weak-inversion pair and replica, bus buffers

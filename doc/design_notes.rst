@@ -1860,6 +1860,8 @@ from ``signoff sim signoff/lna.toml noise --corner slow_hot --samples 0`` and
    from 0.23 ohm on ``vdd``.
 2. The circuit of the margins notes above without its larger C_in and CG
    decoupling, which the stages' outlines could not take: the CS at 7.1 mA
+   (as the margins notes estimated it; the headroom record reads 6.68 mA at
+   typical on the schematic and the ``supply`` bench 6.67 mA extracted)
    with an eight-unit cascode and six R_CS units, 4.6 pF on the cascode gate
    drawn as a 2 by 2 array below the buffer, and the CS return redrawn to
    0.145 ohm. With a stub for the buffer's routes NF read 4.402 dB.

@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 3700 1080 0 0 {name=l132 lab=vss}
 T {CS and cascode replica} 4400 -180 0 0 0.3 0.3 {}
 T {Five CS fingers under three cascode fingers, against the core's 200 to 160. The leg feeds
 the CS gate, so its current source stays in saturation at 1.08 V.} 4400 -120 0 0 0.2 0.2 {}
-T {MPCS: 22 fingers of 5.03 um, 172 uA for 7.1 mA in the CS device} 4460 -20 0 0 0.2 0.2 {}
+T {MPCS: 22 fingers of 5.03 um, 172 uA, 6.7 mA in the CS device at typical} 4460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MPCS l=1u w=110.66u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 4380 0 0 0 {name=l134 lab=p1}

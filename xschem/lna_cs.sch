@@ -13,7 +13,7 @@ T {gate bias 10 kohm: its noise current is shunted by C_in into the port} 480 -3
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -330 0 0 {name=p3 lab=vb_cs}
 C {devices/lab_pin.sym} 400 -270 0 0 {name=p4 lab=gate}
-T {CS device: forty 5-finger units of 2 um x 0.13 um at 7.1 mA. Short units keep the
+T {CS device: forty 5-finger units of 2 um x 0.13 um at 6.7 mA (typical). Short units keep the
 per-instance gate resistance near 1 ohm. Forty-eight units read 0.14 dB more NF
 at slow_hot, because their gate capacitance loads rfin.} 80 0 0 0 0.2 0.2 {}
 T {M1 is unit 1 of 40, kept apart so that benches can probe it} 80 40 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=p9 lab=gate}
 C {devices/lab_pin.sym} 20 90 0 0 {name=p10 lab=mid}
 C {devices/lab_pin.sym} 20 150 0 0 {name=p11 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 0 {name=p12 lab=vss}
-T {cascode: eight 20-finger units, 320 um for about 0.2 V of Vdsat at 7.1 mA} 80 -160 0 0 0.2 0.2 {}
+T {cascode: eight 20-finger units, 320 um for about 0.2 V of Vdsat at 6.7 mA} 80 -160 0 0 0.2 0.2 {}
 T {M3 is unit 1 of 8, kept apart so that benches can probe it} 80 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=40u ng=20 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p13 lab=cas_gate}
@@ -48,7 +48,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=C2[3:0] model=cap_cmim w=27.5e-6 l=
 C {devices/lab_pin.sym} 400 -70 0 0 {name=p23 lab=cas_gate}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=p24 lab=vss}
 T {R_CS: six of R_CG's 400 ohm units in parallel, 66.5 ohm. They are interleaved with
-R_CG in one row, so the gain ratio that sets the cancellation tracks. 0.47 V at 7.1 mA.} 80 -380 0 0 0.2 0.2 {}
+R_CG in one row, so the gain ratio that sets the cancellation tracks. 0.44 V at 6.7 mA.} 80 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R3[5:0] w=4e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -410 0 0 {name=p25 lab=vdd}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=p26 lab=cs_out}
