@@ -2,9 +2,6 @@
 * whole differential path and through the CG path alone, in the unchanged circuit
 .include spice/lna.spice
 .include benches/klu.inc
-* Of 80 samples, one at fast_cold still lost its operating point at a pivot
-* threshold of 1e-2; this bench pivots at 1e-1.
-.option pivrel=1e-1
 
 vsupply vdd 0 {vdd}
 

@@ -989,10 +989,10 @@ with KLU at a relative pivot threshold of 1e-2 instead of the default 1e-3
 for every deck that uses it; ``signoff sim signoff/lna.toml cancel --corner
 fast_cold -j 3`` then gave all 20 samples, 4.06 to 5.30%.
 With the redrawn core, the CI run of commit c2e4bd0 lost sample 8 at
-fast_cold the same way at 1e-2. It converged at 1e-1 (and without KLU), so the
-cancellation bench alone now pivots at 1e-1, and ``signoff sim
-signoff/lna.toml cancel`` at the four corners then gave all 80 samples, 3.51
-to 6.26%, in 18.4 CPU minutes.
+fast_cold the same way at 1e-2. It converged at 1e-1 (and without KLU), so
+every deck with KLU now pivots at 1e-1, and ``signoff sim signoff/lna.toml
+cancel`` at the four corners then gave all 80 samples, 3.51 to 6.26%, in
+18.4 CPU minutes.
 
 **A planted fault that gave no value instead of a failure.** In the same CI
 run the planted tail-mirror fault left the model bench at fast_cold without a
