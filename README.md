@@ -109,7 +109,12 @@ whole CI run took 24.1 minutes of wall time and 134 CPU minutes on 8 cores,
 within the plan's 25 minutes and 160 CPU minutes. A later CI run of commit
 f5f9f00, which changed only documents, the datasheet's plots, the plot script
 and `signoff/pending`, also ended SIGNOFF PASS for both configurations, in
-21.6 minutes and 121 CPU minutes.
+21.6 minutes and 121 CPU minutes. The last, of commit ca93005, where every KLU
+deck pivots at 1e-1 instead of the cancellation bench alone, ended SIGNOFF
+PASS for both with the same figures in 25.5 minutes and 142 CPU minutes, half
+a minute over the plan's 25; its benches took 5 to 10% more CPU each (function
+40.3 minutes). Whether the stronger pivoting or the load of the machine made
+the difference was not measured.
 
 Stretch rows are printed and gate nothing. What is not met yet, and every part
 not built yet, is listed in `signoff/pending`, which CI prints.
