@@ -47,7 +47,7 @@ Ports
 port           direction  description
 =============  =========  ===============================================
 ``rfin``       in         RF input, 50 ohm, DC at ground through the input coil
-``outp/outn``  out        differential output, about 0.4 V common mode, to an AC-coupled mixer of 150 fF per side
+``outp/outn``  out        differential output, to an AC-coupled mixer of 150 fF per side (DC level set by the followers)
 ``atb``        out        analog test bus, high impedance while ``ten`` is low
 ``clk``        in         tester clock of the test sequencer, 20 MHz
 ``rst_n``      in         sequencer reset, active low, held by the tester through power-up

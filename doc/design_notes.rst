@@ -1923,9 +1923,9 @@ that short read. The fix is in the circuit. Attempts, in order:
 
 The row ``detector_settle`` holds the settle at 100 ns, where the datasheet's
 read window opens, which is tighter than the 200 ns first asked for. Moving the
-outputs' common mode from 0.41 V to 0.36 V and 0.46 V (``--at
-common=0.36,0.46`` at typical) changed no constant in its fourth digit and the
-readout by 0.001 dB, because the detector is AC-coupled.
+common mode that the bench drives into the detector from 0.41 V to 0.36 V and
+0.46 V (``--at common=0.36,0.46`` at typical) changed no constant in its fourth
+digit and the readout by 0.001 dB, because the detector is AC-coupled.
 
 **Bus buffer phase margin.** The buffers' loop was opened at the feedback
 gate (Middlebrook voltage injection, scratch AC deck with the bias, detector

@@ -51,7 +51,7 @@ lead and output pole,
 and likewise ``outn`` from ``v_cs``. The lead is the follower's gate-source
 capacitance over its gm (about 2.4 ps), and g_p and C_p are the admittance of
 the output node with the follower's gate held. The outputs carry the signal
-only, without their 0.4 V common mode. Every pole and zero is discretised by
+only, without their DC level. Every pole and zero is discretised by
 the bilinear transform, which at 100 GS/s warps 4.5 GHz by 0.7%.
 
 Block runs

@@ -184,7 +184,7 @@ specification words them, so they have no script of their own.
 | port | direction | description |
 |---|---|---|
 | `rfin` | in | RF input, 50 ohm, DC at ground through the input coil |
-| `outp`, `outn` | out | differential output, about 0.4 V common mode, AC-coupled mixer of 150 fF per side |
+| `outp`, `outn` | out | differential output, to an AC-coupled mixer of 150 fF per side (DC level set by the followers) |
 | `atb` | out | analog test bus, high impedance while `ten` is low |
 | `tsel5` to `tsel0` | in | one-hot source select: bias, buffer, CS, CG monitors, detector, replica (`tsel0`) |
 | `ten` | in | test bus enable; every bus switch is off while it is low |
